@@ -1,0 +1,12 @@
+* STEADY STATE
+* The arbiter starts with its clock low, so stage A sits in phase b and stage B in phase a,
+* each settled at V_OUT = 1.0 V.
+.param vset=1.0 vcap_b={vset/2} vcap_a={(vdd-vset)/3}
+.ic v(vout)={vset}
+.ic v(xdut.xstagea.t1)={vset} v(xdut.xstagea.n12)={vset-vcap_b} v(xdut.xstagea.b2)=0
++ v(xdut.xstagea.t3)={vset} v(xdut.xstagea.b3)={vset-vcap_b} v(xdut.xstagea.t4)={vset-vcap_b}
++ v(xdut.xstagea.b4)=0 v(xdut.xstagea.t5)={vset} v(xdut.xstagea.n56)={vset-vcap_b} v(xdut.xstagea.b6)=0
+.ic v(xdut.xstageb.t1)={vdd} v(xdut.xstageb.n12)={vdd-vcap_a} v(xdut.xstageb.b2)={vdd-2*vcap_a}
++ v(xdut.xstageb.t3)={vdd-2*vcap_a} v(xdut.xstageb.b3)={vset} v(xdut.xstageb.t4)={vdd}
++ v(xdut.xstageb.b4)={vdd-vcap_a} v(xdut.xstageb.t5)={vdd-vcap_a} v(xdut.xstageb.n56)={vdd-2*vcap_a}
++ v(xdut.xstageb.b6)={vset}

@@ -1,0 +1,17 @@
+Saiflux start-up from a discharged chip
+.include ../circuits/saiflux.spice
+.include common/fixture.spice
+
+* No initial conditions: every node, the bias lines too, starts from the ramp.
+Vin_src vin_src 0 pwl(0 0 50u {vdd})
+* 10 uA at 1.0 V, and no current source driving a dead output negative
+Rload vload 0 100k
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
+tran 2n 260u uic
+wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
+.endc
+.end

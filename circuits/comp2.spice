@@ -1,0 +1,28 @@
+* comp2: PFM comparator, out high when V(inp) > V(inn)
+.subckt comp2 VOUT VSS inp inn tail pb_lv out
+
+* TAIL
+XM0 tail pb_lv VOUT VOUT sg13_lv_pmos w=1u l=8u  $ unit copy of I_B, I_ADP joins on tail
+
+* INPUT PAIR
+* Fingers stay at 10 um or less because single wide lv fingers show a raised V_SG in the kit's models.
+XM1 d1 inn tail VOUT sg13_lv_pmos w=40u l=1u ng=4  $ W/L 40 keeps 0.1 V across the tail at VOUT 0.88 V
+XM2 d2 inp tail VOUT sg13_lv_pmos w=40u l=1u ng=4  $ 40 um2, 0.35 mV sigma
+
+* NMOS LOADS AND MIRRORS
+XM3 d1 d1 VSS VSS sg13_lv_nmos w=0.6u l=18u  $ W/L 1/30, 10.8 um2 for offset
+XM4 d2 d2 VSS VSS sg13_lv_nmos w=0.6u l=18u
+XM5 n2 d1 VSS VSS sg13_lv_nmos w=0.4u l=12u  $ W/L 1/30, smaller than the loads for the delay at 1 uA
+XM6 p1 d2 VSS VSS sg13_lv_nmos w=0.4u l=12u
+
+* PMOS MIRROR
+XM7 p1 p1 VOUT VOUT sg13_lv_pmos w=2u l=2u  $ 4 um2, small for the delay at 1 uA
+XM8 n2 p1 VOUT VOUT sg13_lv_pmos w=2u l=2u
+
+* CURRENT-LIMITED INVERTER
+* The pull-down is limited by a copy of the d2 line, which carries the tail only while n2 is high,
+* so a slow n2 edge draws at most about the tail current through the inverter.
+XM9 out n2 VOUT VOUT sg13_lv_pmos w=0.5u l=0.5u
+XM10 out n2 lim VSS sg13_hv_nmos w=0.5u l=0.45u  $ hv, switch under 50 nA
+XM11 lim d2 VSS VSS sg13_lv_nmos w=0.6u l=18u  $ limit, copy of XM4
+.ends comp2

@@ -1,0 +1,111 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import lcm, wave
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 1e-6
+POINTS = 200
+CAPACITANCE = 2.5e-12
+
+
+def synthetic(folder, peaks=(0.5,), step=0.01, gain=1.02, ripple=0.2, x_peak=0.1, cycles=(12, 16)):
+    """Write a table whose cycle means, step overshoot and ripple are known."""
+    before, after = cycles
+    total = before + after
+    time = np.arange(total * POINTS + 1) * PERIOD / POINTS
+    phase = (time / PERIOD) % 1
+    cycle = np.floor(time / PERIOD).astype(int)
+
+    # clock with its rising edge at the start of every cycle
+    g1 = np.where(phase < 0.5, 3.0, 0.0)
+    g1[0] = 0.0
+
+    step_time = before * PERIOD + 0.3 * PERIOD
+    ref2 = np.where(time < step_time, 0.3, 0.3 + step)
+
+    ideal = lambda volts: gain * CAPACITANCE * volts / PERIOD
+    first, final = ideal(0.3), ideal(0.3 + step)
+    means = np.full(total, first)
+    means[before:] = final
+    for offset, peak in enumerate(peaks):
+        means[before + 1 + offset] = final + peak * (final - first)
+    iadp = means[np.minimum(cycle, total - 1)] * (1 + ripple / 2 * np.sin(2 * np.pi * phase))
+
+    x_means = np.full(total, 0.3)
+    x_means[before:] = 0.3 + step
+    x_means[before + 1] = 0.3 + step * (1 + x_peak)
+    x = x_means[np.minimum(cycle, total - 1)]
+
+    # one 1 V calibration triangle over the first 4 us
+    cal_v = np.interp(time, [0, 2e-6, 4e-6, time[-1]], [0, 1, 0, 0])
+    cal_i = CAPACITANCE * np.gradient(cal_v, time)
+
+    names = ["time", "iadp", "g1", "ref2", "cal_v", "cal_i", "x"]
+    table = np.column_stack([time, iadp, g1, ref2, cal_v, cal_i, x])
+    path = Path(folder) / lcm.TABLE
+    np.savetxt(path, table, header=" ".join(names), comments="")
+    return path
+
+
+def figures(folder):
+    return lcm.measure(wave.read(Path(folder) / lcm.TABLE, lcm.COLUMNS))
+
+
+def test_known_answers(tmp_path):
+    synthetic(tmp_path)
+    result = figures(tmp_path)
+    assert result["fclk_khz"] == pytest.approx(1000, rel=1e-3)
+    assert result["cl_pf"] == pytest.approx(2.5, rel=0.01)
+    assert result["iadp_error_pct"] == pytest.approx(2.0, abs=0.2)
+    assert result["overshoot_pct"] == pytest.approx(50, abs=3)
+    assert result["x_overshoot_pct"] == pytest.approx(10, abs=1)
+    assert result["iadp_ripple_pct"] == pytest.approx(20, abs=1)
+
+
+def test_negative_error(tmp_path):
+    synthetic(tmp_path, gain=0.9)
+    assert figures(tmp_path)["iadp_error_pct"] == pytest.approx(-10, abs=0.3)
+
+
+def test_downward_step_overshoot(tmp_path):
+    synthetic(tmp_path, step=-0.01)
+    assert figures(tmp_path)["overshoot_pct"] == pytest.approx(50, abs=3)
+
+
+def test_no_overshoot_is_zero(tmp_path):
+    synthetic(tmp_path, peaks=(-0.4,))
+    assert figures(tmp_path)["overshoot_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("peaks", [(0.3, 0.6), (0.6, 0.3)])
+def test_largest_peak_wins(tmp_path, peaks):
+    synthetic(tmp_path, peaks=peaks)
+    assert figures(tmp_path)["overshoot_pct"] == pytest.approx(60, abs=3)
+
+
+def test_main_reads_a_folder(tmp_path, capsys):
+    synthetic(tmp_path)
+    lcm.main(["lcm", str(tmp_path)])
+    assert "iadp_error_pct = 2" in capsys.readouterr().out
+
+
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(wave.WaveError):
+        lcm.main(["lcm", str(tmp_path)])
+
+
+@pytest.mark.parametrize("case", ["lcm_garbled.txt", "lcm_short_row.txt"])
+def test_garbled_table_raises(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / lcm.TABLE)
+    with pytest.raises(wave.WaveError):
+        lcm.main(["lcm", str(tmp_path)])
+
+
+def test_table_without_step_raises(tmp_path):
+    synthetic(tmp_path, step=0.0)
+    with pytest.raises(lcm.MeasureError):
+        figures(tmp_path)

@@ -1,0 +1,136 @@
+import numpy as np
+import pytest
+
+from measure import pfm, wave
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def sawtooth(period=4e-6, periods=30, high=1.02, low=0.98, vin=3.0, iin=5e-6, iload=10e-6, points=200):
+    """V_OUT falling linearly from high to low each period, COMP2 high while it is below 1.0 V."""
+    phase = np.tile(np.linspace(0, 1, points, endpoint=False), periods)
+    time = np.repeat(np.arange(periods) * period, points) + phase * period
+    vout = high - (high - low) * phase
+    event = np.where(vout < 1.0, vout, 0.0)
+    return {"time": time, "vout": vout, "pfm_event": event, "vin": np.full_like(time, vin),
+            "iin": np.full_like(time, iin), "iload": np.full_like(time, iload)}
+
+
+# EDGES
+
+def test_crossings_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert np.allclose(pfm.crossings(time, value, 0.5), [0.5, 2.5])
+    assert np.allclose(pfm.crossings(time, value, 0.5, rising=False), [1.5])
+
+
+def test_integral_interpolates_ends():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 2.0, 4.0])
+    assert pfm.integral(time, value, 0.5, 1.5) == pytest.approx(2.0)
+    with pytest.raises(pfm.MeasureError):
+        pfm.integral(time, value, 0.5, 3.0)
+
+
+# EFFICIENCY
+
+def test_efficiency_known_answer():
+    figures = pfm.efficiency(sawtooth(), skip=10e-6, periods=5)
+    assert figures["vout_mean_v"] == pytest.approx(1.0, abs=2e-4)
+    assert figures["eff_pct"] == pytest.approx(100 * 1.0 * 10 / (3.0 * 5), rel=1e-3)
+    assert figures["pfm_periods"] == 5
+
+
+def test_efficiency_sees_input_doubled():
+    figures = pfm.efficiency(sawtooth(iin=10e-6), skip=10e-6, periods=5)
+    assert figures["eff_pct"] == pytest.approx(33.33, rel=1e-3)
+
+
+def test_efficiency_window_starts_at_comp2_event():
+    table = sawtooth()
+    found = pfm.events(table, 10e-6)
+    # V_OUT reaches 1.0 V halfway down each ramp
+    assert np.allclose(np.diff(found), 4e-6)
+    assert found[0] % 4e-6 == pytest.approx(2e-6, abs=2e-8)  # one sample
+
+
+def test_efficiency_without_events_fails():
+    table = sawtooth()
+    table["pfm_event"] = np.zeros_like(table["time"])
+    with pytest.raises(pfm.MeasureError):
+        pfm.efficiency(table, skip=0.0)
+
+
+def test_negative_input_power_fails():
+    with pytest.raises(pfm.MeasureError):
+        pfm.efficiency(sawtooth(iin=-5e-6), skip=10e-6, periods=5)
+
+
+# LOAD STEP
+
+def joined(first, second, third):
+    table = {key: np.concatenate([first[key], second[key] if key != "time" else second[key] + first["time"][-1] + 1e-9,
+                                  third[key] if key != "time" else third[key] + first["time"][-1] + second["time"][-1] + 2e-9])
+             for key in first}
+    return table
+
+
+@pytest.mark.parametrize("heavy_high, heavy_low", [(1.00, 0.94), (1.08, 1.02)])
+def test_loadstep_picks_both_ways(heavy_high, heavy_low):
+    light = sawtooth(period=4e-6, periods=10)
+    heavy = sawtooth(period=1e-6, periods=40, high=heavy_high, low=heavy_low)
+    heavy["pfm_event"] = np.where(heavy["vout"] < (heavy_high + heavy_low) / 2, heavy["vout"], 0.0)
+    table = joined(light, heavy, sawtooth(period=4e-6, periods=10))
+    step_on = light["time"][-1]
+    step_off = step_on + heavy["time"][-1]
+    figures = pfm.loadstep(table, step_on, step_off, settle=10e-6)
+    heavy_mean = (heavy_high + heavy_low) / 2
+    assert figures["vout_mean_min_v"] == pytest.approx(min(1.0, heavy_mean), abs=1e-3)
+    assert figures["vout_mean_max_v"] == pytest.approx(max(1.0, heavy_mean), abs=1e-3)
+    assert figures["ripple_100u_mv"] == pytest.approx(1e3 * (heavy_high - heavy_low), rel=0.02)
+
+
+# START-UP
+
+def startup(final=1.0, tau=20e-6):
+    table = sawtooth(period=4e-6, periods=60, high=final + 0.02, low=final - 0.02)
+    table["vout"] = table["vout"] * (1 - np.exp(-table["time"] / tau))
+    table["pfm_event"] = np.where(table["vout"] < final, table["vout"], 0.0)
+    return table
+
+
+def test_settling_known_answer():
+    figures = pfm.settling(startup(), ramp_start=0.0, tail=40e-6)
+    # within 5 % of 1.0 V needs exp(-t/tau) below about 0.03 with the ripple on top
+    assert 50 < figures["settle_us"] < 90
+    assert figures["vout_final_v"] == pytest.approx(1.0, abs=5e-3)
+
+
+def test_settling_fails_when_output_stays_low():
+    with pytest.raises(pfm.MeasureError):
+        pfm.settling(startup(final=0.8), ramp_start=0.0, tail=40e-6)
+
+
+# FILES
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(wave.WaveError):
+        pfm.load(tmp_path)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(wave.WaveError):
+        wave.read(CASES / "garbled_wave.txt")
+
+
+def test_missing_column_fails(tmp_path):
+    (tmp_path / "wave.txt").write_text(" time v(vout)\n 0 1\n 1e-6 1\n")
+    with pytest.raises(pfm.MeasureError):
+        pfm.load(tmp_path)
+
+
+def test_settings_must_be_numbers():
+    assert pfm.settings(["skip=2e-5"]) == {"skip": 2e-5}
+    with pytest.raises(pfm.MeasureError):
+        pfm.settings(["skip=soon"])
