@@ -39,7 +39,8 @@ save v(tap_a) v(VREF1) v(pfm_event)
 set wr_singlescale
 set wr_vecnames
 tran 20n 1040u
-* First crossing of each ramp, since the output may chatter once near the trip point.
+* First crossing of each ramp. The release sits above the trip by COMP2's hysteresis, so the mean
+* carries half of it (about 1.5 mV) and only the spread across samples is the offset.
 meas tran t_rise WHEN v(pfm_event)=0.5 RISE=1 TD=20u
 meas tran t_fall WHEN v(pfm_event)=0.5 FALL=1 TD=540u
 if t_rise > 520e-6

@@ -3,8 +3,8 @@ Saiflux efficiency at a steady load
 .include common/fixture.spice
 .include common/steady.spice
 
-.param iload=10e-6
 * warm-up, then about 24 PFM periods at 42 pC a toggle
+.param iload_start={iload}
 .csparam tstop={15u + 24*42p/iload}
 
 Vin_src vin_src 0 {vdd}
@@ -14,7 +14,7 @@ Iload vload 0 {iload}
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
-tran 2n $&tstop
+tran 5n $&tstop 0 100n
 wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
 .endc
 .end

@@ -3,6 +3,7 @@ Saiflux load step from 1 uA to 100 uA and back
 .include common/fixture.spice
 .include common/steady.spice
 
+.param iload_start=1e-6
 Vin_src vin_src 0 {vdd}
 * 1 uA, 100 ns edges, 40 us at 100 uA, back to 1 uA
 Iload vload 0 pwl(0 1u 150u 1u 150.1u 100u 190.1u 100u 190.2u 1u 340u 1u)
@@ -11,7 +12,7 @@ Iload vload 0 pwl(0 1u 150u 1u 150.1u 100u 190.1u 100u 190.2u 1u 340u 1u)
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
-tran 2n 340u
+tran 5n 340u 0 100n
 wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
 .endc
 .end

@@ -3,6 +3,7 @@ Saiflux input current with no load
 .include common/fixture.spice
 .include common/steady.spice
 
+.param iload_start=0.1e-6
 Vin_src vin_src 0 {vdd}
 * only the output capacitor stays on V_OUT
 Iload vload 0 0
@@ -11,7 +12,7 @@ Iload vload 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
-tran 5n 1500u
+tran 5n 1500u 0 200n
 wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
 .endc
 .end

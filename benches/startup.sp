@@ -11,7 +11,7 @@ Rload vload 0 100k
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
-tran 2n 260u uic
+tran 5n 260u 0 100n uic
 wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
 .endc
 .end

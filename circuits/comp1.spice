@@ -1,7 +1,7 @@
 .subckt comp1 VIN VSS VREF1 tap_b pb_hv in_range
 
 * INPUT PAIR
-XPT tail pb_hv VIN VIN sg13_hv_pmos w=4u l=8u       $ 4 I_B
+XPT tail pb_hv VIN VIN sg13_hv_pmos w=1u l=2u       $ about 5 I_B, small pb_hv load
 XP1 d1 VREF1 tail VIN sg13_hv_pmos w=4u l=4u
 XP2 o1 tap_b tail VIN sg13_hv_pmos w=4u l=4u
 XN1 d1 d1 VSS VSS sg13_hv_nmos w=1u l=8u
@@ -15,7 +15,7 @@ XNHS hyst in_range VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 
 * GAIN STAGE
 * o2 is pulled up only by a bias copy, so in_range stays low until I_B exists.
-XP5 o2 pb_hv VIN VIN sg13_hv_pmos w=4u l=8u         $ 4 I_B
+XP5 o2 pb_hv VIN VIN sg13_hv_pmos w=1u l=2u         $ about 5 I_B
 XN5 o2 o1 VSS VSS sg13_hv_nmos w=1u l=8u
 Co2 o2 VSS 5f                                      $ wire
 

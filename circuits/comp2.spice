@@ -17,12 +17,21 @@ XM6 p1 d2 VSS VSS sg13_lv_nmos w=0.4u l=12u
 
 * PMOS MIRROR
 XM7 p1 p1 VOUT VOUT sg13_lv_pmos w=2u l=2u  $ 4 um2, small for the delay at 1 uA
-XM8 n2 p1 VOUT VOUT sg13_lv_pmos w=2u l=2u
+XM8 n2 p1 VOUT VOUT sg13_lv_pmos w=1.85u l=2u  $ with XM8H, W/L 1 like XM7
 
 * CURRENT-LIMITED INVERTER
 * The pull-down is limited by a copy of the d2 line, which carries the tail only while n2 is high,
 * so a slow n2 edge draws at most about the tail current through the inverter.
 XM9 out n2 VOUT VOUT sg13_lv_pmos w=0.5u l=0.5u
 XM10 out n2 lim VSS sg13_hv_nmos w=0.5u l=0.45u  $ hv, switch under 50 nA
-XM11 lim d2 VSS VSS sg13_lv_nmos w=0.6u l=18u  $ limit, copy of XM4
+XM11 lim d2 VSS VSS sg13_lv_nmos w=0.15u l=4.5u  $ W/L of XM4 at 0.7 um2, keeps d2 light for the delay at 1 uA
+
+* HYSTERESIS
+* XM8H carries 0.075 of the n2 pull-up and is switched off while out is high, so the release
+* needs I(d2) > 1.08 I(d1). This stops the chatter from kickback through the reference impedance.
+* The ramp bench gives 2.7 to 4.2 mV of input hysteresis at 20 nA and 1 uA over tt, ss_cold and
+* ff_hot. At ff_hot the trip itself moves 1.6 mV (1 uA) and 3.4 mV (20 nA) lower, because the split
+* mirror no longer matches XM7 there.
+XM8H n2 p1 hys VOUT sg13_lv_pmos w=0.3u l=4u  $ W/L 0.075
+XM14 hys out VOUT VOUT sg13_lv_pmos w=0.5u l=0.13u  $ switch on the source side, off n2
 .ends comp2

@@ -16,8 +16,8 @@ XM9 pd pd VOUT VOUT sg13_lv_pmos w=2u l=4u
 XM10 gate pd VOUT VOUT sg13_lv_pmos w=2u l=4u  $ output reaches VOUT - 0.1 V
 
 * SOURCE AND COPY
-XM11 x gate VOUT VOUT sg13_lv_pmos w=4u l=2u  $ W/L 2, gate 0.4 to 0.9 V from 5 MHz to 10 kHz
-XM12 iadp gate VOUT VOUT sg13_lv_pmos w=4u l=2u  $ matched copy of XM11
+XM11 x gate VOUT VOUT sg13_lv_pmos w=8u l=2u  $ W/L 4, low V_SG at 5 MHz leaves XM12 out of triode at ss_cold
+XM12 iadp gate VOUT VOUT sg13_lv_pmos w=8u l=2u  $ matched copy of XM11
 
 * FLOOR
 * Equal unit copies into X and iadp keep I_ADP at 1.2 nA or more while the OTA holds the source off,

@@ -1,53 +1,68 @@
 .subckt ring_osc VIN VSS pb_hv in_range ring_fast_hv clk_ring
 
-* BIAS LINE
-XPB nb pb_hv VIN VIN sg13_hv_pmos w=1u l=8u          $ one I_B copy
-XNB nb nb VSS VSS sg13_hv_nmos w=0.3u l=8u
-Cnb nb VSS 10f                                       $ wire
+* LINE REFERENCE
+* The slow copy always feeds the NMOS line, and the fast copy joins it while
+* in_range is low or ring_fast_hv is high. The spare fast drain node sits at VIN
+* and dumps its charge into nb on the switch, which speeds the slow-to-fast step.
+XPS nb pb_hv VIN VIN sg13_hv_pmos w=0.3u l=22u        $ about I_B/5, sets the watchdog rate
+XPF pf pb_hv VIN VIN sg13_hv_pmos w=2u l=0.45u        $ about 150 I_B, short for a small pb_hv load
+XSR pf in_range nb VIN sg13_hv_pmos w=0.3u l=0.45u    $ fast while out of range
+XSF pf ring_fast_hv nb VSS sg13_hv_nmos w=0.3u l=0.45u  $ fast on request
+XND nb nb VSS VSS sg13_hv_nmos w=0.3u l=2u
+XNC pb nb VSS VSS sg13_hv_nmos w=0.3u l=2u
+Cnb nb VSS 5f                                         $ wire
 
-* FAST ENABLE
-XPR ring_slow ring_fast_hv VIN VIN sg13_hv_pmos w=0.3u l=0.45u
-XNR ring_slow ring_fast_hv VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-XPE1 fast_en in_range VIN VIN sg13_hv_pmos w=0.3u l=0.45u
-XPE2 fast_en ring_slow VIN VIN sg13_hv_pmos w=0.3u l=0.45u
-XNE1 fast_en in_range ne VSS sg13_hv_nmos w=0.3u l=0.45u
-XNE2 ne ring_slow VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-
-* Every fast sink returns through one enable switch, so the fast current is
-* there at once and a half-finished slow ramp ends within a few tens of ns.
-XNEN fast_rail fast_en VSS VSS sg13_hv_nmos w=4u l=0.45u
+* The PMOS line mirrors the NMOS line one to one.
+XPD pb pb VIN VIN sg13_hv_pmos w=0.3u l=2u
+Cpb pb VSS 5f                                         $ wire
 
 * RING
-* Only the pull-down is starved. A node rises at once and falls slowly, and the
-* next stage flips about one PMOS threshold below VIN, so a node swings between
-* about 1.6 V and VIN. Every crowbar path runs through its own sink.
-XP1 n1 n3 VIN VIN sg13_hv_pmos w=0.3u l=0.45u
-XN1 n1 n3 s1 VSS sg13_hv_nmos w=0.3u l=0.45u
-XS1 s1 nb VSS VSS sg13_hv_nmos w=0.3u l=80u            $ I_B/10, sets the watchdog period
-XF1 s1 nb fast_rail VSS sg13_hv_nmos w=3u l=0.5u           $ about 100 I_B with DIBL
-XC1 n1 VSS cap_cmim w=4u l=4u                 $ timing
-C1 n1 VSS 5f                                     $ wire
+* Every stage is starved on both sides, so each node swings rail to rail and an
+* inverter never carries more than its sinks while its input ramps.
+XA1 a1 pb VIN VIN sg13_hv_pmos w=0.6u l=2u
+XP1 n1 n3 a1 VIN sg13_hv_pmos w=0.3u l=0.45u
+XN1 n1 n3 b1 VSS sg13_hv_nmos w=0.3u l=0.45u
+XB1 b1 nb VSS VSS sg13_hv_nmos w=0.6u l=2u
+XC1 n1 VSS cap_cmim w=2.5u l=2.5u                     $ timing
 
-XP2 n2 n1 VIN VIN sg13_hv_pmos w=0.3u l=0.45u
-XN2 n2 n1 s2 VSS sg13_hv_nmos w=0.3u l=0.45u
-XS2 s2 nb VSS VSS sg13_hv_nmos w=0.3u l=80u
-XF2 s2 nb fast_rail VSS sg13_hv_nmos w=3u l=0.5u
-XC2 n2 VSS cap_cmim w=4u l=4u
-C2 n2 VSS 5f                                     $ wire
+XA2 a2 pb VIN VIN sg13_hv_pmos w=0.6u l=2u
+XP2 n2 n1 a2 VIN sg13_hv_pmos w=0.3u l=0.45u
+XN2 n2 n1 b2 VSS sg13_hv_nmos w=0.3u l=0.45u
+XB2 b2 nb VSS VSS sg13_hv_nmos w=0.6u l=2u
+XC2 n2 VSS cap_cmim w=2.5u l=2.5u
 
-XP3 n3 n2 VIN VIN sg13_hv_pmos w=0.3u l=0.45u
-XN3 n3 n2 s3 VSS sg13_hv_nmos w=0.3u l=0.45u
-XS3 s3 nb VSS VSS sg13_hv_nmos w=0.3u l=80u
-XF3 s3 nb fast_rail VSS sg13_hv_nmos w=3u l=0.5u
-XC3 n3 VSS cap_cmim w=4u l=4u
-C3 n3 VSS 5f                                     $ wire
+XA3 a3 pb VIN VIN sg13_hv_pmos w=0.6u l=2u
+XP3 n3 n2 a3 VIN sg13_hv_pmos w=0.3u l=0.45u
+XN3 n3 n2 b3 VSS sg13_hv_nmos w=0.3u l=0.45u
+XB3 b3 nb VSS VSS sg13_hv_nmos w=0.6u l=2u
+XC3 n3 VSS cap_cmim w=2.5u l=2.5u
 
-* OUTPUT STAGE
-* The PMOS sees the ring swing, which stays above 1.6 V, and the sink limits the
-* current while both conduct.
-XPO clk_ring n3 VIN VIN sg13_hv_pmos w=1u l=0.45u
-XSO clk_ring nb VSS VSS sg13_hv_nmos w=1.2u l=8u     $ 4 I_B, a fall of about 25 us at the watchdog rate
-XFO clk_ring nb fast_rail VSS sg13_hv_nmos w=12u l=0.5u
-Cclk clk_ring VSS 30f                                $ wire
+* EDGE SHARPENING
+* A ring node ramps for tens of us in slow mode. Each stage below is starved,
+* sees a steeper input than the one before and drives only minimum gates, so
+* its crowbar charge stays small and the output inverter switches within ns.
+XA4 a4 pb VIN VIN sg13_hv_pmos w=0.6u l=2u
+XP4 s1 n3 a4 VIN sg13_hv_pmos w=0.3u l=0.45u
+XN4 s1 n3 b4 VSS sg13_hv_nmos w=0.3u l=0.45u
+XB4 b4 nb VSS VSS sg13_hv_nmos w=0.6u l=2u
+
+XA5 a5 pb VIN VIN sg13_hv_pmos w=1.5u l=0.45u         $ about 40 times the line, 14 nA slow at tt
+XP5 s2 s1 a5 VIN sg13_hv_pmos w=0.3u l=0.45u
+XN5 s2 s1 b5 VSS sg13_hv_nmos w=0.3u l=0.45u
+XB5 b5 nb VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+
+* The third stage is limited to under 1 uA in both modes.
+XA6 a6 pb_hv VIN VIN sg13_hv_pmos w=4u l=0.45u        $ about 700 nA
+XP6 s3 s2 a6 VIN sg13_hv_pmos w=0.3u l=0.45u
+XN6 s3 s2 b6 VSS sg13_hv_nmos w=0.3u l=0.45u
+XB6 b6 VIN VSS VSS sg13_hv_nmos w=0.3u l=40u          $ under 1 uA with the gate at VIN
+
+* The output edge is fed back to s2, so once the third stage starts to switch
+* the output snaps over within ns.
+XCF s2 clk_ring cap_cmim w=2u l=2u                    $ 6 fF, about twice the s2 load
+
+XP7 clk_ring s3 VIN VIN sg13_hv_pmos w=0.6u l=0.45u
+XN7 clk_ring s3 VSS VSS sg13_hv_nmos w=0.45u l=0.45u
+Cclk clk_ring VSS 20f                                 $ wire
 
 .ends ring_osc

@@ -1,4 +1,5 @@
 * Saiflux top cell
+.include arbiter.spice
 .subckt saiflux VIN VOUT VSS VREF1 VREF2 IBIAS
 
 * BIAS AND DIVIDER

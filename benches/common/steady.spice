@@ -10,3 +10,7 @@
 + v(xdut.xstageb.t3)={vdd-2*vcap_a} v(xdut.xstageb.b3)={vset} v(xdut.xstageb.t4)={vdd}
 + v(xdut.xstageb.b4)={vdd-vcap_a} v(xdut.xstageb.t5)={vdd-vcap_a} v(xdut.xstageb.n56)={vdd-2*vcap_a}
 + v(xdut.xstageb.b6)={vset}
+* The ring stands at one of its states, and the comparators and level shifters at their
+* in-range, V_OUT-high levels, so the operating point has no metastable node to settle.
+.ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={vdd} v(xdut.xring.n3)={vdd} v(xdut.clk_ring)=0
+.ic v(xdut.in_range)={vdd} v(xdut.clk_ring_lv)=0 v(xdut.in_range_lv)={vset} v(xdut.pfm_event)=0

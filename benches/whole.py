@@ -1,0 +1,73 @@
+"""Whole-converter bench in two passes: the steady state with the logic held, then the measured run from it."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+INCLUDE = re.compile(r"\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
+
+
+def inline(path, seen=()):
+    """The deck's lines with the project's includes read in and $ROOT replaced; no title, no .end."""
+    lines = []
+    for number, line in enumerate(Path(path).read_text().split("\n")):
+        if not seen and number == 0 or line.strip().lower() == ".end":
+            continue
+        line = line.replace("$ROOT", str(ROOT))
+        match = INCLUDE.match(line)
+        if match:
+            other = Path(match[1]) if Path(match[1]).is_absolute() else Path(path).parent / match[1]
+            if other.resolve() not in seen:
+                lines += inline(other, (*seen, Path(path).resolve(), other.resolve()))
+            continue
+        lines.append(line)
+    return lines
+
+
+def split(lines):
+    """Circuit lines and control lines of a deck."""
+    text = "\n".join(lines)
+    control = re.search(r"(?ims)^\.control\b.*?^\.endc\b", text)
+    if not control:
+        raise SystemExit("the bench deck has no control section")
+    return text[: control.start()] + text[control.end():], control[0]
+
+
+def ngspice(deck, folder, name):
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    bad = [line for line in text.split("\n") if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", line)]
+    if done.returncode or bad:
+        print("\n".join(bad[:5]) or f"ngspice exit code {done.returncode}", file=sys.stderr)
+        raise SystemExit(f"{name} failed: see {folder / (name + '.log')}")
+
+
+def main(bench):
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "whole" / bench))
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    circuit, control = split(inline(ROOT / "benches" / f"{bench}.sp"))
+    start = [f"* {bench}", header, cells]
+    if bench == "startup":
+        initial = []
+    else:
+        steady = "\n".join(start + inline(ROOT / "benches/common/arbiter_dc.spice", (ROOT,)) + [circuit,
+                           ".control", "tran 1p 2p", "wrnodev steady.ic", ".endc", ".end"])
+        ngspice(steady, folder, "steady")
+        initial = [".include steady.ic"] + inline(ROOT / "benches/common/start.spice", (ROOT,))
+    ngspice("\n".join(start + [circuit] + initial + [control, ".end"]), folder, "run")
+    figures = subprocess.run([sys.executable, "-m", "measure.pfm", bench, str(folder), *sys.argv[2:]], cwd=ROOT,
+                             capture_output=True, text=True)
+    sys.stdout.write(figures.stdout)
+    sys.stderr.write(figures.stderr)
+    sys.exit(figures.returncode)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
