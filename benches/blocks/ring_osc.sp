@@ -86,7 +86,7 @@ let period_after_switch_us = (tx3 - tx1)*1e6
 let phase_at_switch = (trf - tlast)/(ts3 - ts1)*2
 
 * A failed measure keeps its old value, so every event must lie in its window.
-let ok = (tf2 > tf1) & (tf1 > 5u) & (tf2 < 40u) & (ts1 > 150u) & (ts3 < trf) & (tx5 > tx3) & (tx1 > trf) & (sr90 > sr10) & (sf10 > sf90) & (fr90 > fr10) & (ff10 > ff90)
+let ok = (tf2 gt tf1) & (tf1 gt 5u) & (tf2 lt 40u) & (ts1 gt 150u) & (ts3 lt trf) & (tx5 gt tx3) & (tx1 gt trf) & (sr90 gt sr10) & (sf10 gt sf90) & (fr90 gt fr10) & (ff10 gt ff90)
 echo measures_found = $&ok
 echo f_fast_mhz = $&f_fast_mhz
 echo i_fast_ua = $&i_fast_ua

@@ -76,7 +76,7 @@ let pb_hv_copy_na = -ihv_final*1e9
 let in_range_up_us = t_up*1e6
 let bias_lv_settle_us = t_lv_settle*1e6
 let bias_hv_settle_us = t_hv_settle*1e6
-let ok = (t_up > 60u) & (t_down > t_up) & (t_lv_settle > 60u) & (t_hv_settle > 60u)
+let ok = (t_up gt 60u) & (t_down gt t_up) & (t_lv_settle gt 60u) & (t_hv_settle gt 60u)
 echo measures_found = $&ok
 echo vth_up_v = $&vth_up_v
 echo vth_down_v = $&vth_down_v
