@@ -39,9 +39,11 @@ RG2 g2_src g2 1k
 
 * DEVICE UNDER TEST
 * VAMM is the ammeter between the monitor's output and the comparator's tail.
-XDUT VOUT 0 VREF1 VREF2 tap_a pb_lv g1 g2 iadp tail pfm_event sense_core
+XDUT VOUT 0 VREF1 VREF2 tap_a pb_lv g1 g2 iadp tail pfm_event expired sense_core
 VAMM iadp tail 0
 CEVENT pfm_event 0 10f
+XPE expired_b expired VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u  $ inverter as the load on expired
+XNE expired_b expired 0 0 sg13_hv_nmos w=0.3u l=0.45u
 
 * START AT THE OPERATING POINT
 * The operating point sees the switched load as its mean current, drawn from X by a source that turns
@@ -58,7 +60,7 @@ XCAL cal 0 cap_cmim w=40.8u l=40.8u
 .control
 set wr_singlescale
 set wr_vecnames
-save i(VAMM) v(g1) v(VREF2) v(cal) i(VCAL) v(xdut.xlcm.x) v(xdut.xlcm.gate)
+save i(VAMM) v(g1) v(VREF2) v(cal) i(VCAL) v(xdut.xlcm.x) v(xdut.gate)
 run
 let iadp = i(VAMM)
 let g1 = v(g1)
@@ -66,7 +68,7 @@ let ref2 = v(VREF2)
 let cal_v = v(cal)
 let cal_i = -i(VCAL)
 let x = v(xdut.xlcm.x)
-let gate = v(xdut.xlcm.gate)
+let gate = v(xdut.gate)
 wrdata lcm.txt iadp g1 ref2 cal_v cal_i x gate
 .endc
 .end

@@ -9,6 +9,9 @@ XP2 pb_lv pb_lv VOUT VOUT sg13_lv_pmos w=1u l=8u
 CIB IBIAS VSS 50f                                  $ wire
 Cph pb_hv VSS 50f                                  $ wire
 Cpl pb_lv VSS 50f                                  $ wire
+* V_OUT slews at 90 mV/us after a load step, and 1.2 nA cannot move the line that fast,
+* so the line is held to V_OUT to keep every copy's V_SG.
+XCpl pb_lv VOUT cap_cmim w=11.5u l=11.5u             $ 200 fF
 
 * PRE-CHARGE
 * 1.2 nA alone needs several hundred us to lift the pad and the gates to V_GS.

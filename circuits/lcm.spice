@@ -1,9 +1,9 @@
 * lcm: load-current monitor, pushes I_ADP = f * C_L * V_REF2 out of iadp
-.subckt lcm VOUT VSS VREF2 g1 g2 pb_lv iadp
+.subckt lcm VOUT VSS VREF2 g1 g2 pb_lv iadp gate
 
 * OTA BIAS
 XM1 tail pb_lv VOUT VOUT sg13_lv_pmos w=2u l=8u  $ two units of I_B, 2.4 nA floor of the OTA bias
-XM2 tail gate VOUT VOUT sg13_lv_pmos w=1u l=2u  $ quarter copy of I_ADP, bias tracks f
+XM2 tail gate VOUT VOUT sg13_lv_pmos w=1u l=2u  $ eighth copy of I_ADP, bias tracks f
 
 * OTA
 XM3 ax x tail VOUT sg13_lv_pmos w=5u l=2u
@@ -47,4 +47,7 @@ XCS6 x VSS cap_cmim w=74.5u l=74.5u
 
 CX x VSS 20f  $ wire
 CG gate VSS 10f  $ wire
+* V_OUT slews at 90 mV/us after a load step, so the gate is held to V_OUT, or the
+* source's V_SG and I_ADP collapse while COMP2 needs them most.
+XCGV gate VOUT cap_cmim w=26u l=26u  $ 1 pF
 .ends lcm

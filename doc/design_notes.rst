@@ -22,3 +22,67 @@ Power path
   on each gate line, which took the gate charge to 1.24 pC against the 1 pC budget. The switches
   are placed in one row beside the drivers, so the top cell now carries only the run to the
   sense core's C_L switches.
+
+Sense path
+----------
+
+- **Wide lv fingers.** A single-finger lv PMOS of w=40 or 80 um showed a higher V_SG than a 10 um
+  finger in the kit's models. Fingers are kept at 10 um or less with ``ng``.
+- **COMP2 delay at 1 uA was 164 ns.** The first-stage mirror nodes carried too much gate. The
+  mirrors went to 0.4/12 um (still W/L 1/30) and the PMOS mirror to 2/2 um, and later the output
+  limiter to 0.15/4.5 um, which gave 120 ns at tt and 109 ns at ss_cold. ff_hot stays at 144 ns
+  after the hysteresis below.
+- **COMP2 chattered three to four times at its trip point.** Kickback through the reference's
+  1 MOhm source impedance did it, at 75 nA and at 1 uA of tail. Every rising edge toggles the
+  stages, so the PMOS mirror of the first stage was split, and a switched 7.5 % branch now gives
+  3 to 4 mV of hysteresis on the release side only. A slow ramp gives one edge each way at every
+  corner and both tails.
+- **I_ADP at 5 MHz and ss_cold was 15.9 % low.** The I_ADP copy sat near triode with COMP2's tail
+  node close to V_OUT. The source and its copy went from W/L 2 to W/L 4, which gave -9.9 %.
+- **The 10 kHz LCM bench ran far too long.** ngspice limits its step to the ``.tran`` step, so the
+  bench takes ``period/400``.
+- **The monitor's overshoot after a V_REF2 step is 114 to 2,200 %.** This is not ringing (X itself
+  overshoots only 0.3 to 8 %). The step puts C_S times 10 mV of extra charge through the source
+  PMOS, and the copy passes it on to I_ADP. Halving C_S roughly halved (overshoot + 100 %), and
+  four times the Miller capacitance moved it only from 583 to 565 %. To reach 20 % the loop would
+  have to cross below f C_L / C_S, which needs some 450 to 580 pF of compensation. The row stays
+  open with its best figure.
+
+Start-up path
+-------------
+
+- **The first ring never started from its DC point.** The benches give it an initial kick.
+- **A ring starved on both edges had no gain at nanoamps**, and a ring starved only on its
+  pull-downs gave an unpredictable slow rate and a 25 us fall at clk_ring. The ring was rebuilt
+  with three stages starved on both sides, a small always-on copy of pb_hv for the slow rate, a
+  large copy switched in by in_range low or ring_fast_hv, and a snapping edge chain with 6 fF of
+  feedback. Edges are now a few ns in both modes.
+- **The slow mode drew 48 to 52 nA.** A long inverter's slow edges made the output inverter draw
+  crowbar current. Minimum-gate stages and the feedback capacitor brought it to 13 nA, still over
+  the 10 nA aim.
+- **The bias pre-charge stalled ngspice ("Timestep too small" on IBIAS).** The four-device stack
+  and the switched shared diode were replaced by one hv PMOS of 0.3/800 um from VIN into IBIAS,
+  gated by in_range, about 30 nA. The block benches still need ``trtol=1`` at tt and ss_cold, and
+  the ff_hot ring bench still stops with the same message.
+
+Whole converter
+---------------
+
+- **No operating point with the arbiter in the circuit.** Gmin and source stepping end in NaN as
+  soon as both the adc and the dac bridges are present, even with their outputs left unconnected;
+  with either alone, or with fixed sources in place of the logic, the point converges. The
+  benches now run in two passes (benches/whole.py): a steady-state pass with the arbiter's
+  outputs held writes every node, and the measured pass holds all nodes at those values through
+  its operating point and then runs the real logic.
+- **Starting from ``uic`` collapsed V_OUT to 0.45 V.** ngspice's node dump holds no internal
+  nodes of the PSP devices, so the decap's inner gate started at 0 V and took V_OUT's charge. The
+  measured pass uses held initial conditions instead of ``uic``.
+- **Every run took 2 ns steps.** ngspice caps the step at the ``tran`` step unless a maximum step
+  is given, so the benches give 100 ns (200 ns at no load). The 10 uA run went from 94,000 to
+  13,000 points.
+- **V_OUT swung from 0.89 to 1.17 V at 10 uA.** The steady-state pass has no clock, so the
+  monitor started with its source off and COMP2 ran on 1.2 nA: it decided 90 mV late and
+  released microseconds late while the ring retriggered. Setting X alone did not help, because
+  each cap_cmim's inner plate behind its 55 mOhm resistor kept the old voltage and pulled X back.
+  The measured pass now sets X, the inner plates of C_S, and the source gate at the V_SG for the
+  bench's load. The mean at 10 uA became 1.028 V.

@@ -78,7 +78,7 @@ def loadstep(table, step_on, step_off, settle):
     windows = {"light_before": (0.0, step_on), "heavy": (step_on, step_off), "light_after": (step_off, time[-1])}
     means = {}
     for name, (start, stop) in windows.items():
-        first, last = whole_periods(table, start, stop)
+        first, last = whole_periods(table, start, stop, least=1)
         means[name] = mean(time, vout, first, last)
     first, last = whole_periods(table, step_on + settle, step_off)
     inside = (time >= first) & (time <= last)

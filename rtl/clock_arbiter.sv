@@ -1,14 +1,14 @@
 // Clock arbiter between the start-up ring and the PFM toggle flip-flop.
 
 module clock_arbiter (
-    input  logic [2:0] in,   // {in_range, pfm_event, clk_ring}
+    input  logic [3:0] in,   // {in_range, pfm_event, clk_ring, expired}
     output logic [2:0] out   // {clk_sel, ring_fast, clk_arb}
 );
 
   localparam int WatchdogCycles = 24;
 
-  logic in_range, pfm_event, clk_ring;
-  assign {in_range, pfm_event, clk_ring} = in;
+  logic in_range, pfm_event, clk_ring, expired;
+  assign {in_range, pfm_event, clk_ring, expired} = in;
 
   logic pfm_mode;          // 1 = PFM, 0 = RING
   logic released;          // pfm_event seen low at the last rising ring edge
@@ -47,11 +47,14 @@ module clock_arbiter (
   end
 
   // RETRIGGER
-  // A ring edge toggles again only if the parity has not moved since just
-  // before the previous ring edge, which is two edges after the last toggle.
+  // A ring edge toggles again only once the retrigger timer has expired, and
+  // only if the parity has not moved since just after the previous ring edge.
+  // The second test covers the timer's own delay: after a COMP2 toggle its
+  // expired output is still high for some tens of ns, until the stages have
+  // switched and reset its ramp.
   logic rise_fire, fall_fire;
-  assign rise_fire = pfm_mode && pfm_event && (tff == fall_mark);
-  assign fall_fire = pfm_mode && pfm_event && (tff == rise_mark);
+  assign rise_fire = pfm_mode && pfm_event && expired && (tff == fall_mark);
+  assign fall_fire = pfm_mode && pfm_event && expired && (tff == rise_mark);
 
   always_ff @(posedge clk_ring or negedge in_range) begin
     if (!in_range) begin
@@ -62,7 +65,7 @@ module clock_arbiter (
       rise_mark   <= 1'b0;
     end else begin
       rise_toggle <= rise_toggle ^ rise_fire;
-      rise_mark   <= tff;
+      rise_mark   <= tff ^ rise_fire;
     end
   end
 
@@ -75,7 +78,7 @@ module clock_arbiter (
       fall_mark   <= 1'b0;
     end else begin
       fall_toggle <= fall_toggle ^ fall_fire;
-      fall_mark   <= tff;
+      fall_mark   <= tff ^ fall_fire;
     end
   end
 

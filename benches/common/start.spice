@@ -12,4 +12,4 @@
 .ic v(xdut.xsense.xlcm.x)=0.3 v(xdut.xsense.xlcm.xcs1.1)=0.3 v(xdut.xsense.xlcm.xcs2.1)=0.3
 + v(xdut.xsense.xlcm.xcs3.1)=0.3 v(xdut.xsense.xlcm.xcs4.1)=0.3 v(xdut.xsense.xlcm.xcs5.1)=0.3
 + v(xdut.xsense.xlcm.xcs6.1)=0.3
-.ic v(xdut.xsense.xlcm.gate)={gate_start} v(xdut.xsense.xlcm.xcc.1)={gate_start}
+.ic v(xdut.xsense.gate)={gate_start} v(xdut.xsense.xlcm.xcc.1)={gate_start} v(xdut.xsense.xlcm.xcgv.1)={gate_start}

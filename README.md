@@ -1,0 +1,107 @@
+# Saiflux
+
+Saiflux is a fully integrated 2/5 switched-capacitor buck converter for IHP SG13G2. It supplies an
+always-on domain with 1.0 V from a 2.9 to 3.3 V input, at loads of 1 to 100 uA, into 200 pF of
+on-chip output capacitance. Two series-parallel 2/5 stages run in opposite phases and are clocked
+by a pulse-frequency loop. COMP2 compares 2/5 of V_OUT with V_REF1, and each time V_OUT falls below
+1.0 V its edge toggles the stages. COMP2's tail current is I_B + I_ADP, where a switched-capacitor
+load-current monitor (LCM) makes I_ADP = f C_L V_REF2 from the same clock, so the comparator is
+fast at heavy load and costs nanoamps at light load. COMP1 and a current-starved ring oscillator
+clock the stages at start-up and after a fault. A clock arbiter in SystemVerilog hands the stages
+from the ring to the PFM loop and back.
+
+The architecture follows H. Asano, T. Hirose, Y. Kojima, N. Kuroki and M. Numa, "A Wide Load Range
+Switched Capacitor DC-DC Converter with Adaptive Bias Comparator for Ultra-Low-Power Power
+Management Integrated Circuit" (Kobe University), Sections 2 and 3.
+
+## Block diagram
+
+```
+            VIN (2.9-3.3 V, hv domain)                                  VOUT (1.0 V, lv domain)
+ ring_osc --clk_ring--+--------------------------> level_down --> arbiter (clock_arbiter.sv, d_cosim)
+   ^ fast/slow        |                                               ^ pfm_event   |clk_arb  |ring_fast
+ comp1 --in_range-----+--> clock_select <--level_up <-----------------+-------------+         |
+   ^ tap_b            |         |clk                                  |                       v
+ divider              |     nonoverlap --ph1 ph1b ph2 ph2b--> gate_driver x4 --> power_stage A, B --> VOUT
+   tap_a -------------+--------------------------------> sense_core: comp2 --pfm_event--> arbiter
+                                                                    ^ I_B + I_ADP
+                                    g1/g2 (VIN level) --> sense_core: lcm (OTA, C_L, mirror) <-- VREF2
+ bias (I_B = 1.2 nA) --> comp1, ring_osc, comp2, lcm                         decap (hv NMOS) on VOUT
+```
+
+## Ports of `saiflux`
+
+| Port | Direction | Range | Note |
+|---|---|---|---|
+| VIN | supply | 2.9 to 3.3 V | hv domain and power stages |
+| VOUT | output | 1.00 V +/- 40 mV | 1 to 100 uA and 200 pF outside the IP, also the lv domain's supply |
+| VSS | ground | 0 V | one substrate ground |
+| VREF1 | input | 0.4 V | gate load only |
+| VREF2 | input | 0.3 V | gate load only |
+| IBIAS | input | 1.2 nA into the IP | sets every bias |
+
+## Results
+
+Every figure below comes from a transistor-level schematic simulation in ngspice 45 with the
+kit's models; no layout is drawn or extracted yet, and no figure comes from the model. The run
+names the bench of signoff/saiflux.toml and its corner. Rows that are not met are listed in
+signoff/pending with their best figure.
+
+RESULTS_TABLE
+
+Efficiency is V_OUT times the load current over VIN times its current. The references and I_B
+come from outside the IP and are not in it. The logic's own supply current is not in any
+transistor run either, because d_cosim models the arbiter ideally. Its estimate from the flow's
+power report is not available yet, since the logic flow is not built.
+
+## Tools
+
+The project needs these tools on the machine. CI checks that they are there and fails otherwise.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command; only its last line SIGNOFF PASS is signed off |
+| ngspice 45 with XSPICE and d_cosim | every simulation |
+| Verilator 5 | builds the arbiter for d_cosim |
+| IHP SG13G2 0.3.0 under `$PDK_ROOT` | device models |
+| Python 3 with NumPy and pytest | the benches' measurements and their tests |
+
+## Use
+
+`make sim` builds the arbiter and runs the four whole-converter benches at the typical corner
+through `signoff sim`, printing their figures. `make test` is what CI runs: the measurement tests,
+then `signoff run signoff/saiflux.toml` whole. `make blocks` runs every block testbench in
+benches/blocks at one corner (CORNER=tt by default) with tools/blocksim, and `make crossings` runs
+them at the crossings of the specification's ranges.
+
+A clean machine needs only `bash .ci/run`, which installs the packages it uses and then runs
+`make test`.
+
+## Benches
+
+The whole-converter benches (efficiency, loadstep, startup, noload) feed the references through
+1 MOhm with 2 pF at each pin, and I_B from a source with 20 GOhm and 1 pF at its output, whose leak
+is 2 % of I_B. The load is 200 pF of cap_cmim and a current source with 100 ns edges (start-up has
+a 100 kOhm load instead, so that a dead output is not driven negative).
+
+ngspice cannot find the operating point of the whole converter while the co-simulated arbiter's
+bridges are in it, so benches/whole.py runs each bench in two passes. The first pass holds the
+arbiter's outputs at their PFM values and writes its operating point, and the second runs the
+real logic from that state, with the LCM's node X and source gate set to the value for the
+bench's starting load. The start-up bench has no first pass and starts with every node at 0 V.
+
+Means, ripple and efficiency are taken over whole PFM periods between rising COMP2 edges by
+measure/pfm.py. The LCM figures come from measure/lcm.py, and the COMP2 offset from the deck's own
+trip points on a slow up and down ramp.
+
+SIMULATION_COST
+
+## Notes for integration
+
+- The flying capacitors take 400,000 um2 of MIM in 72 cap_cmim units of 8.33 pF. That is over the
+  kit's recommended total of 174,800 um2 a chip (MIM.gR). Each unit respects the 5,625 um2 device
+  limit of MIM.g.
+- The cap_cmim model has no bottom-plate capacitance, so every unit carries an explicit 0.57 %
+  capacitor to VSS on its quieter plate.
+- With COMP2 stuck high, the retrigger pumps V_OUT towards 0.4 VIN.
+- Design notes are in doc/design_notes.rst and the review table in doc/design_review.rst.
