@@ -13,8 +13,9 @@ Iload vload 0 {iload}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
+save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event) v(xdut.clk)
 tran 5n $&tstop 0 100n
-wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
+wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event) v(xdut.clk)
+rusage
 .endc
 .end

@@ -11,8 +11,9 @@ Iload vload 0 pwl(0 1u 150u 1u 150.1u 100u 190.1u 100u 190.2u 1u 340u 1u)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
+save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event) v(xdut.clk)
 tran 5n 340u 0 100n
-wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
+wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event) v(xdut.clk)
+rusage
 .endc
 .end

@@ -10,8 +10,9 @@ Rload vload 0 100k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
+save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event) v(xdut.clk)
 tran 5n 260u 0 100n uic
-wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event)
+wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event) v(xdut.clk)
+rusage
 .endc
 .end

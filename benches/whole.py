@@ -47,6 +47,23 @@ def ngspice(deck, folder, name):
         raise SystemExit(f"{name} failed: see {folder / (name + '.log')}")
 
 
+def print_cost(folder):
+    """Time points, stage toggles and CPU time of the measured run, the simulation budget's figures."""
+    from measure import wave
+
+    table = wave.read(folder / "wave.txt", ["v(xdut.clk)", "v(vin)"])
+    clock, supply = table["v(xdut.clk)"], table["v(vin)"]
+    high = clock > supply / 2
+    toggles = int((high[1:] != high[:-1]).sum())
+    seconds = re.findall(r"Total (?:analysis|elapsed) time \(seconds\) = (\S+)", (folder / "run.log").read_text())
+    if not seconds:
+        raise SystemExit(f"no analysis time in {folder / 'run.log'}")
+    print(f"sim_points = {len(clock)}")
+    print(f"sim_toggles = {toggles}")
+    print(f"points_per_toggle = {len(clock) / max(toggles, 1):.0f}")
+    print(f"cpu_min = {float(seconds[0]) / 60:.2f}")
+
+
 def main(bench):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "whole" / bench))
     folder.mkdir(parents=True, exist_ok=True)
@@ -62,6 +79,7 @@ def main(bench):
         ngspice(steady, folder, "steady")
         initial = [".include steady.ic"] + inline(ROOT / "benches/common/start.spice", (ROOT,))
     ngspice("\n".join(start + [circuit] + initial + [control, ".end"]), folder, "run")
+    print_cost(folder)
     figures = subprocess.run([sys.executable, "-m", "measure.pfm", bench, str(folder), *sys.argv[2:]], cwd=ROOT,
                              capture_output=True, text=True)
     sys.stdout.write(figures.stdout)

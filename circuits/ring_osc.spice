@@ -57,10 +57,6 @@ XP6 s3 s2 a6 VIN sg13_hv_pmos w=0.3u l=0.45u
 XN6 s3 s2 b6 VSS sg13_hv_nmos w=0.3u l=0.45u
 XB6 b6 VIN VSS VSS sg13_hv_nmos w=0.3u l=40u          $ under 1 uA with the gate at VIN
 
-* The output edge is fed back to s2, so once the third stage starts to switch
-* the output snaps over within ns.
-XCF s2 clk_ring cap_cmim w=2u l=2u                    $ 6 fF, about twice the s2 load
-
 XP7 clk_ring s3 VIN VIN sg13_hv_pmos w=0.6u l=0.45u
 XN7 clk_ring s3 VSS VSS sg13_hv_nmos w=0.45u l=0.45u
 Cclk clk_ring VSS 20f                                 $ wire

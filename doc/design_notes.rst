@@ -86,3 +86,10 @@ Whole converter
   each cap_cmim's inner plate behind its 55 mOhm resistor kept the old voltage and pulled X back.
   The measured pass now sets X, the inner plates of C_S, and the source gate at the V_SG for the
   bench's load. The mean at 10 uA became 1.028 V.
+- **"Timestep too small" at a slow ring edge.** The whole converter with no load stopped at
+  0.2 to 2.3 ms, always while s2 ramped slowly in slow mode and the edge chain began to snap. The
+  6 fF cap_cmim from clk_ring back to s2 (with the model's 55 mOhm series resistor inside the
+  loop) was the cause: neither gear order 2, trapezoidal integration, rshunt, a looser reltol nor
+  a 50 ns step cured it. The feedback capacitor was removed. The limited third stage alone now
+  gives edges of 30 to 60 ns, but the slow mode draws 37 to 48 nA of VIN current against the
+  10 nA aim. A Schmitt trigger in its place cured nothing and drew 44 nA.
