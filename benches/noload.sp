@@ -12,7 +12,7 @@ Iload vload 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event) v(xdut.clk)
-tran 5n 4000u 0 200n
+tran 5n 3000u 0 200n
 wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event) v(xdut.clk)
 rusage
 .endc

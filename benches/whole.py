@@ -7,6 +7,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import wave  # noqa: E402
 INCLUDE = re.compile(r"\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
 
 
@@ -49,8 +52,6 @@ def ngspice(deck, folder, name):
 
 def print_cost(folder):
     """Time points, stage toggles and CPU time of the measured run, the simulation budget's figures."""
-    from measure import wave
-
     table = wave.read(folder / "wave.txt", ["v(xdut.clk)", "v(vin)"])
     clock, supply = table["v(xdut.clk)"], table["v(vin)"]
     high = clock > supply / 2

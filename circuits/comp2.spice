@@ -2,7 +2,10 @@
 .subckt comp2 VOUT VSS inp inn tail pb_lv out
 
 * TAIL
-XM0 tail pb_lv VOUT VOUT sg13_lv_pmos w=1u l=8u  $ unit copy of I_B, I_ADP joins on tail
+* The floor of 40 I_B keeps COMP2 deciding within about 0.5 us at light load, so the first
+* decision after a 1 to 100 uA step comes before V_OUT has fallen 50 mV. It costs about 50 nA
+* from V_OUT, 20 nA at the input.
+XM0 tail pb_lv VOUT VOUT sg13_lv_pmos w=10u l=2u  $ about 40 I_B, I_ADP joins on tail
 
 * INPUT PAIR
 * Fingers stay at 10 um or less because single wide lv fingers show a raised V_SG in the kit's models.

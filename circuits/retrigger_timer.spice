@@ -2,9 +2,9 @@
 .subckt retrigger_timer VOUT VSS g1 g2 pb_lv gate expired
 
 * RAMP CURRENTS
-XB1 ramp1 pb_lv VOUT VOUT sg13_lv_pmos w=0.3u l=9.6u  $ quarter of the unit I_B copy, small gate on the bare pb_lv line
+XB1 ramp1 pb_lv VOUT VOUT sg13_lv_pmos w=2.5u l=2u  $ quarter of COMP2's 40 I_B floor
 XA1 ramp1 gate VOUT VOUT sg13_lv_pmos w=2u l=2u  $ quarter of the LCM source, w=8u l=2u
-XB2 ramp2 pb_lv VOUT VOUT sg13_lv_pmos w=0.3u l=9.6u
+XB2 ramp2 pb_lv VOUT VOUT sg13_lv_pmos w=2.5u l=2u
 XA2 ramp2 gate VOUT VOUT sg13_lv_pmos w=2u l=2u
 
 * RAMPS

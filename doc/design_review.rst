@@ -22,9 +22,9 @@ First review
      - The toggle flip-flop moves only on a rising COMP2 edge. After the 1 to 100 uA step COMP2
        decides late with V_OUT 90 mV low, the packet leaves V_OUT below 1.0 V, no further edge
        comes and V_OUT falls to COMP1's reset. A hand-over below 1.0 V stalls the same way.
-     - While COMP2 stays high the fast ring retriggers the flip-flop, each retrigger at least one
-       whole fast-ring period after the last toggle. Hand-over to PFM waits for COMP2 to report
-       V_OUT high.
+     - While COMP2 stays high the fast ring retriggers the flip-flop, each retrigger on a ring
+       edge once the retrigger timer (R2-1) has expired since the last toggle. Hand-over to PFM
+       waits for COMP2 to report V_OUT high.
      - loadstep at 2.9 V (vout_mean_low), startup. The arbiter block bench shows a retrigger. The
        self-checking logic bench is not built yet.
    * - DR-2
@@ -96,11 +96,13 @@ Second review
      - high
      - At 1 uA and 3.3 V one toggle is enough, but COMP2's 10 to 15 nA tail releases slowly and
        the fast ring retriggers every half period meanwhile, pumping V_OUT towards 0.4 VIN.
-     - Each retrigger is timed from the last toggle and needs a whole fast-ring period. The
-       COMP2 block bench measures a release of about 1.4 us at a 20 nA tail, longer than that
-       period, so the case is not closed. The suggested delay biased by a copy of COMP2's tail
-       is not built.
-     - loadstep at 3.3 V (vout_mean_high in the 1 uA windows).
+     - A retrigger timer in sense_core charges two 20 fF ramps from a quarter copy of COMP2's
+       tail (I_B plus I_ADP), one reset by each phase, so its delay scales with COMP2's release
+       (43 us at 1.2 nA, 2.7 us at 20 nA, 31 ns at 1.8 uA, tt). The arbiter retriggers only on a
+       ring edge after the timer has expired. Before it, one COMP2 event at no load pumped V_OUT
+       from 0.99 to 1.18 V.
+     - loadstep at 3.3 V (vout_mean_high in the 1 uA windows), noload, the retrigger_timer and
+       arbiter block benches.
    * - R2-2
      - medium
      - The monitor loop crosses near its own clock rate, so I_ADP pulses within a cycle while the
