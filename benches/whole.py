@@ -39,8 +39,20 @@ def split(lines):
     return text[: control.start()] + text[control.end():], control[0]
 
 
+def local_libraries(deck, folder):
+    """Co-simulation libraries linked into the run folder, since ngspice may lower the case of a model's path."""
+
+    def link(match):
+        place = folder / Path(match[2]).name
+        place.unlink(missing_ok=True)
+        place.symlink_to(match[2])
+        return f"{match[1]}./{place.name}"
+
+    return re.sub(r'(?im)^(\.model\s.*\bsimulation\s*=\s*")(/[^"]+)', link, deck)
+
+
 def ngspice(deck, folder, name):
-    (folder / f"{name}.sp").write_text(deck)
+    (folder / f"{name}.sp").write_text(local_libraries(deck, folder))
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")

@@ -93,3 +93,15 @@ Whole converter
   a 50 ns step cured it. The feedback capacitor was removed. The limited third stage alone now
   gives edges of 30 to 60 ns, but the slow mode draws 37 to 48 nA of VIN current against the
   10 nA aim. A Schmitt trigger in its place cured nothing and drew 44 nA.
+- **One COMP2 event at no load pumped V_OUT from 0.99 to 1.18 V.** COMP2 on a few nA released
+  tens of us after the toggle, and the ring retriggered every half period meanwhile. The retrigger
+  timer in sense_core now delays every retrigger by a time that scales with COMP2's tail. At 1 uA
+  a COMP2 event then gives one toggle (about 55 mV at 3.3 V).
+- **V_OUT fell to 0.6 V after the 1 to 100 uA step.** COMP2 at its 1 uA tail decided 2.2 us
+  after the step with V_OUT 180 mV low, the timer held the first retrigger for about 3 us, and
+  COMP1 on its nanoamp bias tripped only at 0.63 V. Two fixes went in. The pb_lv line and the
+  monitor's source gate are held to V_OUT by capacitors, because at 90 mV/us their 1.2 nA
+  drivers could not follow V_OUT, and every lv copy's V_SG (so COMP2's whole tail) collapsed
+  during the droop. COMP2's floor went from one to 40 I_B, about 50 nA, which costs about 20 nA
+  at the input at no load (118 nA measured at tt). The step response after these fixes is in the
+  load-step rows.
