@@ -80,7 +80,7 @@ def loadstep(table, step_on, step_off, settle):
     for name, (start, stop) in windows.items():
         first, last = whole_periods(table, start, stop, least=1)
         means[name] = mean(time, vout, first, last)
-    first, last = whole_periods(table, step_on + settle, step_off)
+    first, last = whole_periods(table, step_on + settle, step_off, least=1)
     inside = (time >= first) & (time <= last)
     ripple = float(np.ptp(vout[inside]))
     return {"vout_mean_min_v": min(means.values()), "vout_mean_max_v": max(means.values()),
