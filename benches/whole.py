@@ -59,29 +59,7 @@ def ngspice(deck, folder, name):
     bad = [line for line in text.split("\n") if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", line)]
     if done.returncode or bad:
         print("\n".join(bad[:5]) or f"ngspice exit code {done.returncode}", file=sys.stderr)
-        raise Failed(f"{name} failed: see {folder / (name + '.log')}", any("Timestep too small" in line for line in bad))
-
-
-class Failed(SystemExit):
-    def __init__(self, text, step):
-        super().__init__(text)
-        self.step = step
-
-
-def measured(deck, folder):
-    """The measured pass. A stop on ngspice's "Timestep too small" is retried once with a 70 ns
-    maximum step, which moves the time points off the one where the solver gave up."""
-    try:
-        ngspice(deck, folder, "run")
-    except Failed as failure:
-        if not failure.step:
-            raise
-        retry = re.sub(r"(?im)^(tran\s+\S+\s+\S+\s+0\s+)\S+", r"\g<1>70n", deck)
-        if retry == deck:
-            raise
-        print(f"{failure}; retried with a 70 ns maximum step", file=sys.stderr)
-        (folder / "run.log").rename(folder / "run.first.log")
-        ngspice(retry, folder, "run")
+        raise SystemExit(f"{name} failed: see {folder / (name + '.log')}")
 
 
 def print_cost(folder):
@@ -113,7 +91,7 @@ def main(bench):
                            ".control", "tran 1p 2p", "wrnodev steady.ic", ".endc", ".end"])
         ngspice(steady, folder, "steady")
         initial = [".include steady.ic"] + inline(ROOT / "benches/common/start.spice", (ROOT,))
-    measured("\n".join(start + [circuit] + initial + [control, ".end"]), folder)
+    ngspice("\n".join(start + [circuit] + initial + [control, ".end"]), folder, "run")
     print_cost(folder)
     figures = subprocess.run([sys.executable, "-m", "measure.pfm", bench, str(folder), *sys.argv[2:]], cwd=ROOT,
                              capture_output=True, text=True)

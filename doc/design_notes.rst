@@ -105,3 +105,11 @@ Whole converter
   during the droop. COMP2's floor went from one to 40 I_B, about 50 nA, which costs about 20 nA
   at the input at no load (118 nA measured at tt). The step response after these fixes is in the
   load-step rows.
+- **ngspice still stops with "Timestep too small" in long whole-converter runs.** In the CI run it
+  stopped the load step at tt and at ff_hot (3.3 V) and the start-up at ss_cold and ff_hot. A
+  retry with a 70 ns maximum step carried the tt load step through, but signoff voids a command
+  whose output names the stop, and two of the other three stopped again, so the retry was taken
+  out. The cause is not found yet.
+- **Light-load windows held too few COMP2 events.** After the measured pass's first toggles, a
+  150 us window at 1 uA held one COMP2 event at ss_cold and 3.3 V. The light windows are now
+  300 and 200 us, and a window needs one whole PFM period.

@@ -67,7 +67,8 @@ First review
      - About 1,500 toggles at 300 time steps and 16 ms a step overrun the CI budget.
      - Fewer than 330 transistors, every whole-circuit bench (start-up aside) starts from a
        steady state, efficiency over 20 PFM periods, a time-out for each bench.
-     - CI's own time, and the CPU minutes of each bench in the README.
+     - CI's own time (58.7 minutes on 8 cores, over the 30 minutes aimed at), and the CPU
+       minutes of each bench in the README.
    * - DR-8
      - low
      - A 50 pF cap_cmim unit breaks MIM.g, and the flying capacitors exceed MIM.gR.

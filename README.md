@@ -47,7 +47,36 @@ kit's models; no layout is drawn or extracted yet, and no figure comes from the 
 names the bench of signoff/saiflux.toml and its corner. Rows that are not met are listed in
 signoff/pending with their best figure.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Mean V_OUT at 10 uA, VIN 3.0 V (efficiency) | 0.96 to 1.04 V | 1.018 V | 1.023 V | 1.012 V |
+| Efficiency at 10 uA, VIN 3.0 V (efficiency) | at least 50 % | 64.6 % | 66.3 % | 62.3 % |
+| Efficiency at 100 uA, VIN 3.0 V (efficiency) | at least 50 % (65 % at tt, stretch) | 66.6 % | 67.9 % | 64.4 % |
+| Mean V_OUT at 100 uA, VIN 3.0 V (efficiency) | | 1.005 V | 1.006 V | 1.001 V |
+| Lowest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at least 0.96 V | 0.947 V / no value | 0.927 / 1.040 V | no value |
+| Highest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at most 1.04 V | 1.010 V / no value | 1.023 / 1.050 V | no value |
+| Ripple at 100 uA, VIN 2.9 / 3.3 V (loadstep) | at most 150 mV | 309 mV / no value | 319 / 296 mV | no value |
+| Settling after the VIN ramp, 10 uA (startup) | at most 200 us | 155.8 us | no value | no value |
+| No-load input current, VIN 3.0 V (noload) | at most 300 nA | 118 nA | not run | not run |
+| COMP2 offset sigma, 30 samples (comp2_offset) | at most 4 mV | 2.19 mV | not run | not run |
+| I_ADP error, 10 kHz to 5 MHz (lcm) | within 15 % | -3.4 to -0.3 % | -10.7 to -0.5 % | -1.9 to +0.2 % |
+| Cycle-averaged I_ADP overshoot after a 10 mV V_REF2 step (lcm) | at most 20 % | 261 to 2,287 % | 144 to 2,452 % | 241 to 1,675 % |
+| I_ADP ripple within a cycle, project row (lcm) | at most 30 % | 4 to 74 % | 4 to 72 % | 5 to 76 % |
+
+The figures come from one run of `.ci/run` (which ends in `signoff run signoff/saiflux.toml`) on a
+clean clone of commit 88570e2, with an empty HOME. Later commits change no circuit, deck or
+measurement, and take out only the retry of benches/whole.py described below. The run covers the three corners of the locked limits (tt: 3.0 V, 27 C;
+ss_cold: 2.9 V, 0 C, passives wcs; ff_hot: 3.3 V, 70 C, passives bcs). The no-load and offset
+rows are set at the typical corner alone. The real-number model, the logic bench and the logic
+flow are not built, so their rows have no figure.
+
+"No value" marks a run that gave no figure. ngspice stopped with "Timestep too small" in the load
+step at tt and 3.3 V (156 us), at ff_hot and 3.3 V (297 us) and in the start-up at ss_cold
+(258 us) and ff_hot (138 us). The load step at ff_hot and 2.9 V ran past its bench's 50 minutes.
+A repeat of the tt and 3.3 V load step with a 70 ns maximum step ran through and gave 1.021 V,
+1.068 V and 288 mV. It came from an earlier version of benches/whole.py that retried such runs,
+and signoff counts it as no value. That retry was taken out afterwards, since it gave no figure
+that signoff accepts and only added CI time.
 
 Efficiency is V_OUT times the load current over VIN times its current. The references and I_B
 come from outside the IP and are not in it. The logic's own supply current is not in any
@@ -94,7 +123,24 @@ Means, ripple and efficiency are taken over whole PFM periods between rising COM
 measure/pfm.py. The LCM figures come from measure/lcm.py, and the COMP2 offset from the deck's own
 trip points on a slow up and down ramp.
 
-SIMULATION_COST
+### Simulation cost
+
+The whole-converter benches take 520 to 880 ngspice time points a stage toggle (efficiency at
+100 uA about 670, at 10 uA about 850, load step about 530), 325 in the start-up at tt, where the
+ring clocks the stages, and 2,850 at no load, where the slow ring's edges dominate. The plan assumed about 300. The CPU time of one run, from the same CI run:
+
+| Bench | Runs | CPU minutes a run |
+|---|---|---|
+| efficiency | 6 | 2.3 to 4.8 |
+| loadstep | 6 | 17.6 to 26 |
+| startup | 3 | 40 at tt; the other two stopped after about 25 |
+| noload | 1 | 2.1 |
+| comp2_offset | 30 | under 1 |
+| lcm | 12 | under 2 |
+
+The whole `.ci/run` took 58.7 minutes of wall time and 261 CPU minutes on 8 cores, over the
+30 minutes that CI aims at. The start-up and load-step runs set that time. The run included the
+retries described above.
 
 ## Notes for integration
 
