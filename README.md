@@ -147,6 +147,9 @@ retries described above.
 - The flying capacitors take 400,000 um2 of MIM in 72 cap_cmim units of 8.33 pF. That is over the
   kit's recommended total of 174,800 um2 a chip (MIM.gR). Each unit respects the 5,625 um2 device
   limit of MIM.g.
+- Junction areas come from the kit's own MOS subcircuits, which compute as, ad, ps and pd from
+  w and ng when they are left at 0, as every schematic here leaves them. Wire loads are explicit
+  capacitors in each block and in the top cell.
 - The cap_cmim model has no bottom-plate capacitance, so every unit carries an explicit 0.57 %
   capacitor to VSS on its quieter plate.
 - With COMP2 stuck high, the retrigger pumps V_OUT towards 0.4 VIN.
