@@ -98,9 +98,10 @@ Second review
      - At 1 uA and 3.3 V one toggle is enough, but COMP2's 10 to 15 nA tail releases slowly and
        the fast ring retriggers every half period meanwhile, pumping V_OUT towards 0.4 VIN.
      - A retrigger timer in sense_core charges two 20 fF ramps from a quarter copy of COMP2's
-       tail (I_B plus I_ADP), one reset by each phase, so its delay scales with COMP2's release
-       (43 us at 1.2 nA, 2.7 us at 20 nA, 31 ns at 1.8 uA, tt). The arbiter retriggers only on a
-       ring edge after the timer has expired. Before it, one COMP2 event at no load pumped V_OUT
+       tail, one reset by each phase, so its delay scales with COMP2's release. Its block bench gave
+       43 us at a 1.2 nA tail, 2.7 us at 20 nA and 31 ns at 1.8 uA (tt), before the timer's
+       floor copy was raised with COMP2's own floor to 40 I_B; that bench was not rerun since.
+       The arbiter retriggers only on a ring edge after the timer has expired. Before it, one COMP2 event at no load pumped V_OUT
        from 0.99 to 1.18 V.
      - loadstep at 3.3 V (vout_mean_high in the 1 uA windows), noload, the retrigger_timer and
        arbiter block benches.
