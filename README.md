@@ -65,7 +65,8 @@ signoff/pending with their best figure.
 
 The figures come from one run of `.ci/run` (which ends in `signoff run signoff/saiflux.toml`) on a
 clean clone of commit 88570e2, with an empty HOME. Later commits change no circuit, deck or
-measurement, and take out only the retry of benches/whole.py described below. The run covers the three corners of the locked limits (tt: 3.0 V, 27 C;
+measurement, and take out only the retry of benches/whole.py noted after the table. The run covers the
+three corners of the locked limits (tt: 3.0 V, 27 C;
 ss_cold: 2.9 V, 0 C, passives wcs; ff_hot: 3.3 V, 70 C, passives bcs). The no-load and offset
 rows are set at the typical corner alone. The real-number model, the logic bench and the logic
 flow are not built, so their rows have no figure.
