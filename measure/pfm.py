@@ -109,9 +109,10 @@ def settling(table, ramp_start, tail, band=0.05, low=0.96, high=1.04):
 
 def supply_current(table, skip, periods=3):
     """Mean input current over whole PFM periods after `skip`, in nA."""
-    first, last = whole_periods(table, skip, table["time"][-1], least=1)
     found = events(table, skip)
-    last = found[min(periods, len(found) - 1)]
+    if len(found) < 2:
+        raise MeasureError(f"only {len(found)} COMP2 events after {skip * 1e6:.1f} us, so no whole PFM period")
+    first, last = found[0], found[min(periods, len(found) - 1)]
     return {"iin_na": 1e9 * mean(table["time"], table["iin"], first, last), "window_us": (last - first) * 1e6}
 
 

@@ -134,3 +134,18 @@ def test_settings_must_be_numbers():
     assert pfm.settings(["skip=2e-5"]) == {"skip": 2e-5}
     with pytest.raises(pfm.MeasureError):
         pfm.settings(["skip=soon"])
+
+
+# NO LOAD
+
+def test_supply_current_over_whole_periods():
+    figures = pfm.supply_current(sawtooth(iin=150e-9), skip=10e-6, periods=3)
+    assert figures["iin_na"] == pytest.approx(150, rel=1e-3)
+    assert figures["window_us"] == pytest.approx(12, abs=0.05)
+
+
+def test_supply_current_needs_a_whole_period():
+    table = sawtooth()
+    table["pfm_event"] = np.zeros_like(table["time"])
+    with pytest.raises(pfm.MeasureError):
+        pfm.supply_current(table, skip=0.0)
