@@ -64,8 +64,9 @@ signoff/pending with their best figure.
 | I_ADP ripple within a cycle, project row (lcm) | at most 30 % | 4 to 74 % | 4 to 72 % | 5 to 76 % |
 
 The figures come from one run of `.ci/run` (which ends in `signoff run signoff/saiflux.toml`) on a
-clean clone of commit 88570e2, with an empty HOME. Later commits change no circuit, deck or
-measurement, and take out only the retry of benches/whole.py noted after the table. The run covers the
+clean clone of commit 88570e2, with an empty HOME. Later commits change no circuit or deck. They
+take out the retry of benches/whole.py noted after the table, and simplify the no-load window of
+measure/pfm.py, which gives the same 118.057 nA from that run's waveform. The run covers the
 three corners of the locked limits (tt: 3.0 V, 27 C;
 ss_cold: 2.9 V, 0 C, passives wcs; ff_hot: 3.3 V, 70 C, passives bcs). The no-load and offset
 rows are set at the typical corner alone. The real-number model, the logic bench and the logic
