@@ -9,15 +9,20 @@ BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
 include rtl/cosim.mk
 
-.PHONY: all sim test measure-test signoff blocks crossings clean
+.PHONY: all sim loadstep startup noload test measure-test signoff blocks crossings clean
 
 all: cosim
 
 # WHOLE CIRCUIT AT ONE CORNER
+# The efficiency bench at 10 and 100 uA shows the converter working in a few minutes. The
+# longer benches have targets of their own.
 sim: cosim
-	for bench in efficiency loadstep startup noload; do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
-	done
+	$(SIGNOFF) sim $(CONFIG) efficiency --corner $(CORNER)
+	$(PYTHON) tools/plot_vout build/sim/efficiency_$(CORNER).png build/signoff/saiflux.sim.efficiency/spec/efficiency/$(CORNER)*/
+
+loadstep startup noload: cosim
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+	$(PYTHON) tools/plot_vout build/sim/$@_$(CORNER).png build/signoff/saiflux.sim.$@/spec/$@/$(CORNER)*/
 
 # CI
 test: cosim measure-test signoff

@@ -96,11 +96,15 @@ The project needs these tools on the machine. CI checks that they are there and 
 | Verilator 5 | builds the arbiter for d_cosim |
 | IHP SG13G2 0.3.0 under `$PDK_ROOT` | device models |
 | Python 3 with NumPy and pytest | the benches' measurements and their tests |
+| Matplotlib | the V_OUT plots of `make sim` and the other bench targets (not used in CI) |
 
 ## Use
 
-`make sim` builds the arbiter and runs the four whole-converter benches at the typical corner
-through `signoff sim`, printing their figures. `make test` is what CI runs: the measurement tests,
+`make sim` builds the arbiter, runs the efficiency bench at 10 and 100 uA at the typical corner
+through `signoff sim` (about 3.5 minutes on two cores), prints its figures and plots V_OUT into
+build/sim/efficiency_tt.png. `make loadstep`, `make startup` and `make noload` run the other
+whole-converter benches the same way, each with its own plot. CORNER=ss_cold or ff_hot picks another
+corner. `make test` is what CI runs: the measurement tests,
 then `signoff run signoff/saiflux.toml` whole. `make blocks` runs every block testbench in
 benches/blocks at one corner (CORNER=tt by default) with tools/blocksim, and `make crossings` runs
 them at the crossings of the specification's ranges.
