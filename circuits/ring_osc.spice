@@ -6,8 +6,18 @@
 * and dumps its charge into nb on the switch, which speeds the slow-to-fast step.
 XPS nb pb_hv VIN VIN sg13_hv_pmos w=0.3u l=22u        $ about I_B/5, sets the watchdog rate
 XPF pf pb_hv VIN VIN sg13_hv_pmos w=2u l=0.45u        $ about 150 I_B, short for a small pb_hv load
-XSR pf in_range nb VIN sg13_hv_pmos w=0.3u l=0.45u    $ fast while out of range
-XSF pf ring_fast_hv nb VSS sg13_hv_nmos w=0.3u l=0.45u  $ fast on request
+XSR pf in_range nb VIN sg13_hv_pmos w=0.6u l=0.45u    $ fast while out of range
+XSF pf ring_fast_hv nb VSS sg13_hv_nmos w=0.6u l=0.45u  $ fast on request
+
+* SWITCH CHARGE
+* nb carries no capacitor, so it can step from slow to fast quickly. Half-size dummies on
+* nb, on the opposite phases, take back the channel charge each switch leaves there.
+XIRP range_b in_range VIN VIN sg13_hv_pmos w=0.6u l=0.45u
+XIRN range_b in_range VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XIFP fast_b ring_fast_hv VIN VIN sg13_hv_pmos w=0.6u l=0.45u
+XIFN fast_b ring_fast_hv VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XDR nb range_b nb VIN sg13_hv_pmos w=0.3u l=0.45u
+XDF nb fast_b nb VSS sg13_hv_nmos w=0.3u l=0.45u
 XND nb nb VSS VSS sg13_hv_nmos w=0.3u l=2u
 XNC pb nb VSS VSS sg13_hv_nmos w=0.3u l=2u
 Cnb nb VSS 5f                                         $ wire

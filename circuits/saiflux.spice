@@ -13,7 +13,10 @@ Xdown_ring VOUT VSS clk_ring clk_ring_lv level_down
 Xdown_range VOUT VSS in_range in_range_lv level_down
 
 * SENSE CORE
-Xsense VOUT VSS VREF1 VREF2 tap_a pb_lv g1 g2 iadp iadp pfm_event expired sense_core
+Xsense VOUT VSS VREF1 VREF2 tap_a pb_lv g1 g2 iadp iadp pfm_event sense_core
+
+* TAIL BOOST AND RETRIGGER HOLD-OFF
+Xboost VOUT VSS IBIAS clk_arb iadp expired boost_timer
 
 * CLOCK ARBITER
 Xarbiter VOUT VSS clk_ring_lv in_range_lv pfm_event clk_arb ring_fast clk_sel expired arbiter
@@ -50,4 +53,5 @@ Cw_tap_a tap_a VSS 20f
 Cw_tap_b tap_b VSS 20f
 Cw_pb_hv pb_hv VSS 30f
 Cw_pb_lv pb_lv VSS 30f
+Cw_expired expired VSS 10f
 .ends saiflux

@@ -83,8 +83,23 @@ def loadstep(table, step_on, step_off, settle):
     first, last = whole_periods(table, step_on + settle, step_off, least=1)
     inside = (time >= first) & (time <= last)
     ripple = float(np.ptp(vout[inside]))
-    return {"vout_mean_min_v": min(means.values()), "vout_mean_max_v": max(means.values()),
-            "ripple_100u_mv": 1e3 * ripple, **{f"vout_mean_{name}_v": value for name, value in means.items()}}
+    heavy = (time >= step_on) & (time <= step_off)
+    figures = {"vout_mean_min_v": min(means.values()), "vout_mean_max_v": max(means.values()),
+               "ripple_100u_mv": 1e3 * ripple, "vout_min_v": float(vout[heavy].min()),
+               **{f"vout_mean_{name}_v": value for name, value in means.items()}}
+    if "clk" in table:
+        figures["toggles_per_event_1u"] = max(toggles_per_event(table, start, stop)
+                                              for name, (start, stop) in windows.items() if name != "heavy")
+    return figures
+
+
+def toggles_per_event(table, start, stop):
+    """Stage toggles over COMP2 events within the whole PFM periods of a window."""
+    first, last = whole_periods(table, start, stop, least=1)
+    clock = table["clk"] / np.maximum(table["vin"], 0.1)
+    edges = np.concatenate((crossings(table["time"], clock, 0.5), crossings(table["time"], clock, 0.5, rising=False)))
+    toggles = np.count_nonzero((edges >= first) & (edges < last))
+    return toggles / (len(events(table, first, last)) - 1)
 
 
 def settling(table, ramp_start, tail, band=0.05, low=0.96, high=1.04):
@@ -119,7 +134,7 @@ def supply_current(table, skip, periods=3):
 # COMMAND LINE
 
 COLUMNS = {"time": "time", "v(vout)": "vout", "v(vin)": "vin", "i(vin_meter)": "iin", "i(vload_meter)": "iload",
-           "v(xdut.pfm_event)": "pfm_event"}
+           "v(xdut.pfm_event)": "pfm_event", "v(xdut.clk)": "clk"}
 
 
 def load(folder, name="wave.txt"):

@@ -13,15 +13,15 @@ module clock_arbiter (
   logic pfm_mode;          // 1 = PFM, 0 = RING
   logic released;          // pfm_event seen low at the last rising ring edge
   logic timeout;
-  logic event_toggle, rise_toggle, fall_toggle;
+  logic event_toggle, expire_toggle, rise_toggle, fall_toggle;
   logic rise_mark, fall_mark;
   logic [4:0] idle_cycles;
 
   // TOGGLE STATE
-  // The PFM clock is the parity of three toggle bits, one for each clock
+  // The PFM clock is the parity of four toggle bits, one for each clock
   // that may toggle it, so no bit is written from two clock domains.
   logic tff;
-  assign tff = event_toggle ^ rise_toggle ^ fall_toggle;
+  assign tff = event_toggle ^ expire_toggle ^ rise_toggle ^ fall_toggle;
 
   // HAND-OVER AND FALL-BACK
   // The mode changes only on a falling ring edge, so the select moves while
@@ -47,11 +47,19 @@ module clock_arbiter (
   end
 
   // RETRIGGER
-  // A ring edge toggles again only once the retrigger timer has expired, and
-  // only if the parity has not moved since just after the previous ring edge.
-  // The second test covers the timer's own delay: after a COMP2 toggle its
-  // expired output is still high for some tens of ns, until the stages have
-  // switched and reset its ramp.
+  // While COMP2 still reports V_OUT low, each rising edge of expired toggles
+  // again. expired falls within a few ns of every toggle and rises once the
+  // hold-off has passed, so the retrigger rate is set by the hold-off and not
+  // by the ring phase.
+  always_ff @(posedge expired or posedge event_clear) begin
+    if (event_clear) expire_toggle <= 1'b0;
+    else if (pfm_event) expire_toggle <= !expire_toggle;
+  end
+
+  // A COMP2 edge that lands within a bridge delay of an expired edge toggles
+  // twice and leaves the clock where it was, with expired high. A ring edge
+  // then toggles once, but only if the parity has not moved since the ring
+  // edge before it.
   logic rise_fire, fall_fire;
   assign rise_fire = pfm_mode && pfm_event && expired && (tff == fall_mark);
   assign fall_fire = pfm_mode && pfm_event && expired && (tff == rise_mark);

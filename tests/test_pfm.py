@@ -12,8 +12,9 @@ def sawtooth(period=4e-6, periods=30, high=1.02, low=0.98, vin=3.0, iin=5e-6, il
     time = np.repeat(np.arange(periods) * period, points) + phase * period
     vout = high - (high - low) * phase
     event = np.where(vout < 1.0, vout, 0.0)
+    clock = np.where(np.arange(len(time)) // points % 2 == 0, 0.0, vin)
     return {"time": time, "vout": vout, "pfm_event": event, "vin": np.full_like(time, vin),
-            "iin": np.full_like(time, iin), "iload": np.full_like(time, iload)}
+            "iin": np.full_like(time, iin), "iload": np.full_like(time, iload), "clk": clock}
 
 
 # EDGES
@@ -89,6 +90,34 @@ def test_loadstep_picks_both_ways(heavy_high, heavy_low):
     assert figures["vout_mean_min_v"] == pytest.approx(min(1.0, heavy_mean), abs=1e-3)
     assert figures["vout_mean_max_v"] == pytest.approx(max(1.0, heavy_mean), abs=1e-3)
     assert figures["ripple_100u_mv"] == pytest.approx(1e3 * (heavy_high - heavy_low), rel=0.02)
+
+
+def test_loadstep_lowest_vout_sees_the_dip():
+    light = sawtooth(period=4e-6, periods=10)
+    heavy = sawtooth(period=1e-6, periods=40)
+    heavy["vout"][120] = 0.85
+    after = sawtooth(period=4e-6, periods=10)
+    after["vout"][5] = 0.80  # a dip after the step back is not the step's
+    table = joined(light, heavy, after)
+    step_on = light["time"][-1]
+    figures = pfm.loadstep(table, step_on, step_on + heavy["time"][-1], settle=10e-6)
+    assert figures["vout_min_v"] == pytest.approx(0.85)
+
+
+def test_one_toggle_per_event():
+    table = joined(sawtooth(), sawtooth(period=1e-6, periods=40), sawtooth())
+    step_on = 30 * 4e-6
+    figures = pfm.loadstep(table, step_on, step_on + 40e-6, settle=10e-6)
+    assert figures["toggles_per_event_1u"] == pytest.approx(1.0)
+
+
+def test_double_toggles_counted():
+    light = sawtooth()
+    light["clk"] = np.where(np.arange(len(light["time"])) // 100 % 2 == 0, 0.0, 3.0)
+    table = joined(light, sawtooth(period=1e-6, periods=40), sawtooth())
+    step_on = 30 * 4e-6
+    figures = pfm.loadstep(table, step_on, step_on + 40e-6, settle=10e-6)
+    assert figures["toggles_per_event_1u"] == pytest.approx(2.0)
 
 
 # START-UP

@@ -14,3 +14,7 @@
 * in-range, V_OUT-high levels, so the operating point has no metastable node to settle.
 .ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={vdd} v(xdut.xring.n3)={vdd} v(xdut.clk_ring)=0
 .ic v(xdut.in_range)={vdd} v(xdut.clk_ring_lv)=0 v(xdut.in_range_lv)={vset} v(xdut.pfm_event)=0
+* The boost's output source and the running ramps sit at V_OUT with their sources off, and
+* the operating point finds them only from there.
+.nodeset v(xdut.xboost.so)={vset} v(xdut.xboost.cb)={vset} v(xdut.xboost.ch)={vset}
++ v(xdut.xboost.rb2)={vset} v(xdut.xboost.rh2)={vset}
