@@ -64,6 +64,31 @@ Start-up path
   and the switched shared diode were replaced by one hv PMOS of 0.3/800 um from VIN into IBIAS,
   gated by in_range, about 30 nA. The block benches still need ``trtol=1`` at tt and ss_cold, and
   the ff_hot ring bench still stops with the same message.
+- **COMP1 answered microseconds late.** Its tail of about 5 I_B and its gain stage of 5 I_B
+  could not move o1 and o2 within a microsecond on 9 mV at tap_b. The tail and the gain stage
+  are now about 32 I_B each, the loads are 1/4 um, and the gain stage's NMOS is 1/1 um, so o1
+  carries little gate. The hysteresis copy went from 0.3 to 0.2 of the reference branch. The
+  range_edge block bench (tt) gives 0.59 us out of range and 0.87 us back in range for a step
+  to 20 mV beyond each threshold, with thresholds of 0.881 and 0.906 V on a 2 mV/us ramp.
+- **Each in_range edge kicked the nanoamp lines.** The pre-charge PMOS of 0.3/800 um switched its
+  1 pF gate by VIN, and about 0.7 pC reached IBIAS at every edge, so every copy ran at a few
+  percent or at many times its current for tens of us. No capacitor can absorb that charge. The
+  pre-charge is now a mirror whose reference branch (a small switch and a long PMOS with a fixed
+  gate) sits away from IBIAS. A pb_hv copy of 16 times feeds the mirror's PMOS diode from the other
+  side, so the pre-charge stops once the lines carry about 1 nA. pb_hv is held to VIN by 1 pF,
+  pb_lv stays held to V_OUT, and IBIAS keeps only its wire beside the pad's 1 pF. The ring's nb and
+  pb lines carry no capacitor, and its two switches have half-size dummies on the opposite phases.
+  In the range_edge bench (tt) pb_hv moves by 22 mV at the drop-out and by 9 mV at the return, and
+  IBIAS rises by 65 mV while V_OUT stays out of range for 40 us.
+- **The first self-stopping pre-charge stalled ngspice at the drop-out.** Its first form passed
+  the mirror's output to IBIAS through an NMOS diode and let an IBIAS copy of 32 times take the
+  current away. The range_edge bench stopped with "Timestep too small, trouble with node ibias"
+  at 42.7 us and, after a capacitor on the diode's node, at 21.9 us. With the diode or the copy
+  removed, the same deck ran through, so the stall sat in that tight loop around IBIAS. The copy
+  now works on pb_hv at the mirror's PMOS diode. A later form with an rhigh resistor of 1.8 MOhm
+  in the reference branch stopped the same way at 20.58 us, right where the switch lifted the
+  resistor's top by VIN. The wrdata of the stopped run showed nothing else moving, so the
+  resistor was replaced by a long PMOS with its gate at VSS, and the bench runs through.
 
 Whole converter
 ---------------
@@ -113,3 +138,36 @@ Whole converter
 - **Light-load windows held too few COMP2 events.** After the measured pass's first toggles, a
   150 us window at 1 uA held one COMP2 event at ss_cold and 3.3 V. The light windows are now
   300 and 200 us, and a window needs one whole PFM period.
+- **The 1 to 100 uA step still fell to 0.58 V (loadstep, tt, 2.9 V).** COMP2 on its floor fired
+  0.75 us after V_OUT crossed 1.0 V and then stayed high, and the retrigger timer, whose ramp ran
+  on a quarter of the floor because I_ADP was a few pA, let a ring edge through only 1.7 and
+  3.1 us after each toggle. A hold-off alone cannot serve both the step and the single toggle of a
+  light-load event, so COMP2's release was made fast instead. The timer left sense_core for a new
+  top-level cell, boost_timer, which is restarted by every edge of clk_arb. It adds about 1 uA to
+  COMP2's tail for about 0.9 us after every toggle, and its hold-off ramp sets expired. The arbiter
+  now toggles again on each rising edge of expired while pfm_event is high, so the retrigger rate
+  follows the hold-off and not the ring's phase. The ring retrigger stays as a fallback. The
+  boost_timer block bench gives, at tt, ss_cold and ff_hot, 1.01, 1.09 and 0.87 uA of boost and
+  1.6, 1.3 and 2.9 pC from V_OUT a toggle, with 31 to 43 nA of standing current.
+- **A 2 uA boost jammed COMP2 high.** With I_ADP near 1.5 uA after some microseconds of fast
+  toggles, 2 uA more took the tail past 3 uA. The first-stage mirrors (W/L 1/30) then need more
+  V_GS than V_OUT leaves, and COMP2 stayed high with V_OUT at 1.04 V in a shortened load-step
+  deck (tt, 2.9 V), so the retrigger pumped V_OUT up. The comp2_delay bench at tt gives a release
+  of 101 ns at 2 uA of tail and 129 ns at 3 uA, against 138 ns at 1 uA. The boost is now 1 uA.
+- **The boost and hold-off spread four times over the corners.** A boost reference through rhigh
+  from V_OUT or from VIN, and an RC hold-off ramp through rhigh, all follow rhigh's wcs and bcs
+  sheet (1,700 and 1,020 Ohm/sq) and its temperature coefficient. In the boost_timer bench the
+  hold-off came to 300, 162 and 70 ns (ss_cold, tt, ff_hot), or 830, 425 and 199 ns, while COMP2's
+  release tracks its tail current. Both now come from a local line, a 20 I_B copy of IBIAS into
+  its own diode (0.5 pF to V_OUT), so they follow I_B. The hold-off ramps meet inverters that
+  switch near V_OUT/2. The block bench now gives a first hold-off of 391 to 454 ns and 232 to
+  279 ns within a burst.
+- **Every light-load event gave two toggles.** COMP2 released about 0.28 us after a light-load
+  toggle, because its first release starts from the floor, and a 0.28 us hold-off let expired
+  retrigger just before it (loadstep, tt, 0.19 to 0.3 us from toggle to retrigger). A burst
+  detector in boost_timer now lengthens the first hold-off after an idle boost and keeps the
+  short one within a burst.
+- **No operating point with boost_timer in the circuit.** The boost's source node and the
+  running ramps sit at V_OUT with their sources off, and gmin and source stepping failed. The
+  steady-state pass sets them with ``.nodeset`` at V_OUT (benches/common/steady.spice).
+

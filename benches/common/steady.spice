@@ -17,4 +17,4 @@
 * The boost's output source and the running ramps sit at V_OUT with their sources off, and
 * the operating point finds them only from there.
 .nodeset v(xdut.xboost.so)={vset} v(xdut.xboost.cb)={vset} v(xdut.xboost.ch)={vset}
-+ v(xdut.xboost.rb2)={vset} v(xdut.xboost.rh2)={vset}
++ v(xdut.xboost.rb2)={vset} v(xdut.xboost.rh2)={vset} v(xdut.xboost.cw)={vset} v(xdut.xboost.cx)={vset}
