@@ -35,7 +35,7 @@ xdown vout 0 clk_ring clk_ring_lv level_down
 Cclk clk_ring 0 25f
 
 .control
-save v(clk_ring) v(ring_fast_hv) v(pb_hv) v(ibias)
+save v(clk_ring) v(ring_fast_hv) v(pb_hv) v(ibias) v(xring.nb) v(xring.pb)
 tran 1n 580u 0 20n
 let v50 = 0.5*vdd
 
@@ -65,6 +65,15 @@ meas tran ph_max max v(pb_hv) from=149u to=580u
 meas tran ib_min min v(ibias) from=149u to=580u
 meas tran ib_max max v(ibias) from=149u to=580u
 let pb_hv_span_mv = (ph_max - ph_min)*1e3
+meas tran nb_slow find v(xring.nb) at=149u
+meas tran nb_fast find v(xring.nb) at=154u
+let nb90 = nb_fast*0.9 + nb_slow*0.1
+meas tran nb_half when v(xring.nb)=$&nb90 cross=1 from=$&r1
+meas tran pb_slow find v(xring.pb) at=149u
+meas tran pb_fast find v(xring.pb) at=154u
+let nb_step_mv = (nb_fast - nb_slow)*1e3
+let pb_step_mv = (pb_fast - pb_slow)*1e3
+let nb_settle_us = (nb_half - r1)*1e6
 let ibias_span_mv = (ib_max - ib_min)*1e3
 
 let ok = (r2 gt r1) & (r3 gt r2) & (r4 gt r3) & (e1 gt r1) & (e4 gt r4) & (f4 gt e4) & (e1 lt r2) & (e2 lt r3) & (e3 lt r4)
@@ -74,5 +83,8 @@ echo switch_min_us = $&switch_min_us
 echo fast_period_max_us = $&fast_period_max_us
 echo pb_hv_span_mv = $&pb_hv_span_mv
 echo ibias_span_mv = $&ibias_span_mv
+echo nb_step_mv = $&nb_step_mv
+echo pb_step_mv = $&pb_step_mv
+echo nb_90pct_us = $&nb_settle_us
 .endc
 .end

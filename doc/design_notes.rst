@@ -170,4 +170,38 @@ Whole converter
 - **No operating point with boost_timer in the circuit.** The boost's source node and the
   running ramps sit at V_OUT with their sources off, and gmin and source stepping failed. The
   steady-state pass sets them with ``.nodeset`` at V_OUT (benches/common/steady.spice).
+- **"Timestep too small" at 203 us in the light window (loadstep, ff_hot, 2.9 V).** ngspice gave
+  no node. An ASCII dump of every vector up to the stop showed boost_timer's boost node falling
+  from 0.87 to 0.68 V while ramp 2 crossed the NOR threshold at about 1 V/us, and nothing else in
+  the converter moving. The output switch and the local line closed a loop back onto the ramp
+  current in that crossing. A keeper on the boost ramp, gated by boost, now makes the NOR snap.
+  The stop reported under R3-4, at COMP1's edge with V_OUT falling slowly at 10 uA, was not
+  reproduced on the landed circuit. The three stops we met while building this path (above and
+  under Start-up path) each sat at a node that a slow analog edge crossed inside a loop, and each
+  went away with the circuit change named there, with no change of tolerance.
+- **Run cost after the fix.** The load step takes 62,000 to 105,000 time points, 66 to 148 stage
+  toggles and 5.0 to 9.1 CPU minutes (loadstep, tt, ss_cold and ff_hot at 3.3 V, tt and ss_cold
+  at 2.9 V), against 17.6 to 26 before, because the 40 us hold no longer relaxes between RING and
+  a stalled PFM. Its ``minutes`` key is now 20. The start-up at tt took 36.7 CPU minutes with
+  821 toggles (533 points a toggle). About 700 of those toggles fall between 70 and 130 us, where
+  COMP2 stays high with V_OUT at 1.17 V (see the start-up row in signoff/pending), so the start-up
+  stays over the 25 minutes until that is fixed.
+- **Load-step rows, attempt by attempt.** All figures are schematic runs of the loadstep bench.
+
+  - First attempt, 1 uA boost and a single 0.28 us hold-off: at tt the lowest window mean was
+    0.999 V (2.9 V) and 1.007 V (3.3 V), the ripple 52 and 45 mV and the lowest V_OUT after the
+    step 0.932 and 0.909 V. The highest window mean at 3.3 V was 1.073 V, with 2.2 and 2.5 toggles
+    per COMP2 event in the light windows.
+  - Second attempt, burst-dependent hold-off: light-load events now give one toggle each (tt,
+    3.3 V, events at 164, 220, 275 and 518 us). The 3.3 V light window still reads 1.073 V at tt
+    and 1.057 V at ss_cold, from a COMP2 event at V_OUT 1.03 V some microseconds after the step
+    back and from the events at the start of the measured pass. At ss_cold 2.9 V and ff_hot 3.3 V
+    every load-step row was met (ripple 62 and 143 mV, lowest V_OUT 0.935 and 0.899 V).
+  - Third attempt, keeper on the boost ramp: ff_hot 2.9 V runs through and meets every load-step
+    row (0.995 to 1.015 V, 59 mV, lowest V_OUT 0.922 V). The tt and ss_cold 3.3 V light windows
+    were not run again on this version.
+
+  At tt and VIN 3.0 V the efficiency bench gives 61.3 % at 10 uA and 65.5 % at 100 uA with a mean
+  of 1.005 V at 10 uA, and the noload bench 160 nA. The boost's 1.4 to 2.9 pC a toggle from V_OUT
+  and COMP1's larger stages account for the change from 64.6 % and 118 nA.
 
