@@ -188,7 +188,9 @@ Whole converter
   a stalled PFM. Its ``minutes`` key is now 20. The start-up at tt took 36.7 CPU minutes with
   821 toggles (533 points a toggle). About 700 of those toggles fall between 70 and 130 us, where
   COMP2 stays high with V_OUT at 1.17 V (see the start-up row in signoff/pending), so the start-up
-  stays over the 25 minutes until that is fixed.
+  stays over the 25 minutes until that is fixed. At ss_cold it settles in 120.5 us with 285
+  toggles in 15.5 CPU minutes. A first ss_cold start-up, before the boost keeper, stopped with
+  timestep too small at 150 us.
 - **Load-step rows, attempt by attempt.** All figures are schematic runs of the loadstep bench.
 
   - First attempt, 1 uA boost and a single 0.28 us hold-off: at tt the lowest window mean was
@@ -201,8 +203,9 @@ Whole converter
     back and from the events at the start of the measured pass. At ss_cold 2.9 V and ff_hot 3.3 V
     every load-step row was met (ripple 62 and 143 mV, lowest V_OUT 0.935 and 0.899 V).
   - Third attempt, keeper on the boost ramp: ff_hot 2.9 V runs through and meets every load-step
-    row (0.995 to 1.015 V, 59 mV, lowest V_OUT 0.922 V). The tt and ss_cold 3.3 V light windows
-    were not run again on this version.
+    row (0.995 to 1.015 V, 59 mV, lowest V_OUT 0.922 V). At tt this version gives 1.000 to
+    1.014 V, 62 mV and 0.934 V at 2.9 V (1.22 toggles per event), and 1.007 to 1.074 V, 45 mV and
+    0.909 V at 3.3 V, so the 3.3 V light window still misses. The ss_cold runs were not repeated.
 
   At tt and VIN 3.0 V the efficiency bench gives 61.3 % at 10 uA and 65.5 % at 100 uA with a mean
   of 1.005 V at 10 uA, and the noload bench 160 nA. The boost's 1.4 to 2.9 pC a toggle from V_OUT
