@@ -64,6 +64,31 @@ Start-up path
   and the switched shared diode were replaced by one hv PMOS of 0.3/800 um from VIN into IBIAS,
   gated by in_range, about 30 nA. The block benches still need ``trtol=1`` at tt and ss_cold, and
   the ff_hot ring bench still stops with the same message.
+- **COMP1 answered microseconds late.** Its tail of about 5 I_B and its gain stage of 5 I_B
+  could not move o1 and o2 within a microsecond on 9 mV at tap_b. The tail and the gain stage
+  are now about 32 I_B each, the loads are 1/4 um, and the gain stage's NMOS is 1/1 um, so o1
+  carries little gate. The hysteresis copy went from 0.3 to 0.2 of the reference branch. The
+  range_edge block bench (tt) gives 0.59 us out of range and 0.87 us back in range for a step
+  to 20 mV beyond each threshold, with thresholds of 0.881 and 0.906 V on a 2 mV/us ramp.
+- **Each in_range edge kicked the nanoamp lines.** The pre-charge PMOS of 0.3/800 um switched its
+  1 pF gate by VIN, and about 0.7 pC reached IBIAS at every edge, so every copy ran at a few
+  percent or at many times its current for tens of us. No capacitor can absorb that charge. The
+  pre-charge is now a mirror whose reference branch (a small switch and a long PMOS with a fixed
+  gate) sits away from IBIAS. A pb_hv copy of 16 times feeds the mirror's PMOS diode from the other
+  side, so the pre-charge stops once the lines carry about 1 nA. pb_hv is held to VIN by 1 pF,
+  pb_lv stays held to V_OUT, and IBIAS keeps only its wire beside the pad's 1 pF. The ring's nb and
+  pb lines carry no capacitor, and its two switches have half-size dummies on the opposite phases.
+  In the range_edge bench (tt) pb_hv moves by 22 mV at the drop-out and by 9 mV at the return, and
+  IBIAS rises by 65 mV while V_OUT stays out of range for 40 us.
+- **The first self-stopping pre-charge stalled ngspice at the drop-out.** Its first form passed
+  the mirror's output to IBIAS through an NMOS diode and let an IBIAS copy of 32 times take the
+  current away. The range_edge bench stopped with "Timestep too small, trouble with node ibias"
+  at 42.7 us and, after a capacitor on the diode's node, at 21.9 us. With the diode or the copy
+  removed, the same deck ran through, so the stall sat in that tight loop around IBIAS. The copy
+  now works on pb_hv at the mirror's PMOS diode. A later form with an rhigh resistor of 1.8 MOhm
+  in the reference branch stopped the same way at 20.58 us, right where the switch lifted the
+  resistor's top by VIN. The wrdata of the stopped run showed nothing else moving, so the
+  resistor was replaced by a long PMOS with its gate at VSS, and the bench runs through.
 
 Whole converter
 ---------------
@@ -113,3 +138,76 @@ Whole converter
 - **Light-load windows held too few COMP2 events.** After the measured pass's first toggles, a
   150 us window at 1 uA held one COMP2 event at ss_cold and 3.3 V. The light windows are now
   300 and 200 us, and a window needs one whole PFM period.
+- **The 1 to 100 uA step still fell to 0.58 V (loadstep, tt, 2.9 V).** COMP2 on its floor fired
+  0.75 us after V_OUT crossed 1.0 V and then stayed high, and the retrigger timer, whose ramp ran
+  on a quarter of the floor because I_ADP was a few pA, let a ring edge through only 1.7 and
+  3.1 us after each toggle. A hold-off alone cannot serve both the step and the single toggle of a
+  light-load event, so COMP2's release was made fast instead. The timer left sense_core for a new
+  top-level cell, boost_timer, which is restarted by every edge of clk_arb. It adds about 1 uA to
+  COMP2's tail for about 0.9 us after every toggle, and its hold-off ramp sets expired. The arbiter
+  now toggles again on each rising edge of expired while pfm_event is high, so the retrigger rate
+  follows the hold-off and not the ring's phase. The ring retrigger stays as a fallback. The
+  boost_timer block bench gives, at tt, ss_cold and ff_hot, 1.01, 1.09 and 0.87 uA of boost and
+  1.6, 1.3 and 2.9 pC from V_OUT a toggle, with 31 to 43 nA of standing current.
+- **A 2 uA boost jammed COMP2 high.** With I_ADP near 1.5 uA after some microseconds of fast
+  toggles, 2 uA more took the tail past 3 uA. The first-stage mirrors (W/L 1/30) then need more
+  V_GS than V_OUT leaves, and COMP2 stayed high with V_OUT at 1.04 V in a shortened load-step
+  deck (tt, 2.9 V), so the retrigger pumped V_OUT up. The comp2_delay bench at tt gives a release
+  of 101 ns at 2 uA of tail and 129 ns at 3 uA, against 138 ns at 1 uA. The boost is now 1 uA.
+- **The boost and hold-off spread four times over the corners.** A boost reference through rhigh
+  from V_OUT or from VIN, and an RC hold-off ramp through rhigh, all follow rhigh's wcs and bcs
+  sheet (1,700 and 1,020 Ohm/sq) and its temperature coefficient. In the boost_timer bench the
+  hold-off came to 300, 162 and 70 ns (ss_cold, tt, ff_hot), or 830, 425 and 199 ns, while COMP2's
+  release tracks its tail current. Both now come from a local line, a 20 I_B copy of IBIAS into
+  its own diode (0.5 pF to V_OUT), so they follow I_B. The hold-off ramps meet inverters that
+  switch near V_OUT/2. The block bench now gives a first hold-off of 391 to 454 ns and 232 to
+  279 ns within a burst.
+- **Every light-load event gave two toggles.** COMP2 released about 0.28 us after a light-load
+  toggle, because its first release starts from the floor, and a 0.28 us hold-off let expired
+  retrigger just before it (loadstep, tt, 0.19 to 0.3 us from toggle to retrigger). A burst
+  detector in boost_timer now lengthens the first hold-off after an idle boost and keeps the
+  short one within a burst.
+- **No operating point with boost_timer in the circuit.** The boost's source node and the
+  running ramps sit at V_OUT with their sources off, and gmin and source stepping failed. The
+  steady-state pass sets them with ``.nodeset`` at V_OUT (benches/common/steady.spice).
+- **"Timestep too small" at 203 us in the light window (loadstep, ff_hot, 2.9 V).** ngspice gave
+  no node. An ASCII dump of every vector up to the stop showed boost_timer's boost node falling
+  from 0.87 to 0.68 V while ramp 2 crossed the NOR threshold at about 1 V/us, and nothing else in
+  the converter moving. The output switch and the local line closed a loop back onto the ramp
+  current in that crossing. A keeper on the boost ramp, gated by boost, now makes the NOR snap.
+  The stop reported under R3-4, at COMP1's edge with V_OUT falling slowly at 10 uA, was not
+  reproduced on the landed circuit. Two stops remain open at ff_hot. The start-up stops at
+  56.5 us, where the dump shows only the ring moving (n3 rising from 0.18 to 2.16 V and the
+  edge chain's s1 starting to fall), the place of the earlier slow-edge stops. The ring_switch
+  deck stops 2.5 us after its fourth request with trouble named at IBIAS while the fast ring runs. The three stops we met while building this path (above and
+  under Start-up path) each sat at a node that a slow analog edge crossed inside a loop, and each
+  went away with the circuit change named there, with no change of tolerance.
+- **Run cost after the fix.** The load step takes 62,000 to 105,000 time points, 66 to 148 stage
+  toggles and 5.0 to 9.1 CPU minutes (loadstep, tt, ss_cold and ff_hot at 3.3 V, tt and ss_cold
+  at 2.9 V), against 17.6 to 26 before, because the 40 us hold no longer relaxes between RING and
+  a stalled PFM. Its ``minutes`` key is now 20. The start-up at tt took 36.7 CPU minutes with
+  821 toggles (533 points a toggle). About 700 of those toggles fall between 70 and 130 us, where
+  COMP2 stays high with V_OUT at 1.17 V (see the start-up row in signoff/pending), so the start-up
+  stays over the 25 minutes until that is fixed. At ss_cold it settles in 120.5 us with 285
+  toggles in 15.5 CPU minutes. A first ss_cold start-up, before the boost keeper, stopped with
+  timestep too small at 150 us.
+- **Load-step rows, attempt by attempt.** All figures are schematic runs of the loadstep bench.
+
+  - First attempt, 1 uA boost and a single 0.28 us hold-off: at tt the lowest window mean was
+    0.999 V (2.9 V) and 1.007 V (3.3 V), the ripple 52 and 45 mV and the lowest V_OUT after the
+    step 0.932 and 0.909 V. The highest window mean at 3.3 V was 1.073 V, with 2.2 and 2.5 toggles
+    per COMP2 event in the light windows.
+  - Second attempt, burst-dependent hold-off: light-load events now give one toggle each (tt,
+    3.3 V, events at 164, 220, 275 and 518 us). The 3.3 V light window still reads 1.073 V at tt
+    and 1.057 V at ss_cold, from a COMP2 event at V_OUT 1.03 V some microseconds after the step
+    back and from the events at the start of the measured pass. At ss_cold 2.9 V and ff_hot 3.3 V
+    every load-step row was met (ripple 62 and 143 mV, lowest V_OUT 0.935 and 0.899 V).
+  - Third attempt, keeper on the boost ramp: ff_hot 2.9 V runs through and meets every load-step
+    row (0.995 to 1.015 V, 59 mV, lowest V_OUT 0.922 V). At tt this version gives 1.000 to
+    1.014 V, 62 mV and 0.934 V at 2.9 V (1.22 toggles per event), and 1.007 to 1.074 V, 45 mV and
+    0.909 V at 3.3 V, so the 3.3 V light window still misses. The ss_cold runs were not repeated.
+
+  At tt and VIN 3.0 V the efficiency bench gives 61.3 % at 10 uA and 65.5 % at 100 uA with a mean
+  of 1.005 V at 10 uA, and the noload bench 160 nA. The boost's 1.4 to 2.9 pC a toggle from V_OUT
+  and COMP1's larger stages account for the change from 64.6 % and 118 nA.
+
