@@ -41,12 +41,43 @@ Sense path
   node close to V_OUT. The source and its copy went from W/L 2 to W/L 4, which gave -9.9 %.
 - **The 10 kHz LCM bench ran far too long.** ngspice limits its step to the ``.tran`` step, so the
   bench takes ``period/400``.
-- **The monitor's overshoot after a V_REF2 step is 114 to 2,200 %.** This is not ringing (X itself
-  overshoots only 0.3 to 8 %). The step puts C_S times 10 mV of extra charge through the source
-  PMOS, and the copy passes it on to I_ADP. Halving C_S roughly halved (overshoot + 100 %), and
-  four times the Miller capacitance moved it only from 583 to 565 %. To reach 20 % the loop would
-  have to cross below f C_L / C_S, which needs some 450 to 580 pF of compensation. The row stays
-  open with its best figure.
+- **The monitor's I_ADP overshot 114 to 2,452 % after a V_REF2 step, and rippled 74 % at
+  10 kHz.** The continuous-time loop around the source crossed near f at low rates, because the
+  OTA's fixed floor set its bandwidth, and every loop that settles in a few cycles passes the
+  C_S times 10 mV of the step through the source's copy. With C_S = 20 C_L the I_ADP overshoot
+  is about C_S / (C_L f tau), so the loop must take 100 cycles or more at every rate, which a
+  continuous-time OTA can only do with femtoamp currents at 10 kHz. The source is now driven by
+  a switched-capacitor integrator: once a cycle C_I (X - V_REF2) moves onto C_F, the OTA holds
+  vn, and vi sets the source current through an hv NMOS and a diode from V_OUT. The loop's gain
+  a cycle is set by C_I / C_F (10 fF / 4.17 pF) and does not depend on f.
+- **A bang-bang slew boost on the source diode made the loop relax.** The first cut added a fixed
+  current to the diode while a comparator saw X 45 mV low. The boost overshot X by 100 mV, the
+  integrator took that as a positive error, and after a few hundred cycles the boost carried the
+  load in bursts (lcm bench, schematic, tt, 10 kHz: error +20 %, ripple 62 %, overshoot 664 %).
+  The boost is now proportional and current-mode: the excess of the comparator's X side over its
+  reference side leaves through an hv diode, and two hv copies 400 times larger feed X and iadp
+  equally, so it adds no error to I_ADP and fades out as the integrator takes over.
+- **The integrator had no operating point.** Its plates and vn connect only through switches that
+  are off while both phases are low and through hv gates, which draw no current in the kit's
+  models, so Newton failed and the pseudo-transient start left X at V_OUT. The lcm and slew
+  benches tie the plates and vn for the first nanosecond only and add rshunt = 1e13 Ohm, without
+  which the operating point also fails at ss_cold. The whole-converter benches will need the
+  same, and their start must set vi as they now set the source gate.
+- **A V_REF2 step went straight to vi.** With the OTA's reference on V_REF2 the virtual ground
+  followed the step, vi followed vn through C_F, and X jumped 53 mV for a 10 mV step (lcm bench,
+  schematic, tt, 10 kHz: overshoot 628 %). The OTA's reference is now vcm, a ground-referred
+  diode level, and the plates swap between X and V_REF2 and between vcm and vn, so the charge
+  a cycle is C_I (X - V_REF2) whatever vcm is.
+- **vi rang and the loop ran away at 5 MHz.** The OTA closes around C_F as a follower, and with
+  only 24 fF on vi it rang near 15 MHz against its mirror pole once the tail copy of I_ADP made it
+  fast. vi now has 1 pF to ground. The OTA's pair went into triode at the same time, because the
+  NMOS loads of W/L 1/30 needed 0.64 V at 0.25 uA. They are now W/L 1/10, the pair is hv with W/L
+  20, and the tail copy is a quarter of the source, so the OTA absorbs each charge packet within a
+  few percent of a cycle.
+- **The loop was three to six times faster at 1 and 5 MHz than at 10 kHz.** The plate charges went
+  into vcm, whose diode has about 15 MOhm, so at 5 MHz vcm, and with it vn and vi, moved by 0.75 of
+  the error within a few cycles. That proportional path gave 34 % overshoot at 5 MHz (tt). The
+  plates now swap to vcs, a matched diode level that the OTA does not see.
 
 Start-up path
 -------------
