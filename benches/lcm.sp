@@ -8,7 +8,7 @@ LCM accuracy and step response of the sense core at one clock rate
 .param dead={10n + 0.02/fclk}
 .param tedge=5n
 .param nsettle=150
-.param nstep=800
+.param nstep=1200
 .param tstep={nsettle/fclk}
 .param tstop={(nsettle+nstep)/fclk}
 
