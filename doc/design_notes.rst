@@ -70,14 +70,24 @@ Sense path
   a cycle is C_I (X - V_REF2) whatever vcm is.
 - **vi rang and the loop ran away at 5 MHz.** The OTA closes around C_F as a follower, and with
   only 24 fF on vi it rang near 15 MHz against its mirror pole once the tail copy of I_ADP made it
-  fast. vi now has 1 pF to ground. The OTA's pair went into triode at the same time, because the
-  NMOS loads of W/L 1/30 needed 0.64 V at 0.25 uA. They are now W/L 1/10, the pair is hv with W/L
-  20, and the tail copy is a quarter of the source, so the OTA absorbs each charge packet within a
-  few percent of a cycle.
+  fast. vi now has 1 pF to ground. By hand the pair also had too little headroom, since NMOS loads
+  of W/L 1/30 need about 0.64 V at 0.25 uA. The loads are now W/L 1/10, the pair is hv with W/L 20,
+  and the tail copy is a quarter of the source. At 5 MHz (schematic, tt) the in-cycle ringing is
+  gone and the ripple is 2.8 %.
 - **The loop was three to six times faster at 1 and 5 MHz than at 10 kHz.** The plate charges went
-  into vcm, whose diode has about 15 MOhm, so at 5 MHz vcm, and with it vn and vi, moved by 0.75 of
-  the error within a few cycles. That proportional path gave 34 % overshoot at 5 MHz (tt). The
+  into vcm, whose diode has about 15 MOhm, so at 5 MHz vcm, and with it vn and vi, moved by about 0.75
+  of the error (by hand) within a few cycles. That proportional path gave 34 % overshoot at 5 MHz (tt). The
   plates now swap to vcs, a matched diode level that the OTA does not see.
+- **The lcm bench could not see a slow response.** It ran 60 cycles after the step and took the
+  final value from the last quarter, so a loop settling in 100 cycles read an overshoot it does not
+  have, and a late peak went unseen. The bench now runs 1,200 cycles after the step, the measurement
+  prints the rise (63 %) and settling (within 20 % of the step, the overshoot limit) cycles, and it
+  fails when the run is shorter than five settling times. An 800-cycle run at 5 MHz (schematic, tt)
+  settled in 174 cycles and failed that check, which is why the run is 1,200 cycles.
+- **I_ADP ripple at 10 kHz is a 1 ns spike.** At tt the 25 % peak-to-peak is a 1.8 nA dip of about
+  1 ns at each phase edge, while the source gate moves 0.4 mV. The gate is kicked most likely by
+  the retrigger timer's reset through its copies' gate-drain capacitance, and the copy passes the
+  edge on through its own. The cycle mean does not move.
 
 Start-up path
 -------------
