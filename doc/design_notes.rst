@@ -56,7 +56,9 @@ Sense path
   load in bursts (lcm bench, schematic, tt, 10 kHz: error +20 %, ripple 62 %, overshoot 664 %).
   The boost is now proportional and current-mode: the excess of the comparator's X side over its
   reference side leaves through an hv diode, and two hv copies 400 times larger feed X and iadp
-  equally, so it adds no error to I_ADP and fades out as the integrator takes over.
+  equally, so it adds no error to I_ADP and fades out as the integrator takes over. After a step of
+  the clock from 33 kHz to 2.8 MHz, I_ADP reaches 67 % of its value 400 us later within the 40 us
+  hold (LCM slew block bench, schematic, tt and ss_cold).
 - **The integrator had no operating point.** Its plates and vn connect only through switches that
   are off while both phases are low and through hv gates, which draw no current in the kit's
   models, so Newton failed and the pseudo-transient start left X at V_OUT. The lcm and slew
