@@ -1,12 +1,14 @@
 LCM accuracy and step response of the sense core at one clock rate
 .include $ROOT/circuits/sense_core.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e13
+* rshunt gives the switched-capacitor nodes a DC path, without which the operating point fails at
+* ss_cold. At 0.1 pS it moves under 0.1 fC a cycle into vn at 10 kHz.
 .param fclk=1e6
 .param period={1/fclk}
 .param dead={10n + 0.02/fclk}
 .param tedge=5n
-.param nsettle=40
-.param nstep=60
+.param nsettle=150
+.param nstep=1200
 .param tstep={nsettle/fclk}
 .param tstop={(nsettle+nstep)/fclk}
 
@@ -49,6 +51,17 @@ XNE expired_b expired 0 0 sg13_hv_nmos w=0.3u l=0.45u
 * The operating point sees the switched load as its mean current, drawn from X by a source that turns
 * off after 1 ns, so the loop starts near its steady state at every clock rate.
 IINIT xdut.xlcm.x 0 PWL(0 {fclk*2.5p*0.3} 1n 0)
+* The integrator's nodes sa, sb and vn have no DC path while both phases are low. For the operating
+* point only, the plates are tied to X and vcs and vn is held at vcm + X - V_REF2, so the OTA
+* sets vi for that mean current.
+BTIEN xdut.xlcm.vn 0 I=(v(xdut.xlcm.vn)-v(xdut.xlcm.vcm)-v(xdut.xlcm.x)+v(VREF2))*1m*(time < 1n ? 1 : 0)
+BTIEA xdut.xlcm.sa xdut.xlcm.x I=(v(xdut.xlcm.sa)-v(xdut.xlcm.x))*1m*(time < 1n ? 1 : 0)
+BTIEB xdut.xlcm.sb xdut.xlcm.vcs I=(v(xdut.xlcm.sb)-v(xdut.xlcm.vcs))*1m*(time < 1n ? 1 : 0)
+* The source's V_SG guess is 0.32 V at 180 nA and 90 mV a decade at tt, as in the whole-converter
+* start, and only steers Newton.
+.param vsg_guess={0.32 + 1.7*(1.0 - vcore) + 0.09*log10(fclk*0.75p/180n)}
+.nodeset v(xdut.xlcm.x)=0.3 v(xdut.xlcm.sa)=0.3 v(xdut.gate)={vcore - vsg_guess}
++ v(xdut.xlcm.vi)={0.31 + 0.08*log10(fclk/1e4)} v(xdut.xlcm.vcm)=0.15 v(xdut.xlcm.vn)=0.15 v(xdut.xlcm.sb)=0.15
 
 * C_L CALIBRATION
 * A copy of C_L is driven by one 1 V triangle, and C = charge / voltage in the measurement.
@@ -60,15 +73,17 @@ XCAL cal 0 cap_cmim w=40.8u l=40.8u
 .control
 set wr_singlescale
 set wr_vecnames
-save i(VAMM) v(g1) v(VREF2) v(cal) i(VCAL) v(xdut.xlcm.x) v(xdut.gate)
+save i(VAMM) v(g1) v(ref2_src) v(cal) i(VCAL) v(xdut.xlcm.x) v(xdut.gate) v(xdut.xlcm.vi) v(xdut.xlcm.bo)
 run
 let iadp = i(VAMM)
 let g1 = v(g1)
-let ref2 = v(VREF2)
+let ref2 = v(ref2_src)
 let cal_v = v(cal)
 let cal_i = -i(VCAL)
 let x = v(xdut.xlcm.x)
 let gate = v(xdut.gate)
-wrdata lcm.txt iadp g1 ref2 cal_v cal_i x gate
+let vi = v(xdut.xlcm.vi)
+let boost = v(xdut.xlcm.bo)
+wrdata lcm.txt iadp g1 ref2 cal_v cal_i x gate vi boost
 .endc
 .end
