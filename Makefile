@@ -6,15 +6,27 @@ CONFIG := signoff/saiflux.toml
 CORNER ?= tt
 CROSSINGS := ss_hot ff_hot_low ss_cold_bcs ff_hot_wcs
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+KLAYOUT ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SENSE_CORE_GDS := build/gds/sense_core.gds
 
 include rtl/cosim.mk
 
-.PHONY: all sim test measure-test signoff blocks crossings clean
+.PHONY: all sim test measure-test signoff layout layout-plot blocks crossings clean
 
 all: cosim
 
+# LAYOUT
+layout: $(SENSE_CORE_GDS)
+
+$(SENSE_CORE_GDS): layout/sense_core.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/sense_core.py
+
+layout-plot: $(SENSE_CORE_GDS)
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
+
 # WHOLE CIRCUIT AT ONE CORNER
-sim: cosim
+sim: cosim $(SENSE_CORE_GDS)
 	for bench in efficiency loadstep startup noload; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -25,7 +37,8 @@ test: cosim measure-test signoff
 measure-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim $(SENSE_CORE_GDS)
+	$(SIGNOFF) run signoff/sense_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # BLOCK BENCHES

@@ -29,12 +29,10 @@ CTAP tap_a 0 10p
 * The monitor is idle, with both phases low, and a 75 nA source stands in for I_ADP at 100 kHz.
 VG1 g1 0 0
 VG2 g2 0 0
-XDUT VOUT 0 VREF1 VREF2 tap_a pb_lv g1 g2 iadp tail pfm_event expired sense_core
+XDUT VOUT 0 VREF1 VREF2 tap_a pb_lv g1 g2 iadp tail pfm_event sense_core
 VAMM iadp tail 0
 ITAIL VOUT tail 75n
 CEVENT pfm_event 0 10f
-XPE expired_b expired VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u  $ inverter as the load on expired
-XNE expired_b expired 0 0 sg13_hv_nmos w=0.3u l=0.45u
 
 .control
 save v(tap_a) v(VREF1) v(pfm_event)

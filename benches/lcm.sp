@@ -39,11 +39,9 @@ RG2 g2_src g2 1k
 
 * DEVICE UNDER TEST
 * VAMM is the ammeter between the monitor's output and the comparator's tail.
-XDUT VOUT 0 VREF1 VREF2 tap_a pb_lv g1 g2 iadp tail pfm_event expired sense_core
+XDUT VOUT 0 VREF1 VREF2 tap_a pb_lv g1 g2 iadp tail pfm_event sense_core
 VAMM iadp tail 0
 CEVENT pfm_event 0 10f
-XPE expired_b expired VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u  $ inverter as the load on expired
-XNE expired_b expired 0 0 sg13_hv_nmos w=0.3u l=0.45u
 
 * START AT THE OPERATING POINT
 * The operating point sees the switched load as its mean current, drawn from X by a source that turns

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -77,6 +78,53 @@ def print_cost(folder):
     print(f"cpu_min = {float(seconds[0]) / 60:.2f}")
 
 
+def subcircuits(netlist):
+    """Each subcircuit's ports and instance lines (name, nodes, cell), continuation lines joined."""
+    lines = re.sub(r"\n\+", " ", netlist).split("\n")
+    cells, current = {}, None
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = cells[words[1].lower()] = {"ports": [w.lower() for w in words[2:] if "=" not in w],
+                                                 "instances": []}
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            nodes = [w.lower() for w in words[1:] if "=" not in w]
+            current["instances"].append((keyword, nodes[:-1], nodes[-1]))
+    return cells
+
+
+def plates(cells, cell="sense_core", path="", names=None):
+    """Every cap_cmim below CELL, with its top plate's net and the node behind its series resistor."""
+    names = names or {}
+    found = []
+    for instance, nodes, kind in cells[cell]["instances"]:
+        nets = [names.get(node, path + node) for node in nodes]
+        if kind == "cap_cmim":
+            found.append((nets[0], f"{path}{instance}.1"))
+        elif kind in cells:
+            inner = dict(zip(cells[kind]["ports"], nets))
+            found += plates(cells, kind, f"{path}{instance}.", inner)
+    return found
+
+
+def plate_conditions(netlist):
+    """The .ic lines that start X at V_REF2 and the source gate at gate_start, with their capacitors' plates."""
+    found = plates(subcircuits(netlist))
+    x_net = Counter(net for net, _ in found).most_common(1)[0][0]  # C_S, six units
+    lines = []
+    for net, value in ((x_net, "0.3"), ("gate", "{gate_start}")):
+        nodes = [net] + [inner for top, inner in found if top == net]
+        if len(nodes) < 3:
+            raise SystemExit(f"start conditions: {net} has {len(nodes) - 1} capacitors in sense_core")
+        lines.append(".ic " + " ".join(f"v(xdut.xsense.{node})={value}" for node in nodes))
+    return lines
+
+
 def main(bench):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "whole" / bench))
     folder.mkdir(parents=True, exist_ok=True)
@@ -91,6 +139,7 @@ def main(bench):
                            ".control", "tran 1p 2p", "wrnodev steady.ic", ".endc", ".end"])
         ngspice(steady, folder, "steady")
         initial = [".include steady.ic"] + inline(ROOT / "benches/common/start.spice", (ROOT,))
+        initial += plate_conditions(cells)
     ngspice("\n".join(start + [circuit] + initial + [control, ".end"]), folder, "run")
     print_cost(folder)
     figures = subprocess.run([sys.executable, "-m", "measure.pfm", bench, str(folder), *sys.argv[2:]], cwd=ROOT,

@@ -30,7 +30,6 @@ XM14 iadp pb_lv VOUT VOUT sg13_lv_pmos w=1u l=8u
 * the crossover follows f over the whole clock range.
 XM15 comp gate VOUT VOUT sg13_lv_pmos w=0.5u l=5u  $ W/L 1/20 of XM11
 XCC gate comp cap_cmim w=74.5u l=74.5u  $ 8.33 pF
-CCB comp VSS 47f  $ bottom plate of XCC
 
 * SWITCHED LOAD
 XS1 x g1 top VSS sg13_hv_nmos w=1u l=0.45u  $ hv, lv leakage at ff_hot equals I_ADP at 10 kHz
@@ -45,8 +44,6 @@ XCS4 x VSS cap_cmim w=74.5u l=74.5u
 XCS5 x VSS cap_cmim w=74.5u l=74.5u
 XCS6 x VSS cap_cmim w=74.5u l=74.5u
 
-CX x VSS 20f  $ wire
-CG gate VSS 10f  $ wire
 * V_OUT slews at 90 mV/us after a load step, so the gate is held to V_OUT, or the
 * source's V_SG and I_ADP collapse while COMP2 needs them most.
 XCGV gate VOUT cap_cmim w=26u l=26u  $ 1 pF

@@ -13,7 +13,7 @@ Xdown_ring VOUT VSS clk_ring clk_ring_lv level_down
 Xdown_range VOUT VSS in_range in_range_lv level_down
 
 * SENSE CORE
-Xsense VOUT VSS VREF1 VREF2 tap_a pb_lv g1 g2 iadp iadp pfm_event expired sense_core
+Xsense VOUT VSS VREF1 VREF2 tap_a pb_lv g1 g2 iadp iadp pfm_event sense_core
 
 * CLOCK ARBITER
 Xarbiter VOUT VSS clk_ring_lv in_range_lv pfm_event clk_arb ring_fast clk_sel expired arbiter

@@ -1,15 +1,9 @@
 * sense_core: COMP2 and the load-current monitor, the drawn cell
 .include comp2.spice
 .include lcm.spice
-.include retrigger_timer.spice
 
-.subckt sense_core VOUT VSS VREF1 VREF2 tap_a pb_lv g1 g2 iadp tail pfm_event expired
+.subckt sense_core VOUT VSS VREF1 VREF2 tap_a pb_lv g1 g2 iadp tail pfm_event
 * pfm_event is high while tap_a is below VREF1
 Xcomp2 VOUT VSS VREF1 tap_a tail pb_lv pfm_event comp2
 Xlcm VOUT VSS VREF2 g1 g2 pb_lv iadp gate lcm
-Xtimer VOUT VSS g1 g2 pb_lv gate expired retrigger_timer
-Ctail tail VSS 5f  $ wire
-Ciadp iadp VSS 5f  $ wire
-Cevent pfm_event VSS 10f  $ wire
-Cexpired expired VSS 10f  $ wire
 .ends sense_core

@@ -8,8 +8,5 @@
 .param vsg_start={0.32 + 1.7*(1.0 - vcore) + 0.09*log10(iload_start/1e-5)}
 .param gate_start={vset - vsg_start}
 * The plates behind each cap_cmim's series resistor are set with their nodes, or the
-* capacitors would pull X and the gate straight back.
-.ic v(xdut.xsense.xlcm.x)=0.3 v(xdut.xsense.xlcm.xcs1.1)=0.3 v(xdut.xsense.xlcm.xcs2.1)=0.3
-+ v(xdut.xsense.xlcm.xcs3.1)=0.3 v(xdut.xsense.xlcm.xcs4.1)=0.3 v(xdut.xsense.xlcm.xcs5.1)=0.3
-+ v(xdut.xsense.xlcm.xcs6.1)=0.3
-.ic v(xdut.xsense.gate)={gate_start} v(xdut.xsense.xlcm.xcc.1)={gate_start} v(xdut.xsense.xlcm.xcgv.1)={gate_start}
+* capacitors would pull X and the gate straight back. benches/whole.py writes those .ic lines
+* from the netlist in use, since the extracted core names X and its capacitors differently.

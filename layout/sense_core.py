@@ -1,0 +1,397 @@
+import os
+import pya
+
+# LAYERS
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
+    "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0),
+    "TV1": (125, 0), "TM1": (126, 0),
+    "M1pin": (8, 2), "M3pin": (30, 2),
+}
+METALS = ["M1", "M2", "M3", "M4", "M5"]
+CUTS = ["V1", "V2", "V3", "V4"]
+SPACE = {"M1": 0.18, "M2": 0.21, "M3": 0.21, "M4": 0.21, "M5": 0.21, "TM1": 1.64}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("sense_core")
+layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+wires = []  # (metal, box, net) for the short check at the end
+
+
+def box(name, x1, y1, x2, y2, net=None):
+    shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(layer[name]).insert(shape)
+    if net is not None:
+        wires.append((name, shape, net))
+
+
+def stack(x, y, low, high, net):
+    first, last = METALS.index(low), METALS.index(high)
+    for k in range(first, last + 1):
+        box(METALS[k], x - 0.195, y - 0.195, x + 0.195, y + 0.195, net)
+    for k in range(first, last):
+        box(CUTS[k], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def label(metal, x, y, text):
+    pin = metal + "pin"
+    top.shapes(layer[pin]).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    top.shapes(layer[pin]).insert(pya.DText(text, pya.DTrans(x, y)))
+
+
+def pcell(name, params, trans):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"sense_core.py: no PCell {name} in SG13_dev (KLAYOUT_PATH?)")
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return cell
+
+
+def extent(cell, name):
+    boxes = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) != LAYERS[name]:
+            continue
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            if shapes.shape().is_box() or shapes.shape().is_polygon():
+                b = shapes.shape().bbox().transformed(shapes.trans()).to_dtype(layout.dbu)
+                boxes.append((b.left, b.bottom, b.right, b.top))
+            shapes.next()
+    return sorted(set(boxes))
+
+
+# TRANSISTORS
+# The kit's MOS PCells leave the gate uncontacted. Each device gets a contacted poly bar above
+# its fingers (Metal1), a source bar below (Metal1) and a drain bar across the middle (Metal2),
+# and its pins are via points on those bars. A dummy has every strip and its gate on the rail.
+class Mos:
+    def __init__(self, kind, w, l, ng, x, y, nets, mirror=False, rail=-1.5, gate_at=-0.9,
+                 drain_out=False):
+        self.x, self.y, self.sign = x, y, -1 if mirror else 1
+        self.nets = nets
+        trans = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, x, y)
+        cell = pcell(kind, {"w": w + "u", "l": l + "u", "ng": str(ng)}, trans)
+        active = extent(cell, "Activ")
+        self.right = max(b[2] for b in active)
+        poly = [b for b in extent(cell, "GatPoly")]
+        fingers = sorted({(b[0], b[2]) for b in poly})
+        poly_top = max(b[3] for b in poly)
+        strips = sorted({(b[0], b[2]) for b in extent(cell, "M1")})
+        strip_boxes = extent(cell, "M1")
+        m1_bottom = min(b[1] for b in strip_boxes)
+        m1_top = max(b[3] for b in strip_boxes)
+        dummy = set(nets.values()) == {nets["s"]} and nets["s"] in ("VOUT", "VSS")
+
+        # gate bar
+        centres = [(a + b) / 2 for a, b in fingers]
+        bar_left = min(min(a, c - 0.15) for (a, b), c in zip(fingers, centres))
+        bar_right = max(max(b, c + 0.15) for (a, b), c in zip(fingers, centres))
+        self.local("GatPoly", bar_left, poly_top, bar_right, poly_top + 0.40)
+        for c in centres:
+            self.local("Cont", c - 0.08, poly_top + 0.17, c + 0.08, poly_top + 0.33)
+        self.gate = (gate_at, poly_top + 0.25)
+        self.local("M1", gate_at - 0.195, poly_top + 0.12, centres[-1] + 0.13, poly_top + 0.38,
+                   nets["g"])
+
+        if dummy:
+            for a, b in strips:
+                self.local("M1", a, rail - 0.3, b, m1_bottom, nets["s"])
+            self.local("M1", gate_at - 0.2, rail - 0.3, gate_at + 0.2, poly_top + 0.38, nets["g"])
+            return
+
+        # source bar
+        sources, drains = strips[0::2], strips[1::2]
+        self.source = (self.right + 0.9, m1_bottom - 0.47)
+        for a, b in sources:
+            self.local("M1", a, m1_bottom - 0.60, b, m1_bottom, nets["s"])
+        self.local("M1", sources[0][0], m1_bottom - 0.60, self.source[0] + 0.2, m1_bottom - 0.34,
+                   nets["s"])
+        if nets["s"] in ("VOUT", "VSS"):
+            self.local("M1", self.source[0] - 0.2, rail - 0.3, self.source[0] + 0.2,
+                       m1_bottom - 0.34, nets["s"])
+
+        # drain bar
+        middle = (m1_bottom + m1_top) / 2
+        for a, b in drains:
+            c = (a + b) / 2
+            self.local("M1", c - 0.195, middle - 0.145, c + 0.195, middle + 0.145, nets["d"])
+            self.local("V1", c - 0.095, middle - 0.095, c + 0.095, middle + 0.095)
+        centre = (drains[len(drains) // 2][0] + drains[len(drains) // 2][1]) / 2
+        self.drain = (self.right + 1.6 if drain_out else centre, middle)
+        right = max(self.drain[0], (drains[-1][0] + drains[-1][1]) / 2)
+        self.local("M2", (drains[0][0] + drains[0][1]) / 2 - 0.145, middle - 0.15,
+                   right + 0.145, middle + 0.15, nets["d"])
+
+    def local(self, name, u1, v1, u2, v2, net=None):
+        box(name, self.x + u1, self.y + self.sign * v1, self.x + u2, self.y + self.sign * v2, net)
+
+    def pin(self, terminal):
+        u, v = {"g": self.gate, "s": self.source, "d": self.drain}[terminal]
+        return self.x + u, self.y + self.sign * v, "M2" if terminal == "d" else "M1"
+
+
+# ROWS AND CHANNELS
+VSS_RAIL = 0.0          # ptap strip, 0.78 um
+NMOS_Y = 2.5
+TRACK_Y = 5.6           # first track, 0.8 um pitch
+TRACK_METAL = "M3"      # crossed by Metal2 risers from below and Metal4 risers from above
+VOUT_RAIL = 25.5        # ntap strip, 1 um
+PMOS_Y = 28.0
+QUAD_TOP = PMOS_Y + 22.5   # upper cross-quad row, mirrored
+QUAD_RAIL = QUAD_TOP + 1.3
+CAP_Y = 63.0
+ROW_START = 12.0
+GAP = 4.0
+
+NETS = ["tail", "tap_a", "VREF1", "d1", "d2", "n2", "p1", "pfm_event", "lim", "hys", "pb_lv",
+        "lcm_tail", "gate", "ax", "av", "x", "VREF2", "pd", "iadp", "comp", "g1", "g2", "top"]
+track = {net: TRACK_Y + 0.8 * k for k, net in enumerate(NETS)}
+reach = {net: [] for net in NETS}
+
+
+def drop(net, device, terminal, riser):
+    x, y, low = device.pin(terminal)
+    assert device.nets[terminal] == net, (net, terminal)
+    stack(x, y, low, riser, net)
+    box(riser, x - 0.15, y, x + 0.15, track[net], net)
+    stack(x, track[net], *sorted([TRACK_METAL, riser], key=METALS.index), net)
+    reach[net].append(x)
+
+
+def connect(device, riser):
+    for terminal in ("g", "d", "s"):
+        net = device.nets[terminal]
+        if net in NETS:
+            drop(net, device, terminal, riser)
+
+
+class Row:
+    def __init__(self, kind, y, riser, rail):
+        self.kind, self.y, self.riser, self.rail = kind, y, riser, rail
+        self.x = ROW_START
+
+    def add(self, w, l, nets, ng=1, kind=None, **options):
+        device = Mos(kind or self.kind, w, l, ng, self.x + 1.3, self.y, nets, rail=self.rail,
+                     **options)
+        self.x = device.x + device.right + GAP - 1.3
+        if set(nets.values()) != {nets["s"]}:
+            connect(device, self.riser)
+        return device
+
+
+def mos_nets(d, g, s):
+    return {"d": d, "g": g, "s": s}
+
+
+pmos = Row("pmos", PMOS_Y, "M4", VOUT_RAIL + 1.0 - PMOS_Y)
+nmos = Row("nmos", NMOS_Y, "M2", VSS_RAIL + 1.0 - NMOS_Y)
+DUMMY_P = mos_nets("VOUT", "VOUT", "VOUT")
+DUMMY_N = mos_nets("VSS", "VSS", "VSS")
+
+
+# LOAD-CURRENT MONITOR
+# Drawn from the lcm schematic as committed. Source and copy, and the OTA pair, are split in
+# halves and placed ABBA between dummies.
+def draw_lcm():
+    pmos.add("2", "8", mos_nets("lcm_tail", "pb_lv", "VOUT"))  # XM1, XM2 OTA bias
+    pmos.add("1", "2", mos_nets("lcm_tail", "gate", "VOUT"))
+    pmos.add("2.5", "2", DUMMY_P)  # XM3, XM4 OTA pair
+    for net_d, net_g in (("ax", "x"), ("av", "VREF2"), ("av", "VREF2"), ("ax", "x")):
+        pmos.add("2.5", "2", mos_nets(net_d, net_g, "lcm_tail"))
+    pmos.add("2.5", "2", DUMMY_P)
+    pmos.add("2", "4", mos_nets("pd", "pd", "VOUT"))  # XM9, XM10
+    pmos.add("2", "4", mos_nets("gate", "pd", "VOUT"))
+    pmos.add("4", "2", DUMMY_P)  # XM11, XM12 source and copy
+    for net_d in ("x", "iadp", "iadp", "x"):
+        pmos.add("4", "2", mos_nets(net_d, "gate", "VOUT"))
+    pmos.add("4", "2", DUMMY_P)
+    pmos.add("1", "8", mos_nets("x", "pb_lv", "VOUT"))  # XM13, XM14 floor
+    pmos.add("1", "8", mos_nets("iadp", "pb_lv", "VOUT"))
+    pmos.add("0.5", "5", mos_nets("comp", "gate", "VOUT"))  # XM15 zero resistor
+
+    nmos.add("0.5", "15", mos_nets("ax", "ax", "VSS"))  # XM5 to XM8
+    nmos.add("0.5", "15", mos_nets("av", "av", "VSS"))
+    nmos.add("0.5", "15", mos_nets("gate", "ax", "VSS"))
+    nmos.add("0.5", "15", mos_nets("pd", "av", "VSS"))
+    nmos.add("1", "0.45", mos_nets("x", "g1", "top"), kind="nmosHV")  # XS1, XS2
+    nmos.add("1", "0.45", mos_nets("top", "g2", "VSS"), kind="nmosHV")
+
+
+# COMP2
+def draw_comp2():
+    pmos.add("10", "2", mos_nets("tail", "pb_lv", "VOUT"))  # XM0 tail
+
+    # XM1, XM2 input pair, cross-quad: A B over B A, dummies at both ends of both rows
+    pmos.x += 1.5
+    start = pmos.x
+    box("M1", start - 1.4, VOUT_RAIL + 0.5, start - 1.0, QUAD_RAIL + 0.5, "VOUT")  # upper ntap
+    pmos.add("10", "1", DUMMY_P)
+    pmos.add("20", "1", mos_nets("d1", "tap_a", "tail"), ng=2)
+    pmos.add("20", "1", mos_nets("d2", "VREF1", "tail"), ng=2)
+    pmos.add("10", "1", DUMMY_P)
+    upper = Row("pmos", QUAD_TOP, "M4", -(QUAD_RAIL - QUAD_TOP))
+    upper.x = start
+    upper.add("10", "1", DUMMY_P, mirror=True)
+    upper.add("20", "1", mos_nets("d2", "VREF1", "tail"), ng=2, mirror=True, gate_at=-1.6,
+              drain_out=True)
+    upper.add("20", "1", mos_nets("d1", "tap_a", "tail"), ng=2, mirror=True, gate_at=-1.6,
+              drain_out=True)
+    upper.add("10", "1", DUMMY_P, mirror=True)
+    pcell("ntap1", {"w": f"{pmos.x - start}u", "l": "1u"}, pya.DTrans(start, QUAD_RAIL))
+    box("M1", start, QUAD_RAIL, pmos.x, QUAD_RAIL + 1.0, "VOUT")
+
+    pmos.add("2", "2", mos_nets("p1", "p1", "VOUT"))  # XM7, XM8, XM8H mirror
+    pmos.add("1.85", "2", mos_nets("n2", "p1", "VOUT"))
+    pmos.add("0.3", "4", mos_nets("n2", "p1", "hys"))
+    pmos.add("0.5", "0.13", mos_nets("hys", "pfm_event", "VOUT"))  # XM14, XM9
+    pmos.add("0.5", "0.5", mos_nets("pfm_event", "n2", "VOUT"))
+
+    nmos.add("0.6", "18", DUMMY_N)  # XM3, XM4 loads
+    nmos.add("0.6", "18", mos_nets("d1", "d1", "VSS"))
+    nmos.add("0.6", "18", mos_nets("d2", "d2", "VSS"))
+    nmos.add("0.6", "18", DUMMY_N)
+    nmos.add("0.4", "12", mos_nets("n2", "d1", "VSS"))  # XM5, XM6, XM11, XM10
+    nmos.add("0.4", "12", mos_nets("p1", "d2", "VSS"))
+    nmos.add("0.15", "4.5", mos_nets("lim", "d2", "VSS"))
+    nmos.add("0.5", "0.45", mos_nets("pfm_event", "n2", "lim"), kind="nmosHV")
+
+
+draw_lcm()
+draw_comp2()
+right_edge = max(pmos.x, nmos.x)
+
+# TAPS AND RAILS
+pcell("ptap1", {"w": f"{right_edge}u", "l": "0.78u"}, pya.DTrans(0, VSS_RAIL))
+box("M1", 0, VSS_RAIL, right_edge, VSS_RAIL + 1.0, "VSS")
+pcell("ntap1", {"w": f"{pmos.x - 9.0}u", "l": "1u"}, pya.DTrans(9.0, VOUT_RAIL))
+box("M1", 9.0, VOUT_RAIL, pmos.x, VOUT_RAIL + 1.0, "VOUT")
+box("NWell", 8.5, VOUT_RAIL - 0.5, pmos.x + 0.5, QUAD_RAIL + 1.5)
+
+
+# CAPACITORS
+# Bottom plates (Metal5) sit on the quiet node of each capacitor: VSS for C_S and C_L, comp
+# for the Miller capacitor and VOUT for the gate capacitor. Tops are TopMetal1.
+PITCH = 80.0
+CAP_X = ROW_START
+S_UNIT = 74.5
+
+
+def cmim(side, x, y):
+    pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, pya.DTrans(x, y))
+
+
+cmim(S_UNIT, CAP_X, CAP_Y)                                  # XCC, gate over comp
+cmim(26, CAP_X + PITCH, CAP_Y)                              # XCGV, gate over VOUT
+cmim(40.8, CAP_X + PITCH, CAP_Y + 32.0)                     # XCL, top over VSS
+for column, row in ((2, 0), (3, 0), (0, 1), (1, 1), (2, 1), (3, 1)):
+    cmim(S_UNIT, CAP_X + column * PITCH, CAP_Y + row * PITCH)  # C_S
+
+# C_S plates joined across the gaps
+for column in range(3):
+    x = CAP_X + column * PITCH + S_UNIT
+    box("TM1", x - 1, CAP_Y + PITCH + 30, x + PITCH - S_UNIT + 1, CAP_Y + PITCH + 44)
+    box("M5", x, CAP_Y + PITCH + 10, x + PITCH - S_UNIT, CAP_Y + PITCH + 24)
+x = CAP_X + 2 * PITCH + S_UNIT
+box("TM1", x - 1, CAP_Y + 30, x + PITCH - S_UNIT + 1, CAP_Y + 44)
+box("M5", x, CAP_Y + 10, x + PITCH - S_UNIT, CAP_Y + 24)
+for column in (2, 3):
+    x = CAP_X + column * PITCH
+    box("TM1", x + 30, CAP_Y + S_UNIT - 1, x + 44, CAP_Y + PITCH + 1)
+    box("M5", x + 10, CAP_Y + S_UNIT, x + 24, CAP_Y + PITCH)
+# XCL bottom to C_S, XCGV top to XCC top
+x = CAP_X + PITCH
+box("M5", x + 40.8, CAP_Y + 42, x + PITCH, CAP_Y + 56)
+box("M5", x + 10, CAP_Y + 32 + 40.8, x + 24, CAP_Y + PITCH)
+box("TM1", CAP_X + S_UNIT - 1, CAP_Y + 5, x + 1, CAP_Y + 19)
+
+# CAPACITOR NETS
+# Each plate net leaves its capacitor downwards into a channel of Metal3 tracks above the
+# transistors, and reaches its Metal2 track or rail down a Metal4 column at the left edge.
+CHANNEL_Y = {"VSS": 55.0, "VOUT": 56.0, "gate": 57.0, "comp": 58.0, "top": 59.0, "x": 60.0}
+COLUMN_X = {"VSS": 1.0, "VOUT": 2.0, "gate": 3.0, "comp": 4.0, "top": 5.0, "x": 6.0}
+EXITS = [  # net, plate, x of the exit, lower edge of its capacitor
+    ("gate", "TM1", CAP_X + 4.0, CAP_Y),
+    ("comp", "M5", CAP_X + 12.0, CAP_Y),
+    ("VOUT", "M5", CAP_X + PITCH + 13.0, CAP_Y),
+    ("top", "TM1", CAP_X + PITCH + 34.0, CAP_Y + 32.0),
+    ("x", "TM1", CAP_X + 2 * PITCH + 4.0, CAP_Y),
+    ("VSS", "M5", CAP_X + 2 * PITCH + 14.0, CAP_Y),
+]
+for net, plate, x, edge in EXITS:
+    y = CHANNEL_Y[net]
+    if plate == "TM1":
+        box("TM1", x - 1.0, y - 0.7, x + 1.0, edge + 1.0, net)
+        box("M5", x - 0.5, y - 0.5, x + 0.5, y + 0.5, net)
+        box("TV1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    else:
+        box("M5", x - 0.5, y - 0.5, x + 0.5, edge, net)
+    box("V4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    stack(x, y, "M3", "M4", net)
+    column = COLUMN_X[net]
+    box("M3", column - 0.15, y - 0.15, x, y + 0.15, net)
+    stack(column, y, "M3", "M4", net)
+    if net == "VSS":
+        box("M4", column - 0.15, VSS_RAIL + 0.5, column + 0.15, y, net)
+        stack(column, VSS_RAIL + 0.5, "M1", "M4", net)
+    elif net == "VOUT":
+        box("M4", column - 0.15, VOUT_RAIL + 0.5, column + 0.15, y, net)
+        stack(column, VOUT_RAIL + 0.5, "M1", "M4", net)
+        box("M1", column, VOUT_RAIL + 0.3, 9.5, VOUT_RAIL + 0.7, net)
+    else:
+        box("M4", column - 0.15, track[net], column + 0.15, y, net)
+        stack(column, track[net], TRACK_METAL, "M4", net)
+        reach[net].append(column)
+
+# TRACKS
+for net in NETS:
+    if reach[net]:
+        y = track[net]
+        box(TRACK_METAL, min(reach[net]) - 0.195, y - 0.15, max(reach[net]) + 0.195, y + 0.15,
+            net)
+
+# PORTS
+for net in ("tap_a", "VREF1", "VREF2", "pb_lv", "g1", "g2", "iadp", "tail", "pfm_event"):
+    label(TRACK_METAL, min(reach[net]), track[net], net)
+label("M1", ROW_START, VSS_RAIL + 0.5, "VSS")
+label("M1", 9.5, VOUT_RAIL + 0.5, "VOUT")
+
+
+# SHORT CHECK
+# Different nets drawn here must keep the metal spacing, which catches a crossed track before
+# DRC and LVS are run.
+def short_check():
+    regions = {}
+    for metal, shape, net in wires:
+        key = (metal, net)
+        regions.setdefault(key, pya.Region())
+        regions[key].insert(pya.Box.from_dbox(shape.transformed(pya.DCplxTrans(1 / layout.dbu))))
+    faults = []
+    keys = sorted(regions)
+    for i, (metal_a, net_a) in enumerate(keys):
+        for metal_b, net_b in keys[i + 1:]:
+            if metal_a != metal_b:
+                continue
+            gap = int(round(SPACE[metal_a] / layout.dbu))
+            a, b = regions[(metal_a, net_a)].merged(), regions[(metal_b, net_b)].merged()
+            hits = (a & b).count() + a.separation_check(b, gap).count()
+            if hits:
+                where = (a & b) + a.separation_check(b, gap).polygons(10)
+                faults.append(f"{metal_a} {net_a}/{net_b} near {where.bbox().to_dtype(layout.dbu)}")
+    return faults
+
+
+faults = short_check()
+for fault in faults:
+    print("sense_core.py: short or spacing", fault)
+
+out = os.environ.get("SENSE_CORE_GDS", "build/gds/sense_core.gds")
+os.makedirs(os.path.dirname(out), exist_ok=True)
+layout.write(out)
+print(f"sense_core.py: wrote {out}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+if faults:
+    raise SystemExit(1)
