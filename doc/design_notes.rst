@@ -48,6 +48,19 @@ Sense path
   have to cross below f C_L / C_S, which needs some 450 to 580 pF of compensation. The row stays
   open with its best figure.
 
+Sense core layout
+-----------------
+
+- **Metal1 area errors (M1.d) on the narrowest devices.** The drain via pad of 0.29 by 0.29 um
+  merged with a drain strip of 0.26 or 0.30 um gave 0.084 to 0.086 um2 on COMP2's XM11
+  (0.15/4.5 um) and XM8H (0.3/4 um), against 0.09 um2. The pads are now 0.39 um wide across the
+  strip, which keeps 0.23 um to the next strip at the 0.13 um gate pitch.
+- **The whole-converter start conditions would have missed the extracted core.** The measured
+  pass sets X, the gate and the plates behind each cap_cmim's series resistor by name, and the
+  extracted netlist is flat, with X as ``xlcm_x`` and the capacitors renumbered. ngspice only
+  warns about an ``.ic`` on a node that does not exist and goes on. benches/whole.py now finds
+  the capacitors on X and on the gate in the netlist in use and writes those lines itself.
+
 Start-up path
 -------------
 

@@ -244,6 +244,7 @@ def draw_comp2():
     upper.add("10", "1", DUMMY_P, mirror=True)
     pcell("ntap1", {"w": f"{pmos.x - start}u", "l": "1u"}, pya.DTrans(start, QUAD_RAIL))
     box("M1", start, QUAD_RAIL, pmos.x, QUAD_RAIL + 1.0, "VOUT")
+    box("NWell", start - 0.5, PMOS_Y, pmos.x + 0.5, QUAD_RAIL + 1.5)
 
     pmos.add("2", "2", mos_nets("p1", "p1", "VOUT"))  # XM7, XM8, XM8H mirror
     pmos.add("1.85", "2", mos_nets("n2", "p1", "VOUT"))
@@ -270,7 +271,7 @@ pcell("ptap1", {"w": f"{right_edge}u", "l": "0.78u"}, pya.DTrans(0, VSS_RAIL))
 box("M1", 0, VSS_RAIL, right_edge, VSS_RAIL + 1.0, "VSS")
 pcell("ntap1", {"w": f"{pmos.x - 9.0}u", "l": "1u"}, pya.DTrans(9.0, VOUT_RAIL))
 box("M1", 9.0, VOUT_RAIL, pmos.x, VOUT_RAIL + 1.0, "VOUT")
-box("NWell", 8.5, VOUT_RAIL - 0.5, pmos.x + 0.5, QUAD_RAIL + 1.5)
+box("NWell", 8.5, VOUT_RAIL - 0.5, pmos.x + 0.5, PMOS_Y + 11.5)
 
 
 # CAPACITORS
