@@ -5,8 +5,8 @@ LCM accuracy and step response of the sense core at one clock rate
 .param period={1/fclk}
 .param dead={10n + 0.02/fclk}
 .param tedge=5n
-.param nsettle=40
-.param nstep=60
+.param nsettle=150
+.param nstep=600
 .param tstep={nsettle/fclk}
 .param tstop={(nsettle+nstep)/fclk}
 
@@ -47,6 +47,17 @@ CEVENT pfm_event 0 10f
 * The operating point sees the switched load as its mean current, drawn from X by a source that turns
 * off after 1 ns, so the loop starts near its steady state at every clock rate.
 IINIT xdut.xlcm.x 0 PWL(0 {fclk*2.5p*0.3} 1n 0)
+* The integrator's nodes sa, sb and vn have no DC path while both phases are low. For the operating
+* point only, the plates are tied as in g2 and vn is held at vcm + X - V_REF2, so the OTA sets vi
+* for that mean current.
+BTIEN xdut.xlcm.vn 0 I=(v(xdut.xlcm.vn)-v(xdut.xlcm.vcm)-v(xdut.xlcm.x)+v(VREF2))*1m*(time < 1n ? 1 : 0)
+BTIEA xdut.xlcm.sa xdut.xlcm.x I=(v(xdut.xlcm.sa)-v(xdut.xlcm.x))*1m*(time < 1n ? 1 : 0)
+BTIEB xdut.xlcm.sb xdut.xlcm.vcm I=(v(xdut.xlcm.sb)-v(xdut.xlcm.vcm))*1m*(time < 1n ? 1 : 0)
+* The source's V_SG guess is 0.32 V at 180 nA and 90 mV a decade at tt, as in the whole-converter
+* start, and only steers Newton.
+.param vsg_guess={0.32 + 1.7*(1.0 - vcore) + 0.09*log10(fclk*0.75p/180n)}
+.nodeset v(xdut.xlcm.x)=0.3 v(xdut.xlcm.sa)=0.3 v(xdut.gate)={vcore - vsg_guess}
++ v(xdut.xlcm.vi)={0.31 + 0.08*log10(fclk/1e4)}
 
 * C_L CALIBRATION
 * A copy of C_L is driven by one 1 V triangle, and C = charge / voltage in the measurement.
@@ -58,7 +69,7 @@ XCAL cal 0 cap_cmim w=40.8u l=40.8u
 .control
 set wr_singlescale
 set wr_vecnames
-save i(VAMM) v(g1) v(VREF2) v(cal) i(VCAL) v(xdut.xlcm.x) v(xdut.gate)
+save i(VAMM) v(g1) v(VREF2) v(cal) i(VCAL) v(xdut.xlcm.x) v(xdut.gate) v(xdut.xlcm.vi) v(xdut.xlcm.bo)
 run
 let iadp = i(VAMM)
 let g1 = v(g1)
@@ -67,6 +78,8 @@ let cal_v = v(cal)
 let cal_i = -i(VCAL)
 let x = v(xdut.xlcm.x)
 let gate = v(xdut.gate)
-wrdata lcm.txt iadp g1 ref2 cal_v cal_i x gate
+let vi = v(xdut.xlcm.vi)
+let boost = v(xdut.xlcm.bo)
+wrdata lcm.txt iadp g1 ref2 cal_v cal_i x gate vi boost
 .endc
 .end

@@ -2,34 +2,72 @@
 .subckt lcm VOUT VSS VREF2 g1 g2 pb_lv iadp gate
 
 * OTA BIAS
-XM1 tail pb_lv VOUT VOUT sg13_lv_pmos w=2u l=8u  $ two units of I_B, 2.4 nA floor of the OTA bias
-XM2 tail gate VOUT VOUT sg13_lv_pmos w=1u l=2u  $ eighth copy of I_ADP, bias tracks f
+XM1 tail pb_lv VOUT VOUT sg13_lv_pmos w=2u l=8u  $ two units of I_B
+XM2 tail gate VOUT VOUT sg13_lv_pmos w=0.5u l=4u  $ 1/32 of the source
 
 * OTA
-XM3 ax x tail VOUT sg13_lv_pmos w=5u l=2u
-XM4 av VREF2 tail VOUT sg13_lv_pmos w=5u l=2u
+* The pair is hv because the gate current of an lv PMOS on vn (tens of pA at ff_hot) would
+* outweigh the few fC a cycle that the integrator moves at 10 kHz.
+XM3 ax vcm tail VOUT sg13_hv_pmos w=10u l=1u
+XM4 av vn tail VOUT sg13_hv_pmos w=10u l=1u
 XM5 ax ax VSS VSS sg13_lv_nmos w=0.5u l=15u  $ W/L 1/30
 XM6 av av VSS VSS sg13_lv_nmos w=0.5u l=15u
-XM7 gate ax VSS VSS sg13_lv_nmos w=0.5u l=15u  $ pulls the gate down while X is low
+XM7 vi ax VSS VSS sg13_lv_nmos w=0.5u l=15u
 XM8 pd av VSS VSS sg13_lv_nmos w=0.5u l=15u
 XM9 pd pd VOUT VOUT sg13_lv_pmos w=2u l=4u
-XM10 gate pd VOUT VOUT sg13_lv_pmos w=2u l=4u  $ output reaches VOUT - 0.1 V
+XM10 vi pd VOUT VOUT sg13_lv_pmos w=2u l=4u
+
+* INTEGRATOR
+* XCI takes X during g1, while C_L does, and V_REF2 during g2, and its other plate swaps between
+* vcm and the virtual ground vn. Each g1 then hands C_I (X - V_REF2) to C_F, so vi moves
+* C_I / C_F of the error once a cycle whatever the clock rate. Both plates swap between nodes at
+* nearly the same voltage, so their parasitics add no charge, and vn stays at vcm, which is
+* ground-referred and does not follow a step of V_REF2.
+XS3 x g1 sa VSS sg13_hv_nmos w=0.3u l=0.45u
+XS5 sa g2 VREF2 VSS sg13_hv_nmos w=0.3u l=0.45u
+XS4 sb g2 vcm VSS sg13_hv_nmos w=0.3u l=0.45u
+XS6 sb g1 vn VSS sg13_hv_nmos w=0.3u l=0.45u
+XCI sb sa cap_cmim w=5.16u l=5.16u  $ C_I 40 fF
+XCF1 vn vi cap_cmim w=74.5u l=74.5u  $ C_F 16.7 pF in two units
+XCF2 vn vi cap_cmim w=74.5u l=74.5u
+
+* COMMON-MODE LEVEL
+XMC vcm pb_lv VOUT VOUT sg13_lv_pmos w=1u l=8u  $ one unit of I_B
+XNC vcm vcm VSS VSS sg13_lv_nmos w=0.5u l=15u  $ W/L 1/30, 0.1 to 0.35 V over the corners
+XCM vcm VSS cap_cmim w=18u l=18u  $ 0.49 pF
 
 * SOURCE AND COPY
+* vi sets the current of XMN, ground-referred, and the diode XMD turns it into a V_SG from
+* V_OUT, so the source and its copy hold their current while V_OUT slews.
+XMN gate vi VSS VSS sg13_hv_nmos w=2u l=1u  $ hv, leaks under the 0.5 nA it carries at 10 kHz
+XMD gate gate VOUT VOUT sg13_lv_pmos w=0.5u l=2u  $ 1/16 of the source
 XM11 x gate VOUT VOUT sg13_lv_pmos w=8u l=2u  $ W/L 4, low V_SG at 5 MHz leaves XM12 out of triode at ss_cold
 XM12 iadp gate VOUT VOUT sg13_lv_pmos w=8u l=2u  $ matched copy of XM11
 
 * FLOOR
-* Equal unit copies into X and iadp keep I_ADP at 1.2 nA or more while the OTA holds the source off,
+* Equal unit copies into X and iadp keep I_ADP at 1.2 nA or more while the source is off,
 * and cancel in the average because the loop supplies the rest of f * C_L * V_REF2 through XM11.
 XM13 x pb_lv VOUT VOUT sg13_lv_pmos w=1u l=8u
 XM14 iadp pb_lv VOUT VOUT sg13_lv_pmos w=1u l=8u
 
-* COMPENSATION
-* XM15 sits in triode at zero V_DS with the source's V_SG, so the zero resistor falls as 1/I_ADP and
-* the crossover follows f over the whole clock range.
-XM15 comp gate VOUT VOUT sg13_lv_pmos w=0.5u l=5u  $ W/L 1/20 of XM11
-XCC gate comp cap_cmim w=74.5u l=74.5u  $ 8.33 pF
+* SLEW
+* While X is more than about 30 mV below V_REF2 (the 1:2 pair), the excess of the X side over
+* the reference side leaves bo through the hv diode XB6, and XB7 and XB8 copy it 400 times into
+* X and iadp. I_ADP then follows a step of the clock rate within microseconds, and the integrator
+* takes over from the boost at its own rate. Below the trip XB12 holds bo at V_OUT, and the hv
+* copies leak only picoamps at ff_hot.
+XB1 bt pb_lv VOUT VOUT sg13_lv_pmos w=8u l=8u  $ eight units of I_B
+XB2 bx x bt VOUT sg13_hv_pmos w=3u l=1u
+XB3 br VREF2 bt VOUT sg13_hv_pmos w=6u l=1u
+XB4 bx bx VSS VSS sg13_lv_nmos w=0.5u l=15u
+XB5 bo bx VSS VSS sg13_lv_nmos w=0.5u l=15u
+XB9 br br VSS VSS sg13_lv_nmos w=0.5u l=15u
+XB10 pr br VSS VSS sg13_lv_nmos w=0.5u l=15u
+XB11 pr pr VOUT VOUT sg13_lv_pmos w=1u l=4u
+XB12 bo pr VOUT VOUT sg13_lv_pmos w=1u l=4u
+XB6 bo bo VOUT VOUT sg13_hv_pmos w=0.3u l=20u
+XB7 x bo VOUT VOUT sg13_hv_pmos w=6u l=1u  $ 400 times XB6
+XB8 iadp bo VOUT VOUT sg13_hv_pmos w=6u l=1u  $ matched copy of XB7
 
 * SWITCHED LOAD
 XS1 x g1 top VSS sg13_hv_nmos w=1u l=0.45u  $ hv, lv leakage at ff_hot equals I_ADP at 10 kHz
@@ -44,7 +82,7 @@ XCS4 x VSS cap_cmim w=74.5u l=74.5u
 XCS5 x VSS cap_cmim w=74.5u l=74.5u
 XCS6 x VSS cap_cmim w=74.5u l=74.5u
 
-* V_OUT slews at 90 mV/us after a load step, so the gate is held to V_OUT, or the
-* source's V_SG and I_ADP collapse while COMP2 needs them most.
+* V_OUT slews at 90 mV/us after a load step, so the gate is held to V_OUT.
+XCC gate VOUT cap_cmim w=26u l=26u  $ 1 pF
 XCGV gate VOUT cap_cmim w=26u l=26u  $ 1 pF
 .ends lcm

@@ -136,38 +136,36 @@ class Mos:
 
 
 # ROWS AND CHANNELS
-VSS_RAIL = 0.0          # ptap strip, 0.78 um
-NMOS_Y = 2.5
-TRACK_Y = 5.6           # first track, 0.8 um pitch
-TRACK_METAL = "M3"      # crossed by Metal2 risers from below and Metal4 risers from above
-VOUT_RAIL = 25.5        # ntap strip, 1 um
-PMOS_Y = 28.0
-QUAD_TOP = PMOS_Y + 22.5   # upper cross-quad row, mirrored
-QUAD_RAIL = QUAD_TOP + 1.3
-CAP_Y = 63.0
-ROW_START = 12.0
-GAP = 4.0
+COMP2_NETS = ["tail", "tap_a", "VREF1", "d1", "d2", "n2", "p1", "pfm_event", "lim", "hys",
+              "pb_lv"]
+LCM_NETS = ["lcm_tail", "gate", "ax", "av", "vi", "pd", "vcm", "vn", "sa", "sb", "x", "VREF2",
+            "iadp", "top", "g1", "g2", "bt", "bx", "br", "bo", "pr"]
+NETS = COMP2_NETS + [net for net in LCM_NETS if net not in COMP2_NETS]
+PLATE_NETS = ["VSS", "VOUT", "gate", "vcm", "sb", "sa", "top", "vn", "vi", "x"]
 
-NETS = ["tail", "tap_a", "VREF1", "d1", "d2", "n2", "p1", "pfm_event", "lim", "hys", "pb_lv",
-        "lcm_tail", "gate", "ax", "av", "x", "VREF2", "pd", "iadp", "comp", "g1", "g2", "top"]
+ROW_START = 14.0
+GAP = 4.0
+VSS_RAIL = 0.0                      # ptap strip, 0.78 um
+NMOS_Y = 2.5
+TRACK_Y = 5.6                       # first track, 0.8 um pitch
+TRACK_METAL = "M3"                  # crossed by Metal2 risers from below and Metal4 from above
+VOUT_RAIL = TRACK_Y + 0.8 * len(NETS) + 1.0   # ntap strip, 1 um
+PMOS_Y = VOUT_RAIL + 2.5
+QUAD_TOP = PMOS_Y + 22.5            # upper cross-quad row, mirrored
+QUAD_RAIL = QUAD_TOP + 1.3
+PLATE_Y = QUAD_RAIL + 4.0           # first plate track, 1 um pitch
+CAP_Y = PLATE_Y + len(PLATE_NETS) + 2.0
+
 track = {net: TRACK_Y + 0.8 * k for k, net in enumerate(NETS)}
 reach = {net: [] for net in NETS}
 
 
 def drop(net, device, terminal, riser):
     x, y, low = device.pin(terminal)
-    assert device.nets[terminal] == net, (net, terminal)
     stack(x, y, low, riser, net)
     box(riser, x - 0.15, y, x + 0.15, track[net], net)
     stack(x, track[net], *sorted([TRACK_METAL, riser], key=METALS.index), net)
     reach[net].append(x)
-
-
-def connect(device, riser):
-    for terminal in ("g", "d", "s"):
-        net = device.nets[terminal]
-        if net in NETS:
-            drop(net, device, terminal, riser)
 
 
 class Row:
@@ -179,8 +177,9 @@ class Row:
         device = Mos(kind or self.kind, w, l, ng, self.x + 1.3, self.y, nets, rail=self.rail,
                      **options)
         self.x = device.x + device.right + GAP - 1.3
-        if set(nets.values()) != {nets["s"]}:
-            connect(device, self.riser)
+        for terminal in ("g", "d", "s"):
+            if nets[terminal] in NETS:
+                drop(nets[terminal], device, terminal, self.riser)
         return device
 
 
@@ -193,33 +192,93 @@ nmos = Row("nmos", NMOS_Y, "M2", VSS_RAIL + 1.0 - NMOS_Y)
 DUMMY_P = mos_nets("VOUT", "VOUT", "VOUT")
 DUMMY_N = mos_nets("VSS", "VSS", "VSS")
 
+PITCH = 80.0
+S_UNIT = 74.5
+COLUMNS = [ROW_START + k * PITCH for k in range(5)]
+
+
+def cmim(side, x, y):
+    pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, pya.DTrans(x, y))
+
 
 # LOAD-CURRENT MONITOR
-# Drawn from the lcm schematic as committed. Source and copy, and the OTA pair, are split in
-# halves and placed ABBA between dummies.
+# Drawn from the lcm schematic as committed (integrator and slew boost). The OTA pair, the
+# source and its copy and the boost copies are split in halves and placed ABBA, the first two
+# between dummies, and the boost pair's 1:2 units sit as B A B.
 def draw_lcm():
     pmos.add("2", "8", mos_nets("lcm_tail", "pb_lv", "VOUT"))  # XM1, XM2 OTA bias
-    pmos.add("1", "2", mos_nets("lcm_tail", "gate", "VOUT"))
-    pmos.add("2.5", "2", DUMMY_P)  # XM3, XM4 OTA pair
-    for net_d, net_g in (("ax", "x"), ("av", "VREF2"), ("av", "VREF2"), ("ax", "x")):
-        pmos.add("2.5", "2", mos_nets(net_d, net_g, "lcm_tail"))
-    pmos.add("2.5", "2", DUMMY_P)
+    pmos.add("0.5", "4", mos_nets("lcm_tail", "gate", "VOUT"))
+    pmos.add("5", "1", DUMMY_P, kind="pmosHV")  # XM3, XM4 OTA pair
+    for net_d, net_g in (("ax", "vcm"), ("av", "vn"), ("av", "vn"), ("ax", "vcm")):
+        pmos.add("5", "1", mos_nets(net_d, net_g, "lcm_tail"), kind="pmosHV")
+    pmos.add("5", "1", DUMMY_P, kind="pmosHV")
     pmos.add("2", "4", mos_nets("pd", "pd", "VOUT"))  # XM9, XM10
-    pmos.add("2", "4", mos_nets("gate", "pd", "VOUT"))
+    pmos.add("2", "4", mos_nets("vi", "pd", "VOUT"))
+    pmos.add("1", "8", mos_nets("vcm", "pb_lv", "VOUT"))  # XMC
+    pmos.add("0.5", "2", mos_nets("gate", "gate", "VOUT"))  # XMD
     pmos.add("4", "2", DUMMY_P)  # XM11, XM12 source and copy
     for net_d in ("x", "iadp", "iadp", "x"):
         pmos.add("4", "2", mos_nets(net_d, "gate", "VOUT"))
     pmos.add("4", "2", DUMMY_P)
     pmos.add("1", "8", mos_nets("x", "pb_lv", "VOUT"))  # XM13, XM14 floor
     pmos.add("1", "8", mos_nets("iadp", "pb_lv", "VOUT"))
-    pmos.add("0.5", "5", mos_nets("comp", "gate", "VOUT"))  # XM15 zero resistor
+    pmos.add("8", "8", mos_nets("bt", "pb_lv", "VOUT"))  # XB1 to XB12 slew boost
+    for net_d, net_g in (("br", "VREF2"), ("bx", "x"), ("br", "VREF2")):
+        pmos.add("3", "1", mos_nets(net_d, net_g, "bt"), kind="pmosHV")
+    pmos.add("1", "4", mos_nets("pr", "pr", "VOUT"))
+    pmos.add("1", "4", mos_nets("bo", "pr", "VOUT"))
+    pmos.add("0.3", "20", mos_nets("bo", "bo", "VOUT"), kind="pmosHV")
+    for net_d in ("x", "iadp", "iadp", "x"):
+        pmos.add("3", "1", mos_nets(net_d, "bo", "VOUT"), kind="pmosHV")
 
-    nmos.add("0.5", "15", mos_nets("ax", "ax", "VSS"))  # XM5 to XM8
-    nmos.add("0.5", "15", mos_nets("av", "av", "VSS"))
-    nmos.add("0.5", "15", mos_nets("gate", "ax", "VSS"))
-    nmos.add("0.5", "15", mos_nets("pd", "av", "VSS"))
+    for net_d, net_g in (("ax", "ax"), ("av", "av"), ("vi", "ax"), ("pd", "av"), ("vcm", "vcm"),
+                         ("bx", "bx"), ("bo", "bx"), ("br", "br"), ("pr", "br")):
+        nmos.add("0.5", "15", mos_nets(net_d, net_g, "VSS"))  # XM5 to XM8, XNC, XB4 to XB10
+    nmos.add("2", "1", mos_nets("gate", "vi", "VSS"), kind="nmosHV")  # XMN
     nmos.add("1", "0.45", mos_nets("x", "g1", "top"), kind="nmosHV")  # XS1, XS2
     nmos.add("1", "0.45", mos_nets("top", "g2", "VSS"), kind="nmosHV")
+    for net_d, net_g, net_s in (("sa", "g1", "x"), ("sa", "g2", "VREF2"), ("sb", "g2", "vcm"),
+                                ("sb", "g1", "vn")):
+        nmos.add("0.3", "0.45", mos_nets(net_d, net_g, net_s), kind="nmosHV")  # XS3 to XS6
+
+
+# Bottom plates (Metal5) sit on the quiet node of each capacitor: VSS for C_S, C_L and the vcm
+# capacitor, vi for C_F, VOUT for the two gate capacitors and sa for C_I. Tops are TopMetal1.
+# Returns where each plate net leaves its capacitor: net, plate, x, lower edge.
+def lcm_capacitors():
+    first, second, third, fourth, fifth = COLUMNS
+    low, high = CAP_Y, CAP_Y + PITCH
+    gap = PITCH - S_UNIT
+    cmim(26, first, low)  # XCC, XCGV
+    cmim(26, first, low + 30)
+    cmim(18, first + 40, low)  # XCM
+    cmim(5.16, first + 62, low + 30)  # XCI
+    cmim(40.8, second, low)  # XCL
+    cmim(S_UNIT, third, low)  # XCF1, XCF2
+    cmim(S_UNIT, fourth, low)
+    for x, y in [(fifth, low)] + [(column, high) for column in COLUMNS]:
+        cmim(S_UNIT, x, y)  # XCS1 to XCS6
+
+    # plates joined across the gaps
+    box("TM1", first + 10, low + 25, first + 24, low + 31)
+    box("M5", first + 2, low + 26, first + 8, low + 30)
+    box("TM1", third + S_UNIT - 1, low + 30, fourth + 1, low + 44)
+    box("M5", third + S_UNIT, low + 10, fourth, low + 24)
+    for column in COLUMNS[:-1]:
+        box("TM1", column + S_UNIT - 1, high + 30, column + PITCH + 1, high + 44)
+        box("M5", column + S_UNIT, high + 10, column + PITCH, high + 24)
+    box("TM1", fifth + 30, low + S_UNIT - 1, fifth + 44, high + 1)
+    box("M5", fifth + 10, low + S_UNIT, fifth + 24, high)
+    box("M5", second + 10, low + 40.8, second + 24, high)
+
+    return [
+        ("gate", "TM1", first + 4, low), ("VOUT", "M5", first + 16, low),
+        ("vcm", "TM1", first + 44, low), ("VSS", "M5", first + 54, low),
+        ("sb", "TM1", first + 63.5, low + 30), ("sa", "M5", first + 66.5, low + 30),
+        ("top", "TM1", second + 4, low),
+        ("vn", "TM1", third + 4, low), ("vi", "M5", third + 14, low),
+        ("x", "TM1", fifth + 4, low), ("VSS", "M5", fifth + 14, low),
+    ]
 
 
 # COMP2
@@ -264,67 +323,22 @@ def draw_comp2():
 
 draw_lcm()
 draw_comp2()
+exits = lcm_capacitors()
 right_edge = max(pmos.x, nmos.x)
 
 # TAPS AND RAILS
+rail_start = ROW_START - 3.0
 pcell("ptap1", {"w": f"{right_edge}u", "l": "0.78u"}, pya.DTrans(0, VSS_RAIL))
 box("M1", 0, VSS_RAIL, right_edge, VSS_RAIL + 1.0, "VSS")
-pcell("ntap1", {"w": f"{pmos.x - 9.0}u", "l": "1u"}, pya.DTrans(9.0, VOUT_RAIL))
-box("M1", 9.0, VOUT_RAIL, pmos.x, VOUT_RAIL + 1.0, "VOUT")
-box("NWell", 8.5, VOUT_RAIL - 0.5, pmos.x + 0.5, PMOS_Y + 11.5)
+pcell("ntap1", {"w": f"{pmos.x - rail_start}u", "l": "1u"}, pya.DTrans(rail_start, VOUT_RAIL))
+box("M1", rail_start, VOUT_RAIL, pmos.x, VOUT_RAIL + 1.0, "VOUT")
+box("NWell", rail_start - 0.5, VOUT_RAIL - 0.5, pmos.x + 0.5, PMOS_Y + 11.5)
 
-
-# CAPACITORS
-# Bottom plates (Metal5) sit on the quiet node of each capacitor: VSS for C_S and C_L, comp
-# for the Miller capacitor and VOUT for the gate capacitor. Tops are TopMetal1.
-PITCH = 80.0
-CAP_X = ROW_START
-S_UNIT = 74.5
-
-
-def cmim(side, x, y):
-    pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, pya.DTrans(x, y))
-
-
-cmim(S_UNIT, CAP_X, CAP_Y)                                  # XCC, gate over comp
-cmim(26, CAP_X + PITCH, CAP_Y)                              # XCGV, gate over VOUT
-cmim(40.8, CAP_X + PITCH, CAP_Y + 32.0)                     # XCL, top over VSS
-for column, row in ((2, 0), (3, 0), (0, 1), (1, 1), (2, 1), (3, 1)):
-    cmim(S_UNIT, CAP_X + column * PITCH, CAP_Y + row * PITCH)  # C_S
-
-# C_S plates joined across the gaps
-for column in range(3):
-    x = CAP_X + column * PITCH + S_UNIT
-    box("TM1", x - 1, CAP_Y + PITCH + 30, x + PITCH - S_UNIT + 1, CAP_Y + PITCH + 44)
-    box("M5", x, CAP_Y + PITCH + 10, x + PITCH - S_UNIT, CAP_Y + PITCH + 24)
-x = CAP_X + 2 * PITCH + S_UNIT
-box("TM1", x - 1, CAP_Y + 30, x + PITCH - S_UNIT + 1, CAP_Y + 44)
-box("M5", x, CAP_Y + 10, x + PITCH - S_UNIT, CAP_Y + 24)
-for column in (2, 3):
-    x = CAP_X + column * PITCH
-    box("TM1", x + 30, CAP_Y + S_UNIT - 1, x + 44, CAP_Y + PITCH + 1)
-    box("M5", x + 10, CAP_Y + S_UNIT, x + 24, CAP_Y + PITCH)
-# XCL bottom to C_S, XCGV top to XCC top
-x = CAP_X + PITCH
-box("M5", x + 40.8, CAP_Y + 42, x + PITCH, CAP_Y + 56)
-box("M5", x + 10, CAP_Y + 32 + 40.8, x + 24, CAP_Y + PITCH)
-box("TM1", CAP_X + S_UNIT - 1, CAP_Y + 5, x + 1, CAP_Y + 19)
-
-# CAPACITOR NETS
+# PLATE NETS
 # Each plate net leaves its capacitor downwards into a channel of Metal3 tracks above the
-# transistors, and reaches its Metal2 track or rail down a Metal4 column at the left edge.
-CHANNEL_Y = {"VSS": 55.0, "VOUT": 56.0, "gate": 57.0, "comp": 58.0, "top": 59.0, "x": 60.0}
-COLUMN_X = {"VSS": 1.0, "VOUT": 2.0, "gate": 3.0, "comp": 4.0, "top": 5.0, "x": 6.0}
-EXITS = [  # net, plate, x of the exit, lower edge of its capacitor
-    ("gate", "TM1", CAP_X + 4.0, CAP_Y),
-    ("comp", "M5", CAP_X + 12.0, CAP_Y),
-    ("VOUT", "M5", CAP_X + PITCH + 13.0, CAP_Y),
-    ("top", "TM1", CAP_X + PITCH + 34.0, CAP_Y + 32.0),
-    ("x", "TM1", CAP_X + 2 * PITCH + 4.0, CAP_Y),
-    ("VSS", "M5", CAP_X + 2 * PITCH + 14.0, CAP_Y),
-]
-for net, plate, x, edge in EXITS:
-    y = CHANNEL_Y[net]
+# transistors, and reaches its track or rail down a Metal4 column at the left edge.
+for net, plate, x, edge in exits:
+    y = PLATE_Y + PLATE_NETS.index(net)
     if plate == "TM1":
         box("TM1", x - 1.0, y - 0.7, x + 1.0, edge + 1.0, net)
         box("M5", x - 0.5, y - 0.5, x + 0.5, y + 0.5, net)
@@ -333,7 +347,7 @@ for net, plate, x, edge in EXITS:
         box("M5", x - 0.5, y - 0.5, x + 0.5, edge, net)
     box("V4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     stack(x, y, "M3", "M4", net)
-    column = COLUMN_X[net]
+    column = 1.0 + PLATE_NETS.index(net)
     box("M3", column - 0.15, y - 0.15, x, y + 0.15, net)
     stack(column, y, "M3", "M4", net)
     if net == "VSS":
@@ -342,7 +356,7 @@ for net, plate, x, edge in EXITS:
     elif net == "VOUT":
         box("M4", column - 0.15, VOUT_RAIL + 0.5, column + 0.15, y, net)
         stack(column, VOUT_RAIL + 0.5, "M1", "M4", net)
-        box("M1", column, VOUT_RAIL + 0.3, 9.5, VOUT_RAIL + 0.7, net)
+        box("M1", column, VOUT_RAIL + 0.3, rail_start + 0.5, VOUT_RAIL + 0.7, net)
     else:
         box("M4", column - 0.15, track[net], column + 0.15, y, net)
         stack(column, track[net], TRACK_METAL, "M4", net)
@@ -359,7 +373,7 @@ for net in NETS:
 for net in ("tap_a", "VREF1", "VREF2", "pb_lv", "g1", "g2", "iadp", "tail", "pfm_event"):
     label(TRACK_METAL, min(reach[net]), track[net], net)
 label("M1", ROW_START, VSS_RAIL + 0.5, "VSS")
-label("M1", 9.5, VOUT_RAIL + 0.5, "VOUT")
+label("M1", rail_start + 0.5, VOUT_RAIL + 0.5, "VOUT")
 
 
 # SHORT CHECK

@@ -11,6 +11,8 @@ TABLE = "lcm.txt"
 COLUMNS = ("iadp", "g1", "ref2", "cal_v", "cal_i", "x")
 SETTLED_FRACTION = 0.25
 MIN_CYCLES = 4
+BAND = 0.05  # of the step, for the settling time
+RUNS_PER_SETTLING = 5  # cycles after the step, in settling times
 
 
 class MeasureError(ValueError):
@@ -58,6 +60,18 @@ def settled(values):
     return values[-count:]
 
 
+def first_crossing(response, level):
+    reached = np.where(response >= level)[0]
+    if reached.size == 0:
+        raise MeasureError("I_ADP never reached its final value after the step")
+    return int(reached[0]) + 1
+
+
+def settling_cycles(response):
+    outside = np.where(np.abs(response - 1) > BAND)[0]
+    return int(outside[-1]) + 1 if outside.size else 0
+
+
 def measure(columns):
     time = columns["time"]
     edges = rising_edges(time, columns["g1"])
@@ -85,12 +99,19 @@ def measure(columns):
     ripple = 100 * np.ptp(columns["iadp"][last]) / abs(means_before[-1])
 
     # STEP RESPONSE
+    # The final value comes from the last quarter, so that quarter must lie beyond five settling
+    # times of the step. A run that ends sooner cannot tell an overshoot from the approach.
     means_after = cycle_means(time, columns["iadp"], after)
     final = np.mean(settled(means_after))
     change = final - current
     if abs(change) < 1e-3 * abs(current):
         raise MeasureError("I_ADP did not follow the V_REF2 step")
-    overshoot = max(0.0, 100 * np.max((means_after - final) / change))
+    response = (means_after - current) / change
+    overshoot = max(0.0, 100 * np.max(response - 1))
+    rise = first_crossing(response, 1 - np.exp(-1))
+    settle = settling_cycles(response)
+    if RUNS_PER_SETTLING * settle > len(means_after):
+        raise MeasureError(f"I_ADP settles in {settle} cycles, and the run holds only {len(means_after)} after the step")
 
     x_before = window_mean(time, columns["x"], start, before[-1])
     x_after = cycle_means(time, columns["x"], after)
@@ -104,6 +125,8 @@ def measure(columns):
         "iadp_error_pct": error,
         "iadp_ripple_pct": ripple,
         "overshoot_pct": overshoot,
+        "rise_cycles": rise,
+        "settle_cycles": settle,
         "x_overshoot_pct": x_overshoot,
     }
 

@@ -12,8 +12,8 @@ POINTS = 200
 CAPACITANCE = 2.5e-12
 
 
-def synthetic(folder, peaks=(0.5,), step=0.01, gain=1.02, ripple=0.2, x_peak=0.1, cycles=(12, 16)):
-    """Write a table whose cycle means, step overshoot and ripple are known."""
+def synthetic(folder, peaks=(0.5,), step=0.01, gain=1.02, ripple=0.2, x_peak=0.1, cycles=(12, 16), tau=0.0):
+    """Write a table whose cycle means, step overshoot, time constant and ripple are known."""
     before, after = cycles
     total = before + after
     time = np.arange(total * POINTS + 1) * PERIOD / POINTS
@@ -31,6 +31,9 @@ def synthetic(folder, peaks=(0.5,), step=0.01, gain=1.02, ripple=0.2, x_peak=0.1
     first, final = ideal(0.3), ideal(0.3 + step)
     means = np.full(total, first)
     means[before:] = final
+    if tau:
+        settling = np.arange(1, after)
+        means[before + 1:] = final - (final - first) * np.exp(-settling / tau)
     for offset, peak in enumerate(peaks):
         means[before + 1 + offset] = final + peak * (final - first)
     iadp = means[np.minimum(cycle, total - 1)] * (1 + ripple / 2 * np.sin(2 * np.pi * phase))
@@ -64,6 +67,26 @@ def test_known_answers(tmp_path):
     assert result["overshoot_pct"] == pytest.approx(50, abs=3)
     assert result["x_overshoot_pct"] == pytest.approx(10, abs=1)
     assert result["iadp_ripple_pct"] == pytest.approx(20, abs=1)
+
+
+def test_known_time_constant(tmp_path):
+    synthetic(tmp_path, peaks=(), cycles=(12, 170), tau=10.5)
+    result = figures(tmp_path)
+    assert result["rise_cycles"] == 11
+    assert result["settle_cycles"] == 31
+    assert result["overshoot_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_short_run_after_a_slow_step_fails(tmp_path):
+    # 31 cycles to settle need 155 after the step, and the run holds 100.
+    synthetic(tmp_path, peaks=(), cycles=(12, 100), tau=10.5)
+    with pytest.raises(lcm.MeasureError, match="settles in"):
+        figures(tmp_path)
+
+
+def test_late_peak_is_seen(tmp_path):
+    synthetic(tmp_path, peaks=(0, 0, 0, 0, 0, 0, 0.4), cycles=(12, 60))
+    assert figures(tmp_path)["overshoot_pct"] == pytest.approx(40, abs=3)
 
 
 def test_negative_error(tmp_path):
