@@ -78,13 +78,13 @@ class Mos:
         cell = pcell(kind, {"w": w + "u", "l": l + "u", "ng": str(ng)}, trans)
         active = extent(cell, "Activ")
         self.right = max(b[2] for b in active)
-        poly = [b for b in extent(cell, "GatPoly")]
+        poly = extent(cell, "GatPoly")
         fingers = sorted({(b[0], b[2]) for b in poly})
         poly_top = max(b[3] for b in poly)
-        strips = sorted({(b[0], b[2]) for b in extent(cell, "M1")})
-        strip_boxes = extent(cell, "M1")
-        m1_bottom = min(b[1] for b in strip_boxes)
-        m1_top = max(b[3] for b in strip_boxes)
+        metal = extent(cell, "M1")
+        strips = sorted({(b[0], b[2]) for b in metal})
+        m1_bottom = min(b[1] for b in metal)
+        m1_top = max(b[3] for b in metal)
         dummy = set(nets.values()) == {nets["s"]} and nets["s"] in ("VOUT", "VSS")
 
         # gate bar
