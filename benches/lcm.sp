@@ -1,12 +1,14 @@
 LCM accuracy and step response of the sense core at one clock rate
 .include $ROOT/circuits/sense_core.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e13
+* rshunt gives the switched-capacitor nodes a DC path, without which the operating point fails at
+* ss_cold. At 0.1 pS it moves under 0.1 fC a cycle into vn at 10 kHz.
 .param fclk=1e6
 .param period={1/fclk}
 .param dead={10n + 0.02/fclk}
 .param tedge=5n
 .param nsettle=150
-.param nstep=600
+.param nstep=1600
 .param tstep={nsettle/fclk}
 .param tstop={(nsettle+nstep)/fclk}
 
@@ -52,12 +54,12 @@ IINIT xdut.xlcm.x 0 PWL(0 {fclk*2.5p*0.3} 1n 0)
 * for that mean current.
 BTIEN xdut.xlcm.vn 0 I=(v(xdut.xlcm.vn)-v(xdut.xlcm.vcm)-v(xdut.xlcm.x)+v(VREF2))*1m*(time < 1n ? 1 : 0)
 BTIEA xdut.xlcm.sa xdut.xlcm.x I=(v(xdut.xlcm.sa)-v(xdut.xlcm.x))*1m*(time < 1n ? 1 : 0)
-BTIEB xdut.xlcm.sb xdut.xlcm.vcm I=(v(xdut.xlcm.sb)-v(xdut.xlcm.vcm))*1m*(time < 1n ? 1 : 0)
+BTIEB xdut.xlcm.sb xdut.xlcm.vcs I=(v(xdut.xlcm.sb)-v(xdut.xlcm.vcs))*1m*(time < 1n ? 1 : 0)
 * The source's V_SG guess is 0.32 V at 180 nA and 90 mV a decade at tt, as in the whole-converter
 * start, and only steers Newton.
 .param vsg_guess={0.32 + 1.7*(1.0 - vcore) + 0.09*log10(fclk*0.75p/180n)}
 .nodeset v(xdut.xlcm.x)=0.3 v(xdut.xlcm.sa)=0.3 v(xdut.gate)={vcore - vsg_guess}
-+ v(xdut.xlcm.vi)={0.31 + 0.08*log10(fclk/1e4)}
++ v(xdut.xlcm.vi)={0.31 + 0.08*log10(fclk/1e4)} v(xdut.xlcm.vcm)=0.15 v(xdut.xlcm.vn)=0.15 v(xdut.xlcm.sb)=0.15
 
 * C_L CALIBRATION
 * A copy of C_L is driven by one 1 V triangle, and C = charge / voltage in the measurement.
@@ -69,11 +71,11 @@ XCAL cal 0 cap_cmim w=40.8u l=40.8u
 .control
 set wr_singlescale
 set wr_vecnames
-save i(VAMM) v(g1) v(VREF2) v(cal) i(VCAL) v(xdut.xlcm.x) v(xdut.gate) v(xdut.xlcm.vi) v(xdut.xlcm.bo)
+save i(VAMM) v(g1) v(ref2_src) v(cal) i(VCAL) v(xdut.xlcm.x) v(xdut.gate) v(xdut.xlcm.vi) v(xdut.xlcm.bo)
 run
 let iadp = i(VAMM)
 let g1 = v(g1)
-let ref2 = v(VREF2)
+let ref2 = v(ref2_src)
 let cal_v = v(cal)
 let cal_i = -i(VCAL)
 let x = v(xdut.xlcm.x)

@@ -3,38 +3,46 @@
 
 * OTA BIAS
 XM1 tail pb_lv VOUT VOUT sg13_lv_pmos w=2u l=8u  $ two units of I_B
-XM2 tail gate VOUT VOUT sg13_lv_pmos w=0.5u l=4u  $ 1/32 of the source
+XM2 tail gate VOUT VOUT sg13_lv_pmos w=2u l=2u  $ quarter of the source
 
 * OTA
 * The pair is hv because the gate current of an lv PMOS on vn (tens of pA at ff_hot) would
 * outweigh the few fC a cycle that the integrator moves at 10 kHz.
-XM3 ax vcm tail VOUT sg13_hv_pmos w=10u l=1u
-XM4 av vn tail VOUT sg13_hv_pmos w=10u l=1u
-XM5 ax ax VSS VSS sg13_lv_nmos w=0.5u l=15u  $ W/L 1/30
-XM6 av av VSS VSS sg13_lv_nmos w=0.5u l=15u
-XM7 vi ax VSS VSS sg13_lv_nmos w=0.5u l=15u
-XM8 pd av VSS VSS sg13_lv_nmos w=0.5u l=15u
+XM3 ax vcm tail VOUT sg13_hv_pmos w=20u l=1u ng=2
+XM4 av vn tail VOUT sg13_hv_pmos w=20u l=1u ng=2
+XM5 ax ax VSS VSS sg13_lv_nmos w=1u l=10u  $ W/L 1/10, the tail reaches 0.9 uA at 5 MHz
+XM6 av av VSS VSS sg13_lv_nmos w=1u l=10u
+XM7 vi ax VSS VSS sg13_lv_nmos w=1u l=10u
+XM8 pd av VSS VSS sg13_lv_nmos w=1u l=10u
 XM9 pd pd VOUT VOUT sg13_lv_pmos w=2u l=4u
 XM10 vi pd VOUT VOUT sg13_lv_pmos w=2u l=4u
 
 * INTEGRATOR
 * XCI takes X during g1, while C_L does, and V_REF2 during g2, and its other plate swaps between
-* vcm and the virtual ground vn. Each g1 then hands C_I (X - V_REF2) to C_F, so vi moves
+* vcs and the virtual ground vn. Each g1 then hands C_I (X - V_REF2) to C_F, so vi moves
 * C_I / C_F of the error once a cycle whatever the clock rate. Both plates swap between nodes at
 * nearly the same voltage, so their parasitics add no charge, and vn stays at vcm, which is
 * ground-referred and does not follow a step of V_REF2.
 XS3 x g1 sa VSS sg13_hv_nmos w=0.3u l=0.45u
 XS5 sa g2 VREF2 VSS sg13_hv_nmos w=0.3u l=0.45u
-XS4 sb g2 vcm VSS sg13_hv_nmos w=0.3u l=0.45u
+XS4 sb g2 vcs VSS sg13_hv_nmos w=0.3u l=0.45u
 XS6 sb g1 vn VSS sg13_hv_nmos w=0.3u l=0.45u
-XCI sb sa cap_cmim w=5.16u l=5.16u  $ C_I 40 fF
-XCF1 vn vi cap_cmim w=74.5u l=74.5u  $ C_F 16.7 pF in two units
-XCF2 vn vi cap_cmim w=74.5u l=74.5u
+XCI sb sa cap_cmim w=2.58u l=2.58u  $ C_I 10 fF
+XCF vn vi cap_cmim w=52.7u l=52.7u  $ C_F 4.17 pF
+* The OTA closes around C_F as a follower, so vi needs its own load, or it rings near 15 MHz
+* against the pd mirror pole at 5 MHz.
+XCV vi VSS cap_cmim w=26u l=26u  $ 1 pF
 
-* COMMON-MODE LEVEL
-XMC vcm pb_lv VOUT VOUT sg13_lv_pmos w=1u l=8u  $ one unit of I_B
-XNC vcm vcm VSS VSS sg13_lv_nmos w=0.5u l=15u  $ W/L 1/30, 0.1 to 0.35 V over the corners
+* COMMON-MODE LEVELS
+* vcs takes the plate charges that vcm would otherwise pass to the OTA's input. Through the
+* diode's 15 MOhm they would shift vn by 0.75 of the error at 5 MHz and make a fast proportional
+* path around the integrator.
+XMC vcm pb_lv VOUT VOUT sg13_lv_pmos w=2u l=8u  $ two units of I_B
+XNC vcm vcm VSS VSS sg13_lv_nmos w=0.5u l=15u  $ W/L 1/30, 0.08 to 0.21 V over the corners
 XCM vcm VSS cap_cmim w=18u l=18u  $ 0.49 pF
+XMS vcs pb_lv VOUT VOUT sg13_lv_pmos w=2u l=8u  $ matched to XMC
+XNS vcs vcs VSS VSS sg13_lv_nmos w=0.5u l=15u  $ matched to XNC
+XCVS vcs VSS cap_cmim w=18u l=18u  $ 0.49 pF
 
 * SOURCE AND COPY
 * vi sets the current of XMN, ground-referred, and the diode XMD turns it into a V_SG from
@@ -51,13 +59,13 @@ XM13 x pb_lv VOUT VOUT sg13_lv_pmos w=1u l=8u
 XM14 iadp pb_lv VOUT VOUT sg13_lv_pmos w=1u l=8u
 
 * SLEW
-* While X is more than about 30 mV below V_REF2 (the 1:2 pair), the excess of the X side over
+* While X is more than about 65 mV below V_REF2 (the 1:6 pair), the excess of the X side over
 * the reference side leaves bo through the hv diode XB6, and XB7 and XB8 copy it 400 times into
 * X and iadp. I_ADP then follows a step of the clock rate within microseconds, and the integrator
 * takes over from the boost at its own rate. Below the trip XB12 holds bo at V_OUT, and the hv
 * copies leak only picoamps at ff_hot.
 XB1 bt pb_lv VOUT VOUT sg13_lv_pmos w=8u l=8u  $ eight units of I_B
-XB2 bx x bt VOUT sg13_hv_pmos w=3u l=1u
+XB2 bx x bt VOUT sg13_hv_pmos w=1u l=1u
 XB3 br VREF2 bt VOUT sg13_hv_pmos w=6u l=1u
 XB4 bx bx VSS VSS sg13_lv_nmos w=0.5u l=15u
 XB5 bo bx VSS VSS sg13_lv_nmos w=0.5u l=15u

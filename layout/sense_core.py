@@ -138,10 +138,10 @@ class Mos:
 # ROWS AND CHANNELS
 COMP2_NETS = ["tail", "tap_a", "VREF1", "d1", "d2", "n2", "p1", "pfm_event", "lim", "hys",
               "pb_lv"]
-LCM_NETS = ["lcm_tail", "gate", "ax", "av", "vi", "pd", "vcm", "vn", "sa", "sb", "x", "VREF2",
-            "iadp", "top", "g1", "g2", "bt", "bx", "br", "bo", "pr"]
+LCM_NETS = ["lcm_tail", "gate", "ax", "av", "vi", "pd", "vcm", "vcs", "vn", "sa", "sb", "x",
+            "VREF2", "iadp", "top", "g1", "g2", "bt", "bx", "br", "bo", "pr"]
 NETS = COMP2_NETS + [net for net in LCM_NETS if net not in COMP2_NETS]
-PLATE_NETS = ["VSS", "VOUT", "gate", "vcm", "sb", "sa", "top", "vn", "vi", "x"]
+PLATE_NETS = ["VSS", "VOUT", "gate", "vcm", "vcs", "sb", "sa", "top", "vn", "vi", "x"]
 
 ROW_START = 14.0
 GAP = 4.0
@@ -202,19 +202,20 @@ def cmim(side, x, y):
 
 
 # LOAD-CURRENT MONITOR
-# Drawn from the lcm schematic as committed (integrator and slew boost). The OTA pair, the
-# source and its copy and the boost copies are split in halves and placed ABBA, the first two
-# between dummies, and the boost pair's 1:2 units sit as B A B.
+# Drawn from the lcm schematic as committed (integrator with its own plate level, and slew
+# boost). The OTA pair, the source and its copy and the boost copies are split in halves and
+# placed ABBA, the first two between dummies, and the boost pair's 6:1 units sit as B A B.
 def draw_lcm():
     pmos.add("2", "8", mos_nets("lcm_tail", "pb_lv", "VOUT"))  # XM1, XM2 OTA bias
-    pmos.add("0.5", "4", mos_nets("lcm_tail", "gate", "VOUT"))
-    pmos.add("5", "1", DUMMY_P, kind="pmosHV")  # XM3, XM4 OTA pair
+    pmos.add("2", "2", mos_nets("lcm_tail", "gate", "VOUT"))
+    pmos.add("10", "1", DUMMY_P, kind="pmosHV")  # XM3, XM4 OTA pair
     for net_d, net_g in (("ax", "vcm"), ("av", "vn"), ("av", "vn"), ("ax", "vcm")):
-        pmos.add("5", "1", mos_nets(net_d, net_g, "lcm_tail"), kind="pmosHV")
-    pmos.add("5", "1", DUMMY_P, kind="pmosHV")
+        pmos.add("10", "1", mos_nets(net_d, net_g, "lcm_tail"), kind="pmosHV")
+    pmos.add("10", "1", DUMMY_P, kind="pmosHV")
     pmos.add("2", "4", mos_nets("pd", "pd", "VOUT"))  # XM9, XM10
     pmos.add("2", "4", mos_nets("vi", "pd", "VOUT"))
-    pmos.add("1", "8", mos_nets("vcm", "pb_lv", "VOUT"))  # XMC
+    pmos.add("2", "8", mos_nets("vcm", "pb_lv", "VOUT"))  # XMC, XMS
+    pmos.add("2", "8", mos_nets("vcs", "pb_lv", "VOUT"))
     pmos.add("0.5", "2", mos_nets("gate", "gate", "VOUT"))  # XMD
     pmos.add("4", "2", DUMMY_P)  # XM11, XM12 source and copy
     for net_d in ("x", "iadp", "iadp", "x"):
@@ -223,60 +224,61 @@ def draw_lcm():
     pmos.add("1", "8", mos_nets("x", "pb_lv", "VOUT"))  # XM13, XM14 floor
     pmos.add("1", "8", mos_nets("iadp", "pb_lv", "VOUT"))
     pmos.add("8", "8", mos_nets("bt", "pb_lv", "VOUT"))  # XB1 to XB12 slew boost
-    for net_d, net_g in (("br", "VREF2"), ("bx", "x"), ("br", "VREF2")):
-        pmos.add("3", "1", mos_nets(net_d, net_g, "bt"), kind="pmosHV")
+    for w, net_d, net_g in (("3", "br", "VREF2"), ("1", "bx", "x"), ("3", "br", "VREF2")):
+        pmos.add(w, "1", mos_nets(net_d, net_g, "bt"), kind="pmosHV")
     pmos.add("1", "4", mos_nets("pr", "pr", "VOUT"))
     pmos.add("1", "4", mos_nets("bo", "pr", "VOUT"))
     pmos.add("0.3", "20", mos_nets("bo", "bo", "VOUT"), kind="pmosHV")
     for net_d in ("x", "iadp", "iadp", "x"):
         pmos.add("3", "1", mos_nets(net_d, "bo", "VOUT"), kind="pmosHV")
 
-    for net_d, net_g in (("ax", "ax"), ("av", "av"), ("vi", "ax"), ("pd", "av"), ("vcm", "vcm"),
-                         ("bx", "bx"), ("bo", "bx"), ("br", "br"), ("pr", "br")):
-        nmos.add("0.5", "15", mos_nets(net_d, net_g, "VSS"))  # XM5 to XM8, XNC, XB4 to XB10
+    for net_d, net_g in (("ax", "ax"), ("av", "av"), ("vi", "ax"), ("pd", "av")):
+        nmos.add("1", "10", mos_nets(net_d, net_g, "VSS"))  # XM5 to XM8
+    for net_d, net_g in (("vcm", "vcm"), ("vcs", "vcs"), ("bx", "bx"), ("bo", "bx"), ("br", "br"),
+                         ("pr", "br")):
+        nmos.add("0.5", "15", mos_nets(net_d, net_g, "VSS"))  # XNC, XNS, XB4 to XB10
     nmos.add("2", "1", mos_nets("gate", "vi", "VSS"), kind="nmosHV")  # XMN
     nmos.add("1", "0.45", mos_nets("x", "g1", "top"), kind="nmosHV")  # XS1, XS2
     nmos.add("1", "0.45", mos_nets("top", "g2", "VSS"), kind="nmosHV")
-    for net_d, net_g, net_s in (("sa", "g1", "x"), ("sa", "g2", "VREF2"), ("sb", "g2", "vcm"),
+    for net_d, net_g, net_s in (("sa", "g1", "x"), ("sa", "g2", "VREF2"), ("sb", "g2", "vcs"),
                                 ("sb", "g1", "vn")):
         nmos.add("0.3", "0.45", mos_nets(net_d, net_g, net_s), kind="nmosHV")  # XS3 to XS6
 
 
-# Bottom plates (Metal5) sit on the quiet node of each capacitor: VSS for C_S, C_L and the vcm
-# capacitor, vi for C_F, VOUT for the two gate capacitors and sa for C_I. Tops are TopMetal1.
-# Returns where each plate net leaves its capacitor: net, plate, x, lower edge.
+# Bottom plates (Metal5) sit on the quiet node of each capacitor: VSS for C_S, C_L, the vi load
+# and both level capacitors, vi for C_F, VOUT for the two gate capacitors and sa for C_I. Tops
+# are TopMetal1. Returns where each plate net leaves its capacitor: net, plate, x, lower edge.
 def lcm_capacitors():
     first, second, third, fourth, fifth = COLUMNS
     low, high = CAP_Y, CAP_Y + PITCH
-    gap = PITCH - S_UNIT
     cmim(26, first, low)  # XCC, XCGV
     cmim(26, first, low + 30)
-    cmim(18, first + 40, low)  # XCM
-    cmim(5.16, first + 62, low + 30)  # XCI
+    cmim(2.58, first + 40, low)  # XCI
     cmim(40.8, second, low)  # XCL
-    cmim(S_UNIT, third, low)  # XCF1, XCF2
-    cmim(S_UNIT, fourth, low)
+    cmim(26, second + 46, low)  # XCV
+    cmim(52.7, third, low)  # XCF
+    cmim(18, fourth, low)  # XCM, XCVS
+    cmim(18, fourth + 30, low)
     for x, y in [(fifth, low)] + [(column, high) for column in COLUMNS]:
         cmim(S_UNIT, x, y)  # XCS1 to XCS6
 
     # plates joined across the gaps
     box("TM1", first + 10, low + 25, first + 24, low + 31)
     box("M5", first + 2, low + 26, first + 8, low + 30)
-    box("TM1", third + S_UNIT - 1, low + 30, fourth + 1, low + 44)
-    box("M5", third + S_UNIT, low + 10, fourth, low + 24)
     for column in COLUMNS[:-1]:
         box("TM1", column + S_UNIT - 1, high + 30, column + PITCH + 1, high + 44)
         box("M5", column + S_UNIT, high + 10, column + PITCH, high + 24)
     box("TM1", fifth + 30, low + S_UNIT - 1, fifth + 44, high + 1)
     box("M5", fifth + 10, low + S_UNIT, fifth + 24, high)
-    box("M5", second + 10, low + 40.8, second + 24, high)
+    for x, top in ((second + 10, 40.8), (second + 52, 26), (fourth + 2, 18), (fourth + 32, 18)):
+        box("M5", x, low + top, x + 14, high)
 
     return [
         ("gate", "TM1", first + 4, low), ("VOUT", "M5", first + 16, low),
-        ("vcm", "TM1", first + 44, low), ("VSS", "M5", first + 54, low),
-        ("sb", "TM1", first + 63.5, low + 30), ("sa", "M5", first + 66.5, low + 30),
-        ("top", "TM1", second + 4, low),
+        ("sb", "TM1", first + 41.29, low), ("sa", "M5", first + 42.7, low),
+        ("top", "TM1", second + 4, low), ("vi", "TM1", second + 50, low),
         ("vn", "TM1", third + 4, low), ("vi", "M5", third + 14, low),
+        ("vcm", "TM1", fourth + 4, low), ("vcs", "TM1", fourth + 34, low),
         ("x", "TM1", fifth + 4, low), ("VSS", "M5", fifth + 14, low),
     ]
 

@@ -1,6 +1,8 @@
 LCM response to a clock-rate step from the 1 uA rate to the 100 uA rate
 .include $ROOT/circuits/lcm.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e13
+* rshunt gives the switched-capacitor nodes a DC path, without which the operating point fails at
+* ss_cold. At 0.1 pS it moves under 0.1 fC a cycle into vn at 10 kHz.
 
 * RATES
 * 33 kHz and 2.8 MHz are the stages' rates at 1 and 100 uA with VIN at 2.9 V.
@@ -48,7 +50,7 @@ CG gate 0 10f  $ wire
 IINIT xdut.x 0 PWL(0 {fslow*2.5p*0.3} 1n 0)
 BTIEN xdut.vn 0 I=(v(xdut.vn)-v(xdut.vcm)-v(xdut.x)+v(VREF2))*1m*(time < 1n ? 1 : 0)
 BTIEA xdut.sa xdut.x I=(v(xdut.sa)-v(xdut.x))*1m*(time < 1n ? 1 : 0)
-BTIEB xdut.sb xdut.vcm I=(v(xdut.sb)-v(xdut.vcm))*1m*(time < 1n ? 1 : 0)
+BTIEB xdut.sb xdut.vcs I=(v(xdut.sb)-v(xdut.vcs))*1m*(time < 1n ? 1 : 0)
 .nodeset v(xdut.x)=0.3 v(xdut.sa)=0.3
 
 * C_L CALIBRATION
