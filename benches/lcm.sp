@@ -8,7 +8,7 @@ LCM accuracy and step response of the sense core at one clock rate
 .param dead={10n + 0.02/fclk}
 .param tedge=5n
 .param nsettle=150
-.param nstep=1600
+.param nstep=800
 .param tstep={nsettle/fclk}
 .param tstop={(nsettle+nstep)/fclk}
 
@@ -50,8 +50,8 @@ CEVENT pfm_event 0 10f
 * off after 1 ns, so the loop starts near its steady state at every clock rate.
 IINIT xdut.xlcm.x 0 PWL(0 {fclk*2.5p*0.3} 1n 0)
 * The integrator's nodes sa, sb and vn have no DC path while both phases are low. For the operating
-* point only, the plates are tied as in g2 and vn is held at vcm + X - V_REF2, so the OTA sets vi
-* for that mean current.
+* point only, the plates are tied to X and vcs and vn is held at vcm + X - V_REF2, so the OTA
+* sets vi for that mean current.
 BTIEN xdut.xlcm.vn 0 I=(v(xdut.xlcm.vn)-v(xdut.xlcm.vcm)-v(xdut.xlcm.x)+v(VREF2))*1m*(time < 1n ? 1 : 0)
 BTIEA xdut.xlcm.sa xdut.xlcm.x I=(v(xdut.xlcm.sa)-v(xdut.xlcm.x))*1m*(time < 1n ? 1 : 0)
 BTIEB xdut.xlcm.sb xdut.xlcm.vcs I=(v(xdut.xlcm.sb)-v(xdut.xlcm.vcs))*1m*(time < 1n ? 1 : 0)

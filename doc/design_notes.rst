@@ -60,11 +60,10 @@ Sense core layout
   extracted netlist is flat, with X as ``xlcm_x`` and the capacitors renumbered. ngspice only
   warns about an ``.ic`` on a node that does not exist and goes on. benches/whole.py now finds
   the capacitors on X and on the gate in the netlist in use and writes those lines itself.
-- **The lcm bench gave no value at 1 MHz once the monitor had its integrator.** With lcm.spice
-  of the integrator version, I_ADP's cycle means at tt still moved by about 0.5 % (4 nA of
-  800 nA) at the end of the 596 cycles after the V_REF2 step, on the schematic and on the
-  extracted core alike, so measure/lcm.py found a settling time of 592 to 597 cycles and
-  refused the run. At ss_cold it found the step 0.53 us into the run, because V_REF2 moved by
+- **The lcm bench gave no value at 1 MHz with the first integrator monitor.** I_ADP's cycle
+  means at tt still moved by about 0.5 % (4 nA of 800 nA) at the end of the 596 cycles after
+  the V_REF2 step, on the schematic and on the extracted core alike, so measure/lcm.py found a
+  settling time of 592 to 597 cycles and refused the run. At ss_cold it found the step 0.53 us into the run, because V_REF2 moved by
   more than 5 mV behind its 1 MOhm source as the switches started. The sense core's own row is
   therefore COMP2's offset, which does not depend on the monitor's settling.
 

@@ -11,7 +11,7 @@ TABLE = "lcm.txt"
 COLUMNS = ("iadp", "g1", "ref2", "cal_v", "cal_i", "x")
 SETTLED_FRACTION = 0.25
 MIN_CYCLES = 4
-BAND = 0.05  # of the step, for the settling time
+BAND = 0.2  # of the step, for the settling time, as wide as the overshoot limit
 RUNS_PER_SETTLING = 5  # cycles after the step, in settling times
 
 

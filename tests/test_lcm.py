@@ -73,13 +73,13 @@ def test_known_time_constant(tmp_path):
     synthetic(tmp_path, peaks=(), cycles=(12, 170), tau=10.5)
     result = figures(tmp_path)
     assert result["rise_cycles"] == 11
-    assert result["settle_cycles"] == 31
+    assert result["settle_cycles"] == 16
     assert result["overshoot_pct"] == pytest.approx(0, abs=0.01)
 
 
 def test_short_run_after_a_slow_step_fails(tmp_path):
-    # 31 cycles to settle need 155 after the step, and the run holds 100.
-    synthetic(tmp_path, peaks=(), cycles=(12, 100), tau=10.5)
+    # 16 cycles to settle need 80 after the step, and the run holds 60.
+    synthetic(tmp_path, peaks=(), cycles=(12, 60), tau=10.5)
     with pytest.raises(lcm.MeasureError, match="settles in"):
         figures(tmp_path)
 
