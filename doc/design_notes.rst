@@ -60,6 +60,11 @@ Sense core layout
   extracted netlist is flat, with X as ``xlcm_x`` and the capacitors renumbered. ngspice only
   warns about an ``.ic`` on a node that does not exist and goes on. benches/whole.py now finds
   the capacitors on X and on the gate in the netlist in use and writes those lines itself.
+- **I_ADP spiked by 545 nA at each g1 edge on the extracted core.** The lcm bench at tt gave a
+  ripple of 10,768 % at 10 kHz and 1,120 % at 100 kHz, from about 0.7 fF between g1 and iadp
+  and 0.6 fF from each phase to the integrator plates sa and sb, where the phase tracks ran
+  beside the monitor's. The phases now have their own tracks below the others, 4 um apart, and
+  the extraction shows at most 0.24 fF from a phase to X, sa or sb and none to iadp.
 - **The lcm bench gave no value at 1 MHz with the first integrator monitor.** I_ADP's cycle
   means at tt still moved by about 0.5 % (4 nA of 800 nA) at the end of the 596 cycles after
   the V_REF2 step, on the schematic and on the extracted core alike, so measure/lcm.py found a

@@ -136,11 +136,14 @@ class Mos:
 
 
 # ROWS AND CHANNELS
-COMP2_NETS = ["tail", "tap_a", "VREF1", "d1", "d2", "n2", "p1", "pfm_event", "lim", "hys",
+# The phases swing VIN with 5 ns edges, so their tracks lie apart below the others, where each
+# 1 fF to iadp or tail is a 0.6 uA spike in I_ADP.
+PHASE_NETS = ["g1", "g2"]
+COMP2_NETS = ["pfm_event", "n2", "p1", "lim", "hys", "d1", "d2", "tail", "tap_a", "VREF1",
               "pb_lv"]
 LCM_NETS = ["lcm_tail", "gate", "ax", "av", "vi", "pd", "vcm", "vcs", "vn", "sa", "sb", "x",
             "VREF2", "iadp", "top", "g1", "g2", "bt", "bx", "br", "bo", "pr"]
-NETS = COMP2_NETS + [net for net in LCM_NETS if net not in COMP2_NETS]
+NETS = PHASE_NETS + COMP2_NETS + [net for net in LCM_NETS if net not in PHASE_NETS + COMP2_NETS]
 PLATE_NETS = ["VSS", "VOUT", "gate", "vcm", "vcs", "sb", "sa", "top", "vn", "vi", "x"]
 
 ROW_START = 14.0
@@ -149,14 +152,16 @@ VSS_RAIL = 0.0                      # ptap strip, 0.78 um
 NMOS_Y = 2.5
 TRACK_Y = 5.6                       # first track, 0.8 um pitch
 TRACK_METAL = "M3"                  # crossed by Metal2 risers from below and Metal4 from above
-VOUT_RAIL = TRACK_Y + 0.8 * len(NETS) + 1.0   # ntap strip, 1 um
+PHASE_GAP = 4.0
+VOUT_RAIL = TRACK_Y + 0.8 * len(NETS) + PHASE_GAP + 1.0   # ntap strip, 1 um
 PMOS_Y = VOUT_RAIL + 2.5
 QUAD_TOP = PMOS_Y + 22.5            # upper cross-quad row, mirrored
 QUAD_RAIL = QUAD_TOP + 1.3
 PLATE_Y = QUAD_RAIL + 4.0           # first plate track, 1 um pitch
 CAP_Y = PLATE_Y + len(PLATE_NETS) + 2.0
 
-track = {net: TRACK_Y + 0.8 * k for k, net in enumerate(NETS)}
+track = {net: TRACK_Y + 0.8 * k + (PHASE_GAP if net not in PHASE_NETS else 0)
+         for k, net in enumerate(NETS)}
 reach = {net: [] for net in NETS}
 
 
