@@ -64,7 +64,10 @@ Sense core layout
   ripple of 10,768 % at 10 kHz and 1,120 % at 100 kHz, from about 0.7 fF between g1 and iadp
   and 0.6 fF from each phase to the integrator plates sa and sb, where the phase tracks ran
   beside the monitor's. The phases now have their own tracks below the others, 4 um apart, and
-  the extraction shows at most 0.24 fF from a phase to X, sa or sb and none to iadp.
+  the extraction shows at most 0.24 fF from a phase to X, sa or sb and none to iadp. That left
+  5,265 % at 10 kHz, from 6.0 fF between iadp and C_L's switched plate (top) on the next track,
+  so top now runs beside the phases, and the extraction shows no capacitance from iadp or tail
+  to top, g1 or g2.
 - **The lcm bench gave no value at 1 MHz with the first integrator monitor.** I_ADP's cycle
   means at tt still moved by about 0.5 % (4 nA of 800 nA) at the end of the 596 cycles after
   the V_REF2 step, on the schematic and on the extracted core alike, so measure/lcm.py found a

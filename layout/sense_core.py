@@ -137,8 +137,8 @@ class Mos:
 
 # ROWS AND CHANNELS
 # The phases swing VIN with 5 ns edges, so their tracks lie apart below the others, where each
-# 1 fF to iadp or tail is a 0.6 uA spike in I_ADP.
-PHASE_NETS = ["g1", "g2"]
+# 1 fF to iadp or tail is a 0.6 uA spike in I_ADP. C_L's switched plate (top) runs beside them.
+PHASE_NETS = ["g1", "g2", "top"]
 COMP2_NETS = ["pfm_event", "n2", "p1", "lim", "hys", "d1", "d2", "tail", "tap_a", "VREF1",
               "pb_lv"]
 LCM_NETS = ["lcm_tail", "gate", "ax", "av", "vi", "pd", "vcm", "vcs", "vn", "sa", "sb", "x",
