@@ -67,7 +67,7 @@ Sense core layout
   the extraction shows at most 0.24 fF from a phase to X, sa or sb and none to iadp. That left
   5,265 % at 10 kHz, from 6.0 fF between iadp and C_L's switched plate (top) on the next track,
   so top now runs beside the phases, and the extraction shows no capacitance from iadp or tail
-  to top, g1 or g2.
+  to top, g1 or g2. The 10 kHz ripple at tt then fell to 83 %.
 - **The lcm bench gave no value at 1 MHz with the first integrator monitor.** I_ADP's cycle
   means at tt still moved by about 0.5 % (4 nA of 800 nA) at the end of the 596 cycles after
   the V_REF2 step, on the schematic and on the extracted core alike, so measure/lcm.py found a
