@@ -6,21 +6,33 @@ CONFIG := signoff/saiflux.toml
 CORNER ?= tt
 CROSSINGS := ss_hot ff_hot_low ss_cold_bcs ff_hot_wcs
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+KLAYOUT ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SENSE_CORE_GDS := build/gds/sense_core.gds
 
 include rtl/cosim.mk
 
-.PHONY: all sim loadstep startup noload test measure-test signoff blocks crossings clean
+.PHONY: all sim loadstep startup noload test measure-test signoff layout layout-plot blocks crossings clean
 
 all: cosim
+
+# LAYOUT
+layout: $(SENSE_CORE_GDS)
+
+$(SENSE_CORE_GDS): layout/sense_core.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/sense_core.py
+
+layout-plot: $(SENSE_CORE_GDS)
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
 
 # WHOLE CIRCUIT AT ONE CORNER
 # The efficiency bench at 10 and 100 uA shows the converter working in a few minutes. The
 # longer benches have targets of their own.
-sim: cosim
+sim: cosim $(SENSE_CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) efficiency --corner $(CORNER)
 	$(PYTHON) tools/plot_vout build/sim/efficiency_$(CORNER).png build/signoff/saiflux.sim.efficiency/spec/efficiency/$(CORNER)*/
 
-loadstep startup noload: cosim
+loadstep startup noload: cosim $(SENSE_CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 	$(PYTHON) tools/plot_vout build/sim/$@_$(CORNER).png build/signoff/saiflux.sim.$@/spec/$@/$(CORNER)*/
 
@@ -30,7 +42,8 @@ test: cosim measure-test signoff
 measure-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim $(SENSE_CORE_GDS)
+	$(SIGNOFF) run signoff/sense_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # BLOCK BENCHES

@@ -29,7 +29,6 @@ XS4 sb g2 vcs VSS sg13_hv_nmos w=0.3u l=0.45u
 XS6 sb g1 vn VSS sg13_hv_nmos w=0.3u l=0.45u
 XCI sb sa cap_cmim w=2.58u l=2.58u  $ C_I 10 fF
 XCF vn vi cap_cmim w=52.7u l=52.7u  $ C_F 4.17 pF
-CFB vi VSS 24f  $ bottom plate of XCF
 * The OTA closes around C_F as a follower, so vi needs its own load, or it rings near 15 MHz
 * against the pd mirror pole at 5 MHz.
 XCV vi VSS cap_cmim w=26u l=26u  $ 1 pF
@@ -91,9 +90,6 @@ XCS4 x VSS cap_cmim w=74.5u l=74.5u
 XCS5 x VSS cap_cmim w=74.5u l=74.5u
 XCS6 x VSS cap_cmim w=74.5u l=74.5u
 
-CX x VSS 20f  $ wire
-CG gate VSS 10f  $ wire
-CN vn VSS 5f  $ wire
 * V_OUT slews at 90 mV/us after a load step, so the gate is held to V_OUT.
 XCC gate VOUT cap_cmim w=26u l=26u  $ 1 pF
 XCGV gate VOUT cap_cmim w=26u l=26u  $ 1 pF

@@ -6,7 +6,4 @@
 * pfm_event is high while tap_a is below VREF1
 Xcomp2 VOUT VSS VREF1 tap_a tail pb_lv pfm_event comp2
 Xlcm VOUT VSS VREF2 g1 g2 pb_lv iadp gate lcm
-Ctail tail VSS 5f  $ wire
-Ciadp iadp VSS 5f  $ wire
-Cevent pfm_event VSS 10f  $ wire
 .ends sense_core

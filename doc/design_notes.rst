@@ -91,6 +91,33 @@ Sense path
   the retrigger timer's reset through its copies' gate-drain capacitance, and the copy passes the
   edge on through its own. The cycle mean does not move.
 
+Sense core layout
+-----------------
+
+- **Metal1 area errors (M1.d) on the narrowest devices.** The drain via pad of 0.29 by 0.29 um
+  merged with a drain strip of 0.26 or 0.30 um gave 0.084 to 0.086 um2 on COMP2's XM11
+  (0.15/4.5 um) and XM8H (0.3/4 um), against 0.09 um2. The pads are now 0.39 um wide across the
+  strip, which keeps 0.23 um to the next strip at the 0.13 um gate pitch.
+- **The whole-converter start conditions would have missed the extracted core.** The measured
+  pass sets X, the gate and the plates behind each cap_cmim's series resistor by name, and the
+  extracted netlist is flat, with X as ``xlcm_x`` and the capacitors renumbered. ngspice only
+  warns about an ``.ic`` on a node that does not exist and goes on. benches/whole.py now finds
+  the capacitors on X and on the gate in the netlist in use and writes those lines itself.
+- **I_ADP spiked by 545 nA at each g1 edge on the extracted core.** The lcm bench at tt gave a
+  ripple of 10,768 % at 10 kHz and 1,120 % at 100 kHz, from about 0.7 fF between g1 and iadp
+  and 0.6 fF from each phase to the integrator plates sa and sb, where the phase tracks ran
+  beside the monitor's. The phases now have their own tracks below the others, 4 um apart, and
+  the extraction shows at most 0.24 fF from a phase to X, sa or sb and none to iadp. That left
+  5,265 % at 10 kHz, from 6.0 fF between iadp and C_L's switched plate (top) on the next track,
+  so top now runs beside the phases, and the extraction shows no capacitance from iadp or tail
+  to top, g1 or g2. The 10 kHz ripple at tt then fell to 83 %.
+- **The lcm bench gave no value at 1 MHz with the first integrator monitor.** I_ADP's cycle
+  means at tt still moved by about 0.5 % (4 nA of 800 nA) at the end of the 596 cycles after
+  the V_REF2 step, on the schematic and on the extracted core alike, so measure/lcm.py found a
+  settling time of 592 to 597 cycles and refused the run. At ss_cold it found the step 0.53 us into the run, because V_REF2 moved by
+  more than 5 mV behind its 1 MOhm source as the switches started. The sense core's own row is
+  therefore COMP2's offset, which does not depend on the monitor's settling.
+
 Start-up path
 -------------
 
