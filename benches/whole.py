@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,53 +77,6 @@ def print_cost(folder):
     print(f"cpu_min = {float(seconds[0]) / 60:.2f}")
 
 
-def subcircuits(netlist):
-    """Each subcircuit's ports and instance lines (name, nodes, cell), continuation lines joined."""
-    lines = re.sub(r"\n\+", " ", netlist).split("\n")
-    cells, current = {}, None
-    for line in lines:
-        words = line.split("$")[0].split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = cells[words[1].lower()] = {"ports": [w.lower() for w in words[2:] if "=" not in w],
-                                                 "instances": []}
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword.startswith("x"):
-            nodes = [w.lower() for w in words[1:] if "=" not in w]
-            current["instances"].append((keyword, nodes[:-1], nodes[-1]))
-    return cells
-
-
-def plates(cells, cell="sense_core", path="", names=None):
-    """Every cap_cmim below CELL, with its top plate's net and the node behind its series resistor."""
-    names = names or {}
-    found = []
-    for instance, nodes, kind in cells[cell]["instances"]:
-        nets = [names.get(node, path + node) for node in nodes]
-        if kind == "cap_cmim":
-            found.append((nets[0], f"{path}{instance}.1"))
-        elif kind in cells:
-            inner = dict(zip(cells[kind]["ports"], nets))
-            found += plates(cells, kind, f"{path}{instance}.", inner)
-    return found
-
-
-def plate_conditions(netlist):
-    """The .ic lines that start X at V_REF2 and the source gate at gate_start, with their capacitors' plates."""
-    found = plates(subcircuits(netlist))
-    x_net = Counter(net for net, _ in found).most_common(1)[0][0]  # C_S, six units
-    lines = []
-    for net, value in ((x_net, "0.3"), ("gate", "{gate_start}")):
-        nodes = [net] + [inner for top, inner in found if top == net]
-        if len(nodes) < 3:
-            raise SystemExit(f"start conditions: {net} has {len(nodes) - 1} capacitors in sense_core")
-        lines.append(".ic " + " ".join(f"v(xdut.xsense.{node})={value}" for node in nodes))
-    return lines
-
-
 def main(bench):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "whole" / bench))
     folder.mkdir(parents=True, exist_ok=True)
@@ -135,11 +87,13 @@ def main(bench):
     if bench == "startup":
         initial = []
     else:
-        steady = "\n".join(start + inline(ROOT / "benches/common/arbiter_dc.spice", (ROOT,)) + [circuit,
+        monitor = "xdut.xsense.xlcm." if re.search(r"(?im)^\.subckt\s+lcm\b", cells) else "xdut.xsense.xlcm_"
+        dc = inline(ROOT / "benches/common/arbiter_dc.spice", (ROOT,)) + [
+            line.replace("{lcm}", monitor) for line in inline(ROOT / "benches/common/monitor_dc.spice", (ROOT,))]
+        steady = "\n".join(start + dc + [circuit,
                            ".control", "tran 1p 2p", "wrnodev steady.ic", ".endc", ".end"])
         ngspice(steady, folder, "steady")
-        initial = [".include steady.ic"] + inline(ROOT / "benches/common/start.spice", (ROOT,))
-        initial += plate_conditions(cells)
+        initial = [".include steady.ic"]
     ngspice("\n".join(start + [circuit] + initial + [control, ".end"]), folder, "run")
     print_cost(folder)
     figures = subprocess.run([sys.executable, "-m", "measure.pfm", bench, str(folder), *sys.argv[2:]], cwd=ROOT,

@@ -119,3 +119,147 @@ Second review
      - The start-up bench starts every node discharged and fails unless V_OUT ends within 0.96 to
        1.04 V. The bias has a current-limited pre-charge while COMP1 reports V_OUT out of range.
      - startup at every corner, the startup_path block bench.
+
+Third review
+------------
+
+The landed whole circuit was read as netlists and run with the project's benches at tt and other
+corners (schematic). Its faults lie between the blocks, at the mode changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - high
+     - After the 1 to 100 uA step (loadstep, tt, 2.9 V) the retrigger timer ran on a quarter of
+       COMP2's floor, because I_ADP was a few pA, and let a ring edge through only 1.7 and 3.1 us
+       after each toggle. Two toggles came in 5 us and V_OUT fell from 1.02 to 0.58 V.
+     - The timer left sense_core for a top-level cell, boost_timer, restarted by every edge of
+       clk_arb. It adds about 1 uA to COMP2's tail for about 0.9 us after every toggle, from a
+       local 20 I_B line, so COMP2's release no longer waits for I_ADP. Its hold-off ramps set
+       expired (about 0.43 us after an idle period, 0.25 us within a burst), and the arbiter
+       toggles again on each rising edge of expired while pfm_event is high.
+     - loadstep at every corner and both supplies, the project row loadstep_vout_min (lowest V_OUT
+       after the step at least 0.88 V), the boost_timer block bench.
+   * - R3-2
+     - high
+     - COMP1 reported out of range about 4 us late (at 0.58 V) and back in range 10 us late.
+     - COMP1's tail and gain stage went to about 32 I_B each with shorter loads. The range_edge
+       block bench gives 0.59 us out and 0.87 us back for 20 mV beyond each threshold (tt).
+     - range_edge block bench (tt only so far), noload_current for its cost.
+   * - R3-3
+     - high
+     - At COMP1's in-range edge pb_hv fell 0.35 V and the ring ran at 70 to 80 MHz for 2 us. In
+       RING the fast ring slowed to 0.86 MHz. At start-up IBIAS sat at -0.25 V and jumped at the
+       in-range edge. The pre-charge PMOS's 1 pF gate put about 0.7 pC into IBIAS at each edge.
+     - The pre-charge is a mirror whose reference branch sits away from IBIAS and which a pb_hv
+       copy turns off once the lines carry about 1 nA. pb_hv has 1 pF to VIN and pb_lv its
+       capacitor to V_OUT. The ring's nb and pb lines have no capacitor, and its switches have
+       half-size dummies on the opposite phases.
+     - range_edge block bench (pb_hv, IBIAS and the ring through every in_range edge), the project
+       row ring_switch (slow to fast within 0.3 us) through the ring_switch deck, startup.
+   * - R3-4
+     - high
+     - ngspice stopped with "Timestep too small" at COMP1's edges.
+     - Three stops met while building the fixes were each traced to a node that a slow edge crossed
+       inside a loop (a loop around IBIAS in the pre-charge, an rhigh resistor switched by VIN, the
+       boost timer's slow switch-off) and mended in the circuit, each in the design notes. The stop
+       reported at COMP1's edge was not reproduced. Stops at ff_hot in the start-up and the
+       ring_switch deck remain open.
+     - startup and loadstep at every corner, ring_switch; open stops listed in signoff/pending.
+   * - R3-5
+     - medium
+     - The monitor loop rang at low clock rates (X overshot 35 % at 10 kHz) and I_ADP rippled 74 %
+       within a cycle.
+     - A switched-capacitor integrator moves C_I (X - V_REF2) onto C_F once a cycle, so the gain
+       a cycle (10 fF over 4.17 pF) does not depend on f. A proportional slew path copies the
+       excess of a 1:6 comparator into X and iadp while X is more than about 65 mV low. The lcm
+       bench runs 1,200 cycles after the step and fails a run shorter than five settling times.
+     - lcm at every rate and corner (lcm_stability, iadp_error, iadp_ripple), the lcm_slew block
+       bench (I_ADP reached 67 % of its final value 40 us after a 33 kHz to 2.8 MHz clock step).
+   * - R3-6
+     - medium
+     - CI took 58.7 minutes. The load step ran 942 toggles where about 110 regulate.
+     - After R3-1 to R3-3 the load step ran 66 to 148 toggles in 5 to 10 CPU minutes. Each bench's
+       CPU minutes and the whole run's time are in the README.
+     - CI's own time.
+   * - R3-7
+     - low
+     - ``make sim`` ran all four whole-converter benches, over an hour at tt.
+     - ``make sim`` runs the efficiency bench at 10 and 100 uA and plots V_OUT. The load step,
+       start-up and no-load benches have targets of their own.
+     - ``make sim``.
+
+Review of the control change
+----------------------------
+
+Before it was built, the control change (tail boost, short hold-off, fast COMP1, a pre-charge
+without injection, ring dummies) was worked through by hand by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C-1
+     - high
+     - The boost starts only at a toggle, so the first decision after the 1 to 100 uA step still
+       runs on COMP2's floor. If the next toggle must wait for a ring edge, V_OUT can reach 0.87 to
+       0.885 V at ss_cold and 2.9 V, depending on the ring's phase at the step.
+     - The arbiter toggles on each rising edge of expired while pfm_event is high, so the second
+       toggle follows the hold-off and not the ring's phase. The sweep of the step instant over
+       the ring period is not built.
+     - loadstep_vout_min at every corner (one step instant each).
+   * - C-2
+     - medium
+     - A hold-off shorter than COMP2's release after a light-load event gives a second toggle and a
+       122 mV jump at 3.3 V.
+     - A burst detector lengthens the first hold-off after an idle boost (391 to 473 ns) and keeps
+       the short one within a burst (232 to 279 ns), boost_timer block bench at three corners. The
+       toggles-per-event row is not built; measure/pfm.py prints toggles_per_event_1u.
+     - loadstep at 3.3 V (vout_mean_high), which still misses.
+   * - C-3
+     - high
+     - A pre-charge that works runs every bias copy 18 to 43 times high while out of range, the
+       ring's fast line included, and leaves it high for about 20 us per pF of IBIAS after the
+       in-range edge.
+     - The pre-charge is turned off by a pb_hv copy once the lines carry about 1 nA instead of at
+       in_range, and IBIAS keeps only its wire capacitance. No fixed limiter on the ring's stages
+       was added.
+     - range_edge block bench, startup.
+   * - C-4
+     - high
+     - An rhigh pre-charge resistor switched at its VIN end dumps about 3.5 pC into IBIAS when the
+       switch opens.
+     - The rhigh resistor was dropped (it also stalled ngspice) for a long PMOS with its gate at
+       VSS in a reference branch away from IBIAS.
+     - range_edge block bench.
+   * - C-5
+     - medium
+     - COMP2's second stage copies the tail, so a boost costs 2 to 2.5 pC a toggle rather than
+       1 pC, and the model must carry it.
+     - Measured: 1.3 to 2.9 pC from V_OUT a toggle over the corners (boost_timer block bench).
+       The model is not built yet.
+     - efficiency at 10 uA, the model bench when it is built.
+   * - C-6
+     - low
+     - A 1 uA copy on pb_lv doubles its gate load and kicks every pb_lv copy at each boost edge.
+     - The boost and the ramps run on a local line (a 20 I_B copy of IBIAS into its own diode), so
+       pb_lv carries none of them.
+     - boost_timer block bench.
+   * - C-7
+     - low
+     - A 1 us COMP1 needs a 40 to 50 nA gain stage, so the no-load current rises to about 180 to
+       210 nA, and the 1 uA stretch efficiency falls to about 47 %.
+     - Accepted. The no-load row still holds (160 nA at tt before the final boost changes).
+     - noload at tt.

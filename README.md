@@ -122,8 +122,10 @@ a 100 kOhm load instead, so that a dead output is not driven negative).
 ngspice cannot find the operating point of the whole converter while the co-simulated arbiter's
 bridges are in it, so benches/whole.py runs each bench in two passes. The first pass holds the
 arbiter's outputs at their PFM values and writes its operating point, and the second runs the
-real logic from that state, with the LCM's node X and source gate set to the value for the
-bench's starting load. The start-up bench has no first pass and starts with every node at 0 V.
+real logic from that state. In the first pass the monitor's integrator has no clock, so a source
+draws C_L's mean current at the bench's starting load from X and vn is tied for the operating
+point only (benches/common/monitor_dc.spice), which leaves X at V_REF2 and the source at that
+current. The start-up bench has no first pass and starts with every node at 0 V.
 
 Means, ripple and efficiency are taken over whole PFM periods between rising COMP2 edges by
 measure/pfm.py. The LCM figures come from measure/lcm.py, and the COMP2 offset from the deck's own
