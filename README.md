@@ -10,6 +10,12 @@ fast at heavy load and costs nanoamps at light load. COMP1 and a current-starved
 clock the stages at start-up and after a fault. A clock arbiter in SystemVerilog hands the stages
 from the ring to the PFM loop and back.
 
+Every toggle also starts boost_timer, which adds about 1 uA to COMP2's tail for about 0.9 us, so
+COMP2 releases quickly whatever I_ADP is, and sets the hold-off after which the arbiter may toggle
+again while COMP2 still reports V_OUT low. The monitor's loop is a switched-capacitor integrator
+whose gain a cycle does not depend on the clock rate. The sense core (COMP2 and the monitor) is
+drawn by layout/sense_core.py, and every bench that holds it simulates its extracted netlist.
+
 The architecture follows H. Asano, T. Hirose, Y. Kojima, N. Kuroki and M. Numa, "A Wide Load Range
 Switched Capacitor DC-DC Converter with Adaptive Bias Comparator for Ultra-Low-Power Power
 Management Integrated Circuit" (Kobe University), Sections 2 and 3.
@@ -27,6 +33,7 @@ Management Integrated Circuit" (Kobe University), Sections 2 and 3.
                                                                     ^ I_B + I_ADP
                                     g1/g2 (VIN level) --> sense_core: lcm (OTA, C_L, mirror) <-- VREF2
  bias (I_B = 1.2 nA) --> comp1, ring_osc, comp2, lcm                         decap (hv NMOS) on VOUT
+ clk_arb --> boost_timer --> COMP2 tail (about 1 uA for 0.9 us a toggle), expired --> arbiter
 ```
 
 ## Ports of `saiflux`
@@ -94,6 +101,7 @@ The project needs these tools on the machine. CI checks that they are there and 
 | `signoff` | the project's sign-off command; only its last line SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and d_cosim | every simulation |
 | Verilator 5 | builds the arbiter for d_cosim |
+| KLayout 0.30 with the kit's PCells | draws the sense core (`make layout`) |
 | IHP SG13G2 0.3.0 under `$PDK_ROOT` | device models |
 | Python 3 with NumPy and pytest | the benches' measurements and their tests |
 | Matplotlib | the V_OUT plots of `make sim` and the other bench targets (not used in CI) |
@@ -157,8 +165,13 @@ retries described above.
   limit of MIM.g.
 - Junction areas come from the kit's own MOS subcircuits, which compute as, ad, ps and pd from
   w and ng when they are left at 0, as every schematic here leaves them. Wire loads are explicit
-  capacitors in each block and in the top cell.
+  capacitors in each block and in the top cell, except in the sense core, whose wiring comes from
+  its extraction.
 - The cap_cmim model has no bottom-plate capacitance, so every unit carries an explicit 0.57 %
   capacitor to VSS on its quieter plate.
 - With COMP2 stuck high, the retrigger pumps V_OUT towards 0.4 VIN.
+- The sense core is 409 by 235 um (96,321 um2 by signoff's LVS figure). Its layout is built by
+  `make layout` into build/gds/sense_core.gds and is not committed. `make layout-plot` renders
+  doc/sense_core_layout.png. signoff/sense_core.toml runs its DRC, LVS and one row on the
+  extracted cell alone (COMP2's offset sigma).
 - Design notes are in doc/design_notes.rst and the review table in doc/design_review.rst.
