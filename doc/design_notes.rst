@@ -281,3 +281,62 @@ Whole converter
   of 1.005 V at 10 uA, and the noload bench 160 nA. The boost's 1.4 to 2.9 pC a toggle from V_OUT
   and COMP1's larger stages account for the change from 64.6 % and 118 nA.
 
+
+Merging the monitor, the layout and the control path
+----------------------------------------------------
+
+- **Every whole-converter bench lost its operating point with the integrator monitor.** The
+  steady-state pass holds the clock with g2 high, so vn, the integrator's virtual ground, had no
+  DC path and C_L drew nothing from X. A first tie of sa to X also pulled V_REF2 to X through
+  the g2 switch (V_REF2 read 0.53 V). The pass now draws C_L's mean current at the bench's starting
+  load from X and ties vn alone at vcm + X - V_REF2, with rshunt = 1e13 Ohm, in that pass only
+  (benches/common/monitor_dc.spice). At tt and 10 uA it leaves X at 0.3027 V, vn 2.7 mV above
+  vcm and the source's V_SG at 0.319 V, as the source's DC sweep predicts for 180 nA. The measured
+  pass starts from all of it, so the separate start conditions for X and the source gate were
+  removed.
+- **COMP2 decides about 1.5 us after V_OUT crosses 1.0 V on the extracted core.** The load step at
+  tt (signoff sim, loadstep) gives a lowest V_OUT of 0.873 V (2.9 V) and 0.865 V (3.3 V) and a
+  3.3 V ripple of 201 mV on the extracted core, against 0.941 V, 0.937 V and 49 mV with the
+  schematic core (`--schematic`) in the same design. V_OUT relaxes between bursts because each
+  first decision on COMP2's floor comes late. The extracted wiring (896 fF in all) loads the
+  nanoamp nodes of COMP2's first stage and its current-limited inverter. The layout has not been
+  changed for it yet, and the rows loadstep_vout_min and ripple_100u are listed.
+- **The 3.3 V light window reads 1.053 V on the schematic core and 1.018 V on the extracted one.**
+  The slower extracted COMP2 fires later after the step back, so the excess toggles that lift the
+  schematic's light window (1.7 toggles a COMP2 event at tt) are fewer. Neither figure is a fix.
+- **"Timestep too small, trouble with node ibias" at ff_hot.** The ring_osc block bench stops
+  at ff_hot with wcs passives (3.7 us), the range_edge bench at ff_hot (33.7 us) and at 2.9 V,
+  ff_hot, and the ring_switch deck and the start-up at ff_hot. A dump up to the stop shows IBIAS
+  constant to six digits and only a ring node moving. The landed bias stops the same bench at
+  658 us. With the pre-charge's output PMOS (XPO) removed the bench runs through. Two changes
+  that kept XPO off IBIAS were tried: an hv NMOS switch on in_range's complement between XPO and
+  IBIAS (the bench stopped at 3.2 us, and range_edge now stopped at tt too), and the same switch with
+  its inner node clamped to VSS while in range (stops at 32.5 us at ff_hot with wcs passives and
+  at 28.9 us in range_edge at tt). Neither was kept. The cause is not found.
+
+Corners and crossings
+---------------------
+
+Every block bench in benches/blocks was run with tools/blocksim at tt, ss_cold and ff_hot and at
+the four crossings (ss at 70 C, ff at 70 C and 2.9 V, and ss and ff with their passives at the
+opposite extreme) on the merged design, outside CI. Every run of clock_select, decap, divider,
+level_shift, power_path, arbiter and boost_timer completed. The figures that matter:
+
+- **power_path.** 29.2 pC a toggle at ss_cold with bcs passives against 33.3 pC ideal, 72.4 pC at
+  ff_hot with wcs. Efficiency of the path 67.1 to 73.0 %, dead time 9.8 to 17.5 ns, gate charge
+  0.48 to 0.61 pC.
+- **divider.** Ratios 0.4000 and 0.4444 at every case, 33 to 70 nA (70 nA at ff_hot, over the
+  60 nA of the plan, which set it at tt).
+- **level_shift.** Rise and fall of 0.56 to 6.5 ns. At ff_hot the level-down rise delay reads
+  -0.6 ns, because its input and output thresholds differ; it is not a failure.
+- **arbiter.** The same sequence at every case (14 ring edges, hand-over after 2, one edge for a
+  single event, six retriggers, watchdog and re-entry).
+- **boost_timer.** Boost 0.75 to 1.08 uA for 0.72 to 0.92 us, first hold-off 361 to 539 ns, 0.57 to
+  0.86 pC of tail charge, 29 to 43 nA standing. The burst hold-off reads 0.66 ns at ss_hot, against
+  199 to 621 ns elsewhere, which needs a look at that run before it is trusted.
+- **range_edge.** COMP1 trips at 0.876 to 0.883 V going out and 0.906 V coming back, in 0.57 to 0.79 us
+  and 0.81 to 1.06 us. ff_hot and ff_hot at 2.9 V stop (node ibias), and ff_hot with wcs
+  passives stops after the out-of-range edge.
+- **ring_osc.** Fast 2.1 to 2.8 MHz and the slow-to-fast switch 0.02 to 0.26 us where it ran. ss
+  at 70 C gives 1.34 MHz fast, under the 1.5 MHz that the plan asks at ss_cold, and is listed as a
+  crossing miss. ff_hot with wcs passives stops (node ibias). Slow mode draws 23 to 62 nA.
