@@ -332,8 +332,9 @@ level_shift, power_path, arbiter and boost_timer completed. The figures that mat
 - **arbiter.** The same sequence at every case (14 ring edges, hand-over after 2, one edge for a
   single event, six retriggers, watchdog and re-entry).
 - **boost_timer.** Boost 0.75 to 1.08 uA for 0.72 to 0.92 us, first hold-off 361 to 539 ns, 0.57 to
-  0.86 pC of tail charge, 29 to 43 nA standing. The burst hold-off reads 0.66 ns at ss_hot, against
-  199 to 621 ns elsewhere, which needs a look at that run before it is trusted.
+  0.86 pC of tail charge, 29 to 43 nA standing. At ss_hot the burst hold-off reads 0.66 ns, against
+  199 to 621 ns elsewhere: expired rises 0.66 ns after the burst's third clock edge, so the edge
+  did not restart its ramp there. The cause is not analysed yet, and the case is listed.
 - **range_edge.** COMP1 trips at 0.876 to 0.883 V going out and 0.906 V coming back, in 0.57 to 0.79 us
   and 0.81 to 1.06 us. ff_hot and ff_hot at 2.9 V stop (node ibias), and ff_hot with wcs
   passives stops after the out-of-range edge.
