@@ -341,3 +341,11 @@ level_shift, power_path, arbiter and boost_timer completed. The figures that mat
 - **ring_osc.** Fast 2.1 to 2.8 MHz and the slow-to-fast switch 0.02 to 0.26 us where it ran. ss
   at 70 C gives 1.34 MHz fast, under the 1.5 MHz that the plan asks at ss_cold, and is listed as a
   crossing miss. ff_hot with wcs passives stops (node ibias). Slow mode draws 23 to 62 nA.
+- **startup_path.** COMP1's thresholds 0.926 V up and 0.858 to 0.865 V down, in_range rising at
+  148 us of that bench at every case, bias lines within their settling band at 179 to 233 us (pb_lv)
+  and 226 to 301 us (pb_hv), 46 to 110 nA from VIN.
+- **comp2_delay and comp2_hysteresis** (schematic COMP2). Delay 0.50 to 0.61 us at a 20 nA tail and 107 to
+  140 ns at 1 uA, release 0.59 to 0.70 us and 131 to 150 ns, hysteresis 2.6 to 4.4 mV.
+- **lcm_slew** (schematic monitor). 40 us after a 33 kHz to 2.8 MHz clock step I_ADP holds 1.25 to
+  1.52 uA, 66 to 68 % of its final value, at tt, ss_cold and ff_hot. The crossings of this bench
+  were still running when these notes were written.
