@@ -49,43 +49,38 @@ Management Integrated Circuit" (Kobe University), Sections 2 and 3.
 
 ## Results
 
-Every figure below comes from a transistor-level schematic simulation in ngspice 45 with the
-kit's models; no layout is drawn or extracted yet, and no figure comes from the model. The run
-names the bench of signoff/saiflux.toml and its corner. Rows that are not met are listed in
-signoff/pending with their best figure.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 87b5e0c with an empty
+HOME (ngspice 45 with the kit's models). The sense core (COMP2 and the monitor) is simulated from
+its extracted layout (capacitance only) in every bench, and every other block from its schematic.
+No figure comes from the model, which is not built yet. Each figure names its bench of
+signoff/saiflux.toml. Rows that are not met are listed in signoff/pending with their best figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Mean V_OUT at 10 uA, VIN 3.0 V (efficiency) | 0.96 to 1.04 V | 1.018 V | 1.023 V | 1.012 V |
-| Efficiency at 10 uA, VIN 3.0 V (efficiency) | at least 50 % | 64.6 % | 66.3 % | 62.3 % |
-| Efficiency at 100 uA, VIN 3.0 V (efficiency) | at least 50 % (65 % at tt, stretch) | 66.6 % | 67.9 % | 64.4 % |
-| Mean V_OUT at 100 uA, VIN 3.0 V (efficiency) | | 1.005 V | 1.006 V | 1.001 V |
-| Lowest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at least 0.96 V | 0.947 V / no value | 0.927 / 1.040 V | no value |
-| Highest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at most 1.04 V | 1.010 V / no value | 1.023 / 1.050 V | no value |
-| Ripple at 100 uA, VIN 2.9 / 3.3 V (loadstep) | at most 150 mV | 309 mV / no value | 319 / 296 mV | no value |
-| Settling after the VIN ramp, 10 uA (startup) | at most 200 us | 155.8 us | no value | no value |
-| No-load input current, VIN 3.0 V (noload) | at most 300 nA | 118 nA | not run | not run |
-| COMP2 offset sigma, 30 samples (comp2_offset) | at most 4 mV | 2.19 mV | not run | not run |
-| I_ADP error, 10 kHz to 5 MHz (lcm) | within 15 % | -3.4 to -0.3 % | -10.7 to -0.5 % | -1.9 to +0.2 % |
-| Cycle-averaged I_ADP overshoot after a 10 mV V_REF2 step (lcm) | at most 20 % | 261 to 2,287 % | 144 to 2,452 % | 241 to 1,675 % |
-| I_ADP ripple within a cycle, project row (lcm) | at most 30 % | 4 to 74 % | 4 to 72 % | 5 to 76 % |
+| Mean V_OUT at 10 uA, VIN 3.0 V (efficiency) | 0.96 to 1.04 V | 1.014 V | 1.005 V | 1.008 V |
+| Efficiency at 10 uA, VIN 3.0 V (efficiency) | at least 50 % | 60.6 % | 61.3 % | 57.2 % |
+| Efficiency at 100 uA, VIN 3.0 V (efficiency) | at least 50 % (65 % at tt, stretch) | 64.4 % | 65.5 % | 61.7 % |
+| Lowest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at least 0.96 V | 0.999 V / stopped | 1.002 / 0.977 V | stopped / 0.975 V |
+| Highest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at most 1.04 V | 1.015 V / stopped | 1.016 / 1.022 V | stopped / 1.011 V |
+| Ripple at 100 uA, VIN 2.9 / 3.3 V (loadstep) | at most 150 mV | 51 mV / stopped | 53 / 202 mV | stopped / 178 mV |
+| Lowest V_OUT after the step, project row (loadstep) | at least 0.88 V | 0.873 V / stopped | 0.926 / 0.856 V | stopped / 0.868 V |
+| Settling after the VIN ramp, 10 uA (startup) | at most 200 us | 153.0 us | 122.4 us | 252.8 us |
+| No-load input current, VIN 3.0 V (noload) | at most 300 nA | 176.6 nA | | |
+| Ring slow to fast, project row (ring_switch) | at most 0.3 us | 0.189 us | 0.200 us | stopped |
+| COMP2 offset sigma, 30 samples (comp2_offset) | at most 4 mV | 1.88 mV | | |
+| I_ADP error, 10 kHz to 5 MHz (lcm) | within 15 % | -4.2 to +6.4 % | -13.5 to +3.4 % | +2.1 to +13.5 % |
+| Cycle-averaged I_ADP overshoot after a 10 mV V_REF2 step (lcm) | at most 20 % | 0.01 to 50.7 % | 0.01 to 42.5 % | 0.01 to 39.7 % |
+| I_ADP ripple within a cycle, project row (lcm) | at most 30 % | 0.8 to 83.4 % | 0.6 to 74.4 % | 0.9 to 97.5 % |
 
-The figures come from one run of `.ci/run` (which ends in `signoff run signoff/saiflux.toml`) on a
-clean clone of commit 88570e2, with an empty HOME. Later commits change no circuit or deck. They
-take out the retry of benches/whole.py noted after the table, and simplify the no-load window of
-measure/pfm.py, which gives the same 118.057 nA from that run's waveform. The run covers the
-three corners of the locked limits (tt: 3.0 V, 27 C;
-ss_cold: 2.9 V, 0 C, passives wcs; ff_hot: 3.3 V, 70 C, passives bcs). The no-load and offset
-rows are set at the typical corner alone. The real-number model, the logic bench and the logic
-flow are not built, so their rows have no figure.
-
-"No value" marks a run that gave no figure. ngspice stopped with "Timestep too small" in the load
-step at tt and 3.3 V (156 us), at ff_hot and 3.3 V (297 us) and in the start-up at ss_cold
-(258 us) and ff_hot (138 us). The load step at ff_hot and 2.9 V ran past its bench's 50 minutes.
-A repeat of the tt and 3.3 V load step with a 70 ns maximum step ran through and gave 1.021 V,
-1.068 V and 288 mV. It came from an earlier version of benches/whole.py that retried such runs,
-and signoff counts it as no value. That retry was taken out afterwards, since it gave no figure
-that signoff accepts and only added CI time.
+"Stopped" marks a run in which ngspice stopped with "Timestep too small": the load step at tt and
+3.3 V (301.5 us, just after the step), at ff_hot and 2.9 V (317.3 us), and the ring_switch deck at
+ff_hot (572.5 us, at node ibias). The corners are tt (3.0 V, 27 C), ss_cold (2.9 V, 0 C, passives
+wcs) and ff_hot (3.3 V, 70 C, passives bcs). The load-step rows and the monitor's overshoot and
+ripple miss on the extracted core. With the schematic core the same load step at tt gives a lowest
+V_OUT of 0.941 and 0.937 V and a ripple of 35 and 49 mV (`signoff sim ... loadstep --corner tt
+--schematic`), so the extracted wiring of COMP2 is the first suspect. The monitor's overshoot is
+at most 9.1 % in the schematic runs that gave a value. doc/design_notes.rst has the analysis of
+each.
 
 Efficiency is V_OUT times the load current over VIN times its current. The references and I_B
 come from outside the IP and are not in it. The logic's own supply current is not in any
@@ -141,22 +136,25 @@ trip points on a slow up and down ramp.
 
 ### Simulation cost
 
-The whole-converter benches take 520 to 880 ngspice time points a stage toggle (efficiency at
-100 uA about 670, at 10 uA about 850, load step about 530), 325 in the start-up at tt, where the
-ring clocks the stages, and 2,850 at no load, where the slow ring's edges dominate. The plan assumed about 300. The CPU time of one run, from the same CI run:
+The whole-converter benches take 560 to 1,060 ngspice time points a stage toggle (efficiency 650 to
+1,060, load step 690 to 860, start-up 560 to 860) and 2,180 at no load, where the slow ring's edges
+dominate. The plan assumed about 300. The load step now runs 60 to 148 toggles, where the landed
+design ran up to 942 while it relaxed between RING and a stalled PFM. The CPU time of one run, from
+the same CI run (ngspice's own figure for the whole-converter benches, wall time of one run on a
+loaded machine for the others):
 
 | Bench | Runs | CPU minutes a run |
 |---|---|---|
-| efficiency | 6 | 2.3 to 4.8 |
-| loadstep | 6 | 17.6 to 26 |
-| startup | 3 | 40 at tt; the other two stopped after about 25 |
-| noload | 1 | 2.1 |
-| comp2_offset | 30 | under 1 |
-| lcm | 12 | under 2 |
+| efficiency | 6 | 4.4 to 6.3 |
+| loadstep | 6 | 7.6 to 14.0 (two runs stopped) |
+| startup | 3 | 28.7 at tt, 21.8 at ss_cold, 4.5 at ff_hot |
+| noload | 1 | 3.3 |
+| ring_switch | 3 | under 1 |
+| comp2_offset | 30 | about 0.6 |
+| lcm | 12 | 6.8 to 7.9 (1,350 clock cycles a run) |
 
-The whole `.ci/run` took 58.7 minutes of wall time and 261 CPU minutes on 8 cores, over the
-30 minutes that CI aims at. The start-up and load-step runs set that time. The run included the
-retries described above.
+The whole `.ci/run` took 40 minutes of wall time on 8 cores (2,404 s for `make test`), over the
+30 minutes that CI aims at. The start-up at tt and the twelve monitor runs set that time.
 
 ## Notes for integration
 
