@@ -186,8 +186,9 @@ corners (schematic). Its faults lie between the blocks, at the mode changes.
    * - R3-6
      - medium
      - CI took 58.7 minutes. The load step ran 942 toggles where about 110 regulate.
-     - After R3-1 to R3-3 the load step ran 66 to 148 toggles in 5 to 10 CPU minutes. Each bench's
-       CPU minutes and the whole run's time are in the README.
+     - After R3-1 to R3-3 the load step runs 60 to 148 toggles in 7.6 to 14.0 CPU minutes (CI run
+       on the extracted core). CI took 40 minutes on 8 cores, still over 30, set by the start-up at
+       tt (28.7 CPU minutes) and the twelve monitor runs. Each bench's CPU minutes are in the README.
      - CI's own time.
    * - R3-7
      - low
@@ -261,5 +262,5 @@ without injection, ring dummies) was worked through by hand by a reviewer who ha
      - low
      - A 1 us COMP1 needs a 40 to 50 nA gain stage, so the no-load current rises to about 180 to
        210 nA, and the 1 uA stretch efficiency falls to about 47 %.
-     - Accepted. The no-load row still holds (160 nA at tt before the final boost changes).
+     - Accepted. The no-load row still holds (176.6 nA at tt in the CI run).
      - noload at tt.
