@@ -170,8 +170,9 @@ corners (schematic). Its faults lie between the blocks, at the mode changes.
      - Three stops met while building the fixes were each traced to a node that a slow edge crossed
        inside a loop (a loop around IBIAS in the pre-charge, an rhigh resistor switched by VIN, the
        boost timer's slow switch-off) and mended in the circuit, each in the design notes. The stop
-       reported at COMP1's edge was not reproduced. Stops at ff_hot in the start-up and the
-       ring_switch deck remain open.
+       reported at COMP1's edge was not reproduced. In the CI run the load step stops at tt and
+       3.3 V (301.5 us) and at ff_hot and 2.9 V (317.3 us), and the ring_switch deck at ff_hot at
+       node ibias, which block benches also show at ff_hot. These remain open.
      - startup and loadstep at every corner, ring_switch; open stops listed in signoff/pending.
    * - R3-5
      - medium
