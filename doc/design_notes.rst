@@ -299,8 +299,10 @@ Merging the monitor, the layout and the control path
   3.3 V ripple of 201 mV on the extracted core, against 0.941 V, 0.937 V and 49 mV with the
   schematic core (`--schematic`) in the same design. V_OUT relaxes between bursts because each
   first decision on COMP2's floor comes late. The extracted wiring (896 fF in all) loads the
-  nanoamp nodes of COMP2's first stage and its current-limited inverter. The layout has not been
-  changed for it yet, and the rows loadstep_vout_min and ripple_100u are listed.
+  nanoamp nodes of COMP2's first stage and its current-limited inverter: the extracted netlist of
+  the CI run carries 30 and 38 fF of wiring on d1 and d2, 15 fF on n2 and 14 fF on p1, none of which
+  the schematic has. Which of them sets the late decision is not measured yet. The layout has not
+  been changed for it, and the rows loadstep_vout_min and ripple_100u are listed.
 - **The 3.3 V light window reads 1.053 V on the schematic core and 1.018 V on the extracted one.**
   The slower extracted COMP2 fires later after the step back, so the excess toggles that lift the
   schematic's light window (1.7 toggles a COMP2 event at tt) are fewer. Neither figure is a fix.
