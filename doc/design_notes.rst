@@ -349,5 +349,5 @@ level_shift, power_path, arbiter and boost_timer completed. The figures that mat
 - **comp2_delay and comp2_hysteresis** (schematic COMP2). Delay 0.50 to 0.61 us at a 20 nA tail and 107 to
   140 ns at 1 uA, release 0.59 to 0.70 us and 131 to 150 ns, hysteresis 2.6 to 4.4 mV.
 - **lcm_slew** (schematic monitor). 40 us after a 33 kHz to 2.8 MHz clock step I_ADP holds 1.25 to
-  1.52 uA, 66 to 68 % of its final value, at tt, ss_cold and ff_hot. The crossings of this bench
-  were still running when these notes were written.
+  1.52 uA, 66 to 70 % of its value 400 us later, at the three corners and the four crossings.
+  That later value lies 1 to 11 % under f C_L V_REF2 (11 % at ss and 70 C).
