@@ -335,8 +335,19 @@ level_shift, power_path, arbiter and boost_timer completed. The figures that mat
   single event, six retriggers, watchdog and re-entry).
 - **boost_timer.** Boost 0.75 to 1.08 uA for 0.72 to 0.92 us, first hold-off 361 to 539 ns, 0.57 to
   0.86 pC of tail charge, 29 to 43 nA standing. At ss_hot the burst hold-off reads 0.66 ns, against
-  199 to 621 ns elsewhere: expired rises 0.66 ns after the burst's third clock edge, so the edge
-  did not restart its ramp there. The cause is not analysed yet, and the case is listed.
+  199 to 621 ns elsewhere. A rerun with the ramps written out shows why. The bench drives the
+  burst edges 300 ns apart, and at ss and 70 C the second hold-off of the burst (from the
+  second edge) lasts 302 ns, because the burst detector's warm line crosses its inverter only
+  about 0.4 us after the first edge and adds its current for the last part of that ramp only.
+  The third edge therefore arrives as ramp 2 crosses its inverter, and expired shows a runt of
+  about 0.44 V that the measurement reads as the hold-off. The hold-off that follows, with warm
+  high throughout, is about 250 ns. In the converter a hold-off is normally ended by its own
+  expiry, but a COMP2 event that coincides with an expiry gives the same runt at the arbiter's
+  expired input. The case stays listed. A larger burst copy (XPX 1.8 um) ends the second
+  hold-off in 272 ns at ss and 70 C and passes there, and a rerun of all seven cases showed
+  the race move to ff at 70 C instead (ramp 2 within a few millivolts of its threshold at
+  the edge, no runt). It was not kept, because it also shortens the hold-off within a burst
+  to 168 ns at ss_cold with bcs passives, near COMP2's boosted release of 131 to 150 ns.
 - **range_edge.** COMP1 trips at 0.876 to 0.883 V going out and 0.906 V coming back, in 0.57 to 0.79 us
   and 0.81 to 1.06 us. ff_hot and ff_hot at 2.9 V stop (node ibias), and ff_hot with wcs
   passives stops after the out-of-range edge.
