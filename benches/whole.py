@@ -82,7 +82,8 @@ def main(bench):
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    circuit, control = split(inline(ROOT / "benches" / f"{bench}.sp"))
+    deck = Path(os.environ.get("WHOLE_DECK", ROOT / "benches" / f"{bench}.sp"))
+    circuit, control = split(inline(deck))
     start = [f"* {bench}", header, cells]
     if bench == "startup":
         initial = []

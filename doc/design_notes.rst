@@ -316,6 +316,14 @@ Merging the monitor, the layout and the control path
   its inner node clamped to VSS while in range (stops at 32.5 us at ff_hot with wcs passives and
   at 28.9 us in range_edge at tt). Neither was kept. The cause is not found.
 
+- **The step instant moves the lowest V_OUT by a few millivolts only.** At 1 uA and tt the
+  COMP2 events come about 52 us apart. tools/stepsweep reran the load step at tt and 3.3 V
+  (schematic core, the run folder of the last load step of this design) with the step 8, 16 and
+  24 us later, which puts it 8.6, 0.7 and 8.6 + 36 us after the last light-load event, against
+  36.6 us in the bench. The lowest V_OUT after the step was 0.933 to 0.939 V and the ripple 49.0
+  to 49.1 mV in all four. The sweep was not run at ss_cold and 2.9 V, where the margin to
+  COMP1's 0.88 V is smallest.
+
 Corners and crossings
 ---------------------
 
