@@ -306,15 +306,44 @@ Merging the monitor, the layout and the control path
 - **The 3.3 V light window reads 1.053 V on the schematic core and 1.018 V on the extracted one.**
   The slower extracted COMP2 fires later after the step back, so the excess toggles that lift the
   schematic's light window (1.7 toggles a COMP2 event at tt) are fewer. Neither figure is a fix.
-- **"Timestep too small, trouble with node ibias" at ff_hot.** The ring_osc block bench stops
-  at ff_hot with wcs passives (3.7 us), the range_edge bench at ff_hot (33.7 us) and at 2.9 V,
-  ff_hot, and the ring_switch deck and the start-up at ff_hot. A dump up to the stop shows IBIAS
-  constant to six digits and only a ring node moving. The landed bias stops the same bench at
-  658 us. With the pre-charge's output PMOS (XPO) removed the bench runs through. Two changes
-  that kept XPO off IBIAS were tried: an hv NMOS switch on in_range's complement between XPO and
-  IBIAS (the bench stopped at 3.2 us, and range_edge now stopped at tt too), and the same switch with
-  its inner node clamped to VSS while in range (stops at 32.5 us at ff_hot with wcs passives and
-  at 28.9 us in range_edge at tt). Neither was kept. The cause is not found.
+- **"Timestep too small, trouble with node ibias" at ff_hot is a NaN in the Newton solution.**
+  With ngspice's debug messages on (``set ngdebug``) the ring_osc block bench at ff_hot with wcs
+  passives (stop at 3.68 us) and the range_edge bench at ff_hot (33.66 us) both report that the
+  solution at ibias is NaN before the step collapses. A NaN fills every node coupled to the one
+  where it starts, and ngspice names the first of them in its node order, which is ibias in these
+  benches. IBIAS itself is not in trouble. In a scratch deck of the ring alone a 1 pF, 1 GOhm
+  node placed ahead of the ring and tied to nb through 1e15 Ohm took the name instead.
+- **The ring stops without the bias.** The ring alone, in fast mode on ideal supplies and an ideal
+  2.83 V in place of pb_hv, stops after 0.15 us with ff models at 70 C and after 27.5 us at
+  27 C, and runs 200 us with tt models at 27 C. The XPO results were misleading. Removing XPO
+  lets the ring_osc bench run through, but the range_edge bench at ff_hot still stops without it
+  (34.7 us), and so it does with the ring moved onto an ideal pb_hv (21.8 us). Every small change
+  of the circuit moves the stop time, so a change that makes one bench run proves little.
+- **The model's impact-ionization term sets the NaN.** We switched single current terms off in
+  the kit's hv PSP cards for every hv MOSFET of a scratch copy (table below). Only the
+  impact-ionization switch removed the stops. Turning it off for one part of the ring alone
+  (the line devices, the three stages or the edge chain) did not help, so several devices reach
+  the hazard. A DC sweep of an hv NMOS of 0.3/0.45 um with 1.5 V of gate (ff, 70 C) gives an
+  avalanche current of 1e-139 A at 2 uV of V_DS and 6e-184 A at zero, close to the smallest
+  double. We read the NaN as an overflow in that term's derivatives when a starved ring node
+  brings a device to V_DS near zero, but ngspice does not name the device, and the reading is not
+  proven.
+- **Still open.** The kit's switches must stay as they are and no option or tolerance counts, so
+  none of this is a fix. The bias and the ring are unchanged, and the stops listed above remain.
+
+=================================  ===========================  ================================
+Scratch run (schematic)            Change                       Result
+=================================  ===========================  ================================
+ring alone, ff, 70 C               none                         stop at 0.15 us
+ring alone, ff, 70 C               GIDL off                     stop at 22.4 us
+ring alone, ff, 70 C               junction model off           stop at 0.15 us
+ring alone, ff, 70 C               gate current off             stop at 0.15 us
+ring alone, ff, 70 C               induced gate noise off       stop at 0.15 us
+ring alone, ff, 70 C and 27 C      impact ionization off        runs 200 us
+ring_osc bench, ff_hot_wcs         impact ionization off        runs through
+range_edge bench, ff_hot           impact ionization off        runs through
+range_edge bench, ff_hot           GIDL off in every hv PMOS    stop at 25.8 us
+=================================  ===========================  ================================
 
 Corners and crossings
 ---------------------
