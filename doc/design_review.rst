@@ -219,17 +219,19 @@ without injection, ring dummies) was worked through by hand by a reviewer who ha
        runs on COMP2's floor. If the next toggle must wait for a ring edge, V_OUT can reach 0.87 to
        0.885 V at ss_cold and 2.9 V, depending on the ring's phase at the step.
      - The arbiter toggles on each rising edge of expired while pfm_event is high, so the second
-       toggle follows the hold-off and not the ring's phase. The sweep of the step instant over
-       the ring period is not built.
-     - loadstep_vout_min at every corner (one step instant each).
+       toggle follows the hold-off and not the ring's phase. tools/stepsweep reruns the load
+       step at later instants of the light-load PFM period.
+     - loadstep_vout_min at every corner (one step instant each), and tools/stepsweep at tt and
+       3.3 V on the schematic core (four instants, 0.933 to 0.939 V). The sweep at ss_cold and
+       2.9 V was not run.
    * - C-2
      - medium
      - A hold-off shorter than COMP2's release after a light-load event gives a second toggle and a
        122 mV jump at 3.3 V.
      - A burst detector lengthens the first hold-off after an idle boost (391 to 473 ns) and keeps
-       the short one within a burst (232 to 279 ns), boost_timer block bench at three corners. The
-       toggles-per-event row is not built; measure/pfm.py prints toggles_per_event_1u.
-     - loadstep at 3.3 V (vout_mean_high), which still misses.
+       the short one within a burst (232 to 279 ns), boost_timer block bench at three corners.
+     - loadstep at 3.3 V (vout_mean_high), which still misses, and the project row
+       toggles_per_event (at most 1.2 toggles a COMP2 event in the 1 uA windows).
    * - C-3
      - high
      - A pre-charge that works runs every bias copy 18 to 43 times high while out of range, the
