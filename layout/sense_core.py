@@ -138,31 +138,39 @@ class Mos:
 # ROWS AND CHANNELS
 # The phases swing VIN with 5 ns edges, so their tracks lie apart below the others, where each
 # 1 fF to iadp or tail is a 0.6 uA spike in I_ADP. C_L's switched plate (top) runs beside them.
+# The monitor's channel keeps the integrator plates sa and sb apart and away from vn, because
+# every femtofarad from sa to sb or vn adds to C_I. COMP2 has a channel of its own to the right
+# of the monitor's, at a wider pitch, with n2 on top and its output at the bottom, so the Miller
+# coupling of the second stage stays small. pb_lv is the one net that runs through both.
 PHASE_NETS = ["g1", "g2", "top"]
-COMP2_NETS = ["pfm_event", "n2", "p1", "lim", "hys", "d1", "d2", "tail", "tap_a", "VREF1",
-              "pb_lv"]
-LCM_NETS = ["lcm_tail", "gate", "ax", "av", "vi", "pd", "vcm", "vcs", "vn", "sa", "sb", "x",
-            "VREF2", "iadp", "top", "g1", "g2", "bt", "bx", "br", "bo", "pr"]
-NETS = PHASE_NETS + COMP2_NETS + [net for net in LCM_NETS if net not in PHASE_NETS + COMP2_NETS]
-PLATE_NETS = ["VSS", "VOUT", "gate", "vcm", "vcs", "sb", "sa", "top", "vn", "vi", "x"]
+LCM_NETS = ["sa", "VREF2", "sb", "vcs", "vcm", "vn", "vi", "ax", "av", "lcm_tail", "pd", "gate",
+            "bt", "bx", "br", "pr", "bo", "x", "pb_lv", "iadp"]
+COMP2_NETS = ["pfm_event", "lim", "d1", "d2", "p1", "tail", "tap_a", "VREF1", "hys", None, "n2"]
+NETS = PHASE_NETS + LCM_NETS + [net for net in COMP2_NETS if net]
+PLATE_NETS = ["top", "VSS", "sa", "VOUT", "sb", "vcm", "vn", "vcs", "vi", "gate", "x"]
 
 ROW_START = 14.0
 GAP = 4.0
 VSS_RAIL = 0.0                      # ptap strip, 0.78 um
 NMOS_Y = 2.5
-TRACK_Y = 5.6                       # first track, 0.8 um pitch
+TRACK_Y = 5.6                       # first track
 TRACK_METAL = "M3"                  # crossed by Metal2 risers from below and Metal4 from above
 PHASE_GAP = 4.0
-VOUT_RAIL = TRACK_Y + 0.8 * len(NETS) + PHASE_GAP + 1.0   # ntap strip, 1 um
+LCM_Y = TRACK_Y + 0.8 * len(PHASE_NETS) + PHASE_GAP
+LCM_PITCH = 1.0
+COMP2_PITCH = 2.0
+
+track = {net: TRACK_Y + 0.8 * k for k, net in enumerate(PHASE_NETS)}
+track.update({net: LCM_Y + LCM_PITCH * k for k, net in enumerate(LCM_NETS)})
+track.update({net: TRACK_Y + COMP2_PITCH * k for k, net in enumerate(COMP2_NETS) if net})
+reach = {net: [] for net in NETS}
+
+VOUT_RAIL = max(track.values()) + 1.8     # ntap strip, 1 um
 PMOS_Y = VOUT_RAIL + 2.5
 QUAD_TOP = PMOS_Y + 22.5            # upper cross-quad row, mirrored
 QUAD_RAIL = QUAD_TOP + 1.3
 PLATE_Y = QUAD_RAIL + 4.0           # first plate track, 1 um pitch
 CAP_Y = PLATE_Y + len(PLATE_NETS) + 2.0
-
-track = {net: TRACK_Y + 0.8 * k + (PHASE_GAP if net not in PHASE_NETS else 0)
-         for k, net in enumerate(NETS)}
-reach = {net: [] for net in NETS}
 
 
 def drop(net, device, terminal, riser):
@@ -237,17 +245,17 @@ def draw_lcm():
     for net_d in ("x", "iadp", "iadp", "x"):
         pmos.add("3", "1", mos_nets(net_d, "bo", "VOUT"), kind="pmosHV")
 
+    nmos.add("1", "0.45", mos_nets("x", "g1", "top"), kind="nmosHV")  # XS1, XS2
+    nmos.add("1", "0.45", mos_nets("top", "g2", "VSS"), kind="nmosHV")
+    for net_d, net_g, net_s in (("sa", "g1", "x"), ("sa", "g2", "VREF2"), ("sb", "g2", "vcs"),
+                                ("sb", "g1", "vn")):
+        nmos.add("0.3", "0.45", mos_nets(net_d, net_g, net_s), kind="nmosHV")  # XS3 to XS6
     for net_d, net_g in (("ax", "ax"), ("av", "av"), ("vi", "ax"), ("pd", "av")):
         nmos.add("1", "10", mos_nets(net_d, net_g, "VSS"))  # XM5 to XM8
     for net_d, net_g in (("vcm", "vcm"), ("vcs", "vcs"), ("bx", "bx"), ("bo", "bx"), ("br", "br"),
                          ("pr", "br")):
         nmos.add("0.5", "15", mos_nets(net_d, net_g, "VSS"))  # XNC, XNS, XB4 to XB10
     nmos.add("2", "1", mos_nets("gate", "vi", "VSS"), kind="nmosHV")  # XMN
-    nmos.add("1", "0.45", mos_nets("x", "g1", "top"), kind="nmosHV")  # XS1, XS2
-    nmos.add("1", "0.45", mos_nets("top", "g2", "VSS"), kind="nmosHV")
-    for net_d, net_g, net_s in (("sa", "g1", "x"), ("sa", "g2", "VREF2"), ("sb", "g2", "vcs"),
-                                ("sb", "g1", "vn")):
-        nmos.add("0.3", "0.45", mos_nets(net_d, net_g, net_s), kind="nmosHV")  # XS3 to XS6
 
 
 # Bottom plates (Metal5) sit on the quiet node of each capacitor: VSS for C_S, C_L, the vi load
@@ -289,7 +297,15 @@ def lcm_capacitors():
 
 
 # COMP2
+# The second stage and the inverter come first on both rows, so n2 stays within a few devices.
+# The NMOS start under COMP2's own PMOS, right of the monitor's tracks.
 def draw_comp2():
+    left = pmos.x
+    pmos.add("0.5", "0.5", mos_nets("pfm_event", "n2", "VOUT"))  # XM9, XM14
+    pmos.add("0.5", "0.13", mos_nets("hys", "pfm_event", "VOUT"))
+    pmos.add("0.3", "4", mos_nets("n2", "p1", "hys"))  # XM8H, XM8, XM7 mirror
+    pmos.add("1.85", "2", mos_nets("n2", "p1", "VOUT"))
+    pmos.add("2", "2", mos_nets("p1", "p1", "VOUT"))
     pmos.add("10", "2", mos_nets("tail", "pb_lv", "VOUT"))  # XM0 tail
 
     # XM1, XM2 input pair, cross-quad: A B over B A, dummies at both ends of both rows
@@ -312,20 +328,15 @@ def draw_comp2():
     box("M1", start, QUAD_RAIL, pmos.x, QUAD_RAIL + 1.0, "VOUT")
     box("NWell", start - 0.5, PMOS_Y, pmos.x + 0.5, QUAD_RAIL + 1.5)
 
-    pmos.add("2", "2", mos_nets("p1", "p1", "VOUT"))  # XM7, XM8, XM8H mirror
-    pmos.add("1.85", "2", mos_nets("n2", "p1", "VOUT"))
-    pmos.add("0.3", "4", mos_nets("n2", "p1", "hys"))
-    pmos.add("0.5", "0.13", mos_nets("hys", "pfm_event", "VOUT"))  # XM14, XM9
-    pmos.add("0.5", "0.5", mos_nets("pfm_event", "n2", "VOUT"))
-
+    nmos.x = max(nmos.x, left)
+    nmos.add("0.5", "0.45", mos_nets("pfm_event", "n2", "lim"), kind="nmosHV")  # XM10, XM11
+    nmos.add("0.15", "4.5", mos_nets("lim", "d2", "VSS"))
+    nmos.add("0.4", "12", mos_nets("n2", "d1", "VSS"))  # XM5, XM6
+    nmos.add("0.4", "12", mos_nets("p1", "d2", "VSS"))
     nmos.add("0.6", "18", DUMMY_N)  # XM3, XM4 loads
     nmos.add("0.6", "18", mos_nets("d1", "d1", "VSS"))
     nmos.add("0.6", "18", mos_nets("d2", "d2", "VSS"))
     nmos.add("0.6", "18", DUMMY_N)
-    nmos.add("0.4", "12", mos_nets("n2", "d1", "VSS"))  # XM5, XM6, XM11, XM10
-    nmos.add("0.4", "12", mos_nets("p1", "d2", "VSS"))
-    nmos.add("0.15", "4.5", mos_nets("lim", "d2", "VSS"))
-    nmos.add("0.5", "0.45", mos_nets("pfm_event", "n2", "lim"), kind="nmosHV")
 
 
 draw_lcm()
