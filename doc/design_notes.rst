@@ -117,6 +117,73 @@ Sense core layout
   settling time of 592 to 597 cycles and refused the run. At ss_cold it found the step 0.53 us into the run, because V_REF2 moved by
   more than 5 mV behind its 1 MOhm source as the switches started. The sense core's own row is
   therefore COMP2's offset, which does not depend on the monitor's settling.
+- **The extracted integrator overshot 35 % at 10 kHz.** The lcm bench (tt, 10 kHz, extracted
+  core) gave 35.1 % of overshoot and 83.4 % of I_ADP ripple. The plates sa and sb ran on
+  neighbouring tracks of about 210 um from the left-edge columns to the switches at the right end
+  of the NMOS row, and vn ran next to sa, so the netlist held 23.7 fF from sa to sb and 17.1 fF
+  from sa to vn. Both act as C_I (10 fF), because sa moves by X - V_REF2 between the phases. We
+  measured each group on a scratch copy of the extracted netlist in the same deck:
+
+  ==========================================  ============  ==========
+  Extracted netlist (lcm, tt, 10 kHz)         Overshoot     Ripple
+  ==========================================  ============  ==========
+  as extracted                                35.1 %        83.4 %
+  every capacitor on sa and sb removed        1.0 %         82.0 %
+  every capacitor on iadp removed (17.6 fF)   35.1 %        1.3 %
+  only iadp to X removed (3.7 fF)             35.1 %        15.3 %
+  ==========================================  ============  ==========
+
+  The overshoot therefore comes from the plates, and the ripple from the jump of X by about
+  15 mV at each g1 edge, which reaches I_ADP through the iadp wiring. The integrator switches
+  (XS1 to XS6) now come first in the NMOS row, below C_I and next to the plate columns, so sa,
+  sb, top, g1, g2 and vn end within 51 um of the edge. The plate columns and plate tracks run in
+  the order top, VSS, sa, VOUT, sb, vcm, vn, so VSS and VOUT lie between the switched plates, and
+  in the monitor's channel (1 um pitch) V_REF2 lies between sa and sb. iadp has the top track,
+  next to pb_lv and two tracks from X. The extraction now gives 2.7 fF from sa to sb, under
+  0.3 fF from sa to vn and from iadp to X, and 786 fF of wiring in all.
+- **COMP2's late first decision came from n2.** We added the extracted capacitors of one group of
+  nodes to the schematic COMP2 (nodes of the monitor taken as VSS) and ran the comp2_delay block
+  bench at tt:
+
+  ==============================================  ==========  =========
+  Capacitors added                                20 nA       1 uA
+  ==============================================  ==========  =========
+  none (schematic)                                0.52 us     117 ns
+  every COMP2 node (131 fF)                       1.29 us     220 ns
+  d1, d2 and tail                                 0.62 us     133 ns
+  n2, p1, hys, lim and the output                 1.18 us     203 ns
+  n2 alone (15.2 fF)                              1.16 us     198 ns
+  n2 to the output alone (3.7 fF)                 0.79 us     154 ns
+  tap_a and VREF1                                 0.53 us     119 ns
+  ==============================================  ==========  =========
+
+  COMP2's NMOS sat left of its PMOS, after the monitor's, and n2 ran beside the output and p1 at
+  0.8 um. COMP2 now has its own channel right of the monitor's, at 2 um pitch, with the output at
+  the bottom and n2 on top so that their risers run side by side only briefly. The second stage
+  and the inverter come first on both rows and the NMOS start under COMP2's PMOS (the cell is
+  now 415.3 by 231.2 um). n2 carries 9.8 fF (5.4 fF to VSS, 0.6 fF to the output). With the new
+  extraction the same bench gives 0.94 us and 178 ns, and 0.83 us and 160 ns for n2 alone, so
+  n2 still sets most of the delay.
+- **Figures of the present layout (extracted core, tt).** signoff/sense_core.toml passes with a
+  COMP2 offset sigma of 2.06 mV. The lcm bench and the load step give:
+
+  ===========================  =============  ==========  ===========
+  Run                          Overshoot      Ripple      I_ADP error
+  ===========================  =============  ==========  ===========
+  lcm, 10 kHz                  4.4 %          12.3 %      5.6 %
+  lcm, 100 kHz                 15.7 %         1.9 %       3.1 %
+  lcm, 1 MHz                   5.6 %          0.7 %       -1.3 %
+  lcm, 5 MHz                   no value       no value    no value
+  ===========================  =============  ==========  ===========
+
+  At 5 MHz measure/lcm.py refuses the run, because I_ADP settles in 242 cycles and the run holds
+  1,196 after the step, short of five settling times. Read with four settling times, the same
+  table gives 0.01 % of overshoot, 0.29 % of ripple and an error of -4.7 %. The run ends too soon
+  now that C_I carries little wiring, and the row stays open.
+
+  The load step gives a lowest V_OUT of 0.906 V and a ripple of 44.6 mV at 2.9 V, and 0.891 V
+  and 163 mV at 3.3 V, so ripple_100u still misses at 3.3 V (49 mV with the schematic core). The
+  1 MHz row comes from the configuration's deck run directly on the same extracted netlist.
 
 Start-up path
 -------------
@@ -301,8 +368,8 @@ Merging the monitor, the layout and the control path
   first decision on COMP2's floor comes late. The extracted wiring (896 fF in all) loads the
   nanoamp nodes of COMP2's first stage and its current-limited inverter: the extracted netlist of
   the CI run carries 30 and 38 fF of wiring on d1 and d2, 15 fF on n2 and 14 fF on p1, none of which
-  the schematic has. Which of them sets the late decision is not measured yet. The layout has not
-  been changed for it, and the rows loadstep_vout_min and ripple_100u are listed.
+  the schematic has. The measurement that found n2 and the layout change that followed are under
+  Sense core layout.
 - **The 3.3 V light window reads 1.053 V on the schematic core and 1.018 V on the extracted one.**
   The slower extracted COMP2 fires later after the step back, so the excess toggles that lift the
   schematic's light window (1.7 toggles a COMP2 event at tt) are fewer. Neither figure is a fix.
