@@ -7,8 +7,12 @@ LCM accuracy and step response of the sense core at one clock rate
 .param period={1/fclk}
 .param dead={10n + 0.02/fclk}
 .param tedge=5n
-.param nsettle=150
-.param nstep=1200
+* The loop starts some percent away from its final current and settles in about 50 cycles up to
+* 1 MHz and 150 to 240 cycles at 5 MHz (extracted core), so both sides of the step are longer at
+* 5 MHz. The measurement refuses a run that still drifts before the step or that holds fewer than
+* five settling times after it.
+.param nsettle={fclk > 2e6 ? 700 : 300}
+.param nstep={fclk > 2e6 ? 2000 : 1200}
 .param tstep={nsettle/fclk}
 .param tstop={(nsettle+nstep)/fclk}
 

@@ -13,6 +13,7 @@ SETTLED_FRACTION = 0.25
 MIN_CYCLES = 4
 BAND = 0.2  # of the step, for the settling time, as wide as the overshoot limit
 RUNS_PER_SETTLING = 5  # cycles after the step, in settling times
+DRIFT = 0.1  # of the step, over the settled cycles before it
 
 
 class MeasureError(ValueError):
@@ -106,6 +107,13 @@ def measure(columns):
     change = final - current
     if abs(change) < 1e-3 * abs(current):
         raise MeasureError("I_ADP did not follow the V_REF2 step")
+
+    # A loop still settling from its start moves I_ADP on its own, and the step response read
+    # against that start is meaningless.
+    drift = settled_before[-1] - settled_before[0]
+    if abs(drift) > DRIFT * abs(change):
+        raise MeasureError(f"I_ADP moved {drift * 1e9:.3g} nA in the settled cycles before the step, "
+                           f"against a step of {change * 1e9:.3g} nA")
     response = (means_after - current) / change
     overshoot = max(0.0, 100 * np.max(response - 1))
     rise = first_crossing(response, 1 - np.exp(-1))

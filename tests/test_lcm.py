@@ -12,7 +12,8 @@ POINTS = 200
 CAPACITANCE = 2.5e-12
 
 
-def synthetic(folder, peaks=(0.5,), step=0.01, gain=1.02, ripple=0.2, x_peak=0.1, cycles=(12, 16), tau=0.0):
+def synthetic(folder, peaks=(0.5,), step=0.01, gain=1.02, ripple=0.2, x_peak=0.1, cycles=(12, 16), tau=0.0,
+              drift=0.0):
     """Write a table whose cycle means, step overshoot, time constant and ripple are known."""
     before, after = cycles
     total = before + after
@@ -34,6 +35,8 @@ def synthetic(folder, peaks=(0.5,), step=0.01, gain=1.02, ripple=0.2, x_peak=0.1
     if tau:
         settling = np.arange(1, after)
         means[before + 1:] = final - (final - first) * np.exp(-settling / tau)
+    # drift: how far the means before the step still move, in steps, over those cycles
+    means[:before] -= drift * (final - first) * np.linspace(1, 0, before)
     for offset, peak in enumerate(peaks):
         means[before + 1 + offset] = final + peak * (final - first)
     iadp = means[np.minimum(cycle, total - 1)] * (1 + ripple / 2 * np.sin(2 * np.pi * phase))
@@ -82,6 +85,18 @@ def test_short_run_after_a_slow_step_fails(tmp_path):
     synthetic(tmp_path, peaks=(), cycles=(12, 60), tau=10.5)
     with pytest.raises(lcm.MeasureError, match="settles in"):
         figures(tmp_path)
+
+
+def test_drift_before_the_step_fails(tmp_path):
+    # The last quarter of the cycles before the step still moves by about 0.15 of the step.
+    synthetic(tmp_path, peaks=(), cycles=(40, 60), drift=0.6)
+    with pytest.raises(lcm.MeasureError, match="before the step"):
+        figures(tmp_path)
+
+
+def test_small_drift_before_the_step_passes(tmp_path):
+    synthetic(tmp_path, peaks=(), cycles=(40, 60), drift=0.2)
+    assert figures(tmp_path)["overshoot_pct"] == pytest.approx(0, abs=1)
 
 
 def test_late_peak_is_seen(tmp_path):
