@@ -179,11 +179,21 @@ Sense core layout
   At 5 MHz measure/lcm.py refuses the run, because I_ADP settles in 242 cycles and the run holds
   1,196 after the step, short of five settling times. Read with four settling times, the same
   table gives 0.01 % of overshoot, 0.29 % of ripple and an error of -4.7 %. The run ends too soon
-  now that C_I carries little wiring, and the row stays open.
+  now that C_I carries little wiring (the longer bench below mends it).
 
   The load step gives a lowest V_OUT of 0.906 V and a ripple of 44.6 mV at 2.9 V, and 0.891 V
   and 163 mV at 3.3 V, so ripple_100u still misses at 3.3 V (49 mV with the schematic core). The
   1 MHz row comes from the configuration's deck run directly on the same extracted netlist.
+- **The monitor bench read a drift as a step response.** In the sign-off run of the redrawn core
+  (every corner) the loop was still approaching its current when V_REF2 stepped, 150 cycles after
+  the start. At ff_hot and 5 MHz I_ADP fell by 26 nA over the last 37 cycles before the step, so
+  the 10 mV step read as a fall of 14 nA and an overshoot of 20.3 %. Five of the twelve runs
+  drifted by 19 to 180 % of their step over those cycles. The bench now runs 300 cycles before
+  the step (700 at 5 MHz) and 2,000 after it at 5 MHz, and measure/lcm.py refuses a run whose
+  cycle means move by more than a tenth of the step over the last quarter before it. With the
+  new deck (`signoff sim ... lcm`, extracted core) the 5 MHz runs give 0.06, 0.07 and 0.08 % of
+  overshoot and I_ADP errors of -4.7, -11.9 and -1.0 % at tt, ss_cold and ff_hot, and ss_cold at
+  1 MHz gives 3.4 % and -4.9 %.
 
 Start-up path
 -------------
