@@ -158,32 +158,101 @@ Sense core layout
   ==============================================  ==========  =========
 
   COMP2's NMOS sat left of its PMOS, after the monitor's, and n2 ran beside the output and p1 at
-  0.8 um. COMP2 now has its own channel right of the monitor's, at 2 um pitch, with the output at
-  the bottom and n2 on top so that their risers run side by side only briefly. The second stage
-  and the inverter come first on both rows and the NMOS start under COMP2's PMOS (the cell is
-  now 415.3 by 231.2 um). n2 carries 9.8 fF (5.4 fF to VSS, 0.6 fF to the output). With the new
-  extraction the same bench gives 0.94 us and 178 ns, and 0.83 us and 160 ns for n2 alone, so
-  n2 still sets most of the delay.
+  0.8 um. COMP2 then got its own channel right of the monitor's, at 2 um pitch, with the output
+  at the bottom and n2 on top so that their risers ran side by side only briefly. The second
+  stage and the inverter came first on both rows and the NMOS started under COMP2's PMOS (the
+  cell was 415.3 by 231.2 um). n2 carried 9.8 fF (5.4 fF to VSS, 0.6 fF to the output). With
+  that extraction the same bench gave 0.94 us and 178 ns, and 0.83 us and 160 ns for n2 alone,
+  so n2 still set most of the delay.
+- **n2 crossed the whole channel.** In that layout n2 rose about 23 um from the NMOS row and
+  dropped 10 um from the PMOS row to a 28 um track, and p1 did much the same. The second stage
+  has therefore left the channel. Its NMOS (XM5, XM6, XM10 and XM11) sit in a band with its own
+  ptap strip between the channel and the VOUT rail, right under their PMOS. XM5's drain lies under
+  XM8H's and XM10's gate under XM9's, so each pair joins in one straight riser, and a short line
+  over the VOUT rail picks up XM8's drain. n2 runs on 0.2 um Metal4 with no other net on that
+  metal within 8 um. p1, hys, lim and the output are short local lines too, and the tail and the
+  input pair now come first in the row, so pb_lv and the tail end before the band. The cell is
+  409.1 by 231.2 um. The extraction of both layouts gives:
+
+  ==========  ==============  ===========
+  Node        Channel layout  Band layout
+  ==========  ==============  ===========
+  n2          9.8 fF          3.0 fF
+  p1          12.2 fF         5.7 fF
+  hys         4.3 fF          2.2 fF
+  lim         2.1 fF          1.5 fF
+  pfm_event   4.6 fF          1.6 fF
+  d1          26.9 fF         25.2 fF
+  d2          33.3 fF         30.9 fF
+  tail        27.1 fF         26.5 fF
+  ==========  ==============  ===========
+
+  n2's 2.98 fF are 1.05 fF to VSS, 1.33 fF to VOUT (Metal4 over the N-well and the rail),
+  0.21 fF to p1, 0.14 fF to hys, 0.10 fF to d1, 0.09 fF to the output and 0.06 fF to lim. About
+  1.3 fF of it is the contacted gate bars and drain pads of the five devices, which the
+  transistor drawing sets (extraction of a scratch copy with the pins left unrouted). The
+  monitor's nets carry the same capacitance as before, and the wiring in all fell from 786 to
+  767 fF. The comp2_delay bench at tt, with the extracted capacitors added to the schematic COMP2
+  as above:
+
+  ==============================================  ==========  =========
+  Capacitors added                                20 nA       1 uA
+  ==============================================  ==========  =========
+  none (schematic)                                0.52 us     117 ns
+  n2 alone, channel layout (9.8 fF)               0.83 us     160 ns
+  n2 alone, band layout (3.0 fF)                  0.62 us     131 ns
+  every COMP2 node, channel layout (117 fF)       0.94 us     178 ns
+  every COMP2 node, band layout (100 fF)          0.70 us     145 ns
+  ==============================================  ==========  =========
+
+  n2 still adds 0.1 us to the first decision from the floor, about 32 ns a femtofarad.
+- **The first band layout failed DRC.** A riser of 0.58 um between two via pads left a notch
+  under 0.21 um (M2.b), and the output's Via2 stacks from XM9 and XM10, 0.05 um apart, merged
+  into one oversized cut (V2.a). Every local line now lies at least 0.6 um from the pins it
+  serves, and the output joins on Metal2 alone.
 - **Figures of the present layout (extracted core, tt).** signoff/sense_core.toml passes with a
-  COMP2 offset sigma of 2.06 mV. The lcm bench and the load step give:
+  COMP2 offset sigma of 2.27 mV (2.06 mV on the channel layout). No size changed, but the
+  extracted netlist lists the devices in a new order, so the fixed seeds fall on other draws.
+  The lcm bench
+  (`signoff sim ... lcm --corner tt`) gives:
 
   ===========================  =============  ==========  ===========
   Run                          Overshoot      Ripple      I_ADP error
   ===========================  =============  ==========  ===========
-  lcm, 10 kHz                  4.4 %          12.3 %      5.6 %
-  lcm, 100 kHz                 15.7 %         1.9 %       3.1 %
-  lcm, 1 MHz                   5.6 %          0.7 %       -1.3 %
+  lcm, 10 kHz                  4.5 %          12.2 %      5.6 %
+  lcm, 100 kHz                 12.8 %         1.9 %       3.2 %
+  lcm, 1 MHz                   6.2 %          0.7 %       -1.2 %
   lcm, 5 MHz                   no value       no value    no value
   ===========================  =============  ==========  ===========
 
-  At 5 MHz measure/lcm.py refuses the run, because I_ADP settles in 242 cycles and the run holds
-  1,196 after the step, short of five settling times. Read with four settling times, the same
-  table gives 0.01 % of overshoot, 0.29 % of ripple and an error of -4.7 %. The run ends too soon
-  now that C_I carries little wiring, and the row stays open.
+  The channel layout gave 4.4, 15.7 and 5.6 % of overshoot, 12.3, 1.9 and 0.7 % of ripple and
+  5.6, 3.1 and -1.3 % of error at the same three rates, with its 1 MHz row from the
+  configuration's deck run directly on the same extracted netlist. Of the nets that the monitor
+  uses, only pb_lv changed (2.5 fF less). At 5 MHz
+  measure/lcm.py still refuses the run, because I_ADP settles in 242 cycles and the run holds
+  1,196 after the step, short of five settling times. Read with four settling times, the
+  channel layout gave 0.01 % of overshoot, 0.29 % of ripple and an error of -4.7 %. The run ends
+  too soon now that C_I carries little wiring, and the row stays open.
 
-  The load step gives a lowest V_OUT of 0.906 V and a ripple of 44.6 mV at 2.9 V, and 0.891 V
-  and 163 mV at 3.3 V, so ripple_100u still misses at 3.3 V (49 mV with the schematic core). The
-  1 MHz row comes from the configuration's deck run directly on the same extracted netlist.
+  The load step (`signoff sim ... loadstep --corner tt --at vdd=...`) gives:
+
+  ==========================================  ===========  ===========
+  Figure                                      2.9 V        3.3 V
+  ==========================================  ===========  ===========
+  lowest window mean (vout_mean_low)          1.001 V      1.007 V
+  highest window mean (vout_mean_high)        1.014 V      1.053 V
+  ripple at 100 uA (ripple_100u)              41.6 mV      50.1 mV
+  lowest V_OUT after the step                 0.929 V      0.923 V
+  toggles a COMP2 event at 1 uA               1.22         1.67
+  CPU minutes                                 14.2         7.9
+  ==========================================  ===========  ===========
+
+  Neither run stopped. On the channel layout the lowest V_OUT was 0.906 and 0.891 V and the
+  ripple 44.6 and 163 mV, so ripple_100u is now met at 3.3 V, close to the 49 mV of the schematic
+  core. The highest window mean at 3.3 V is now 1.053 V, the figure that the schematic core gives
+  (see the 3.3 V light window under Merging the monitor, the layout and the control path), and
+  misses its 1.04 V limit. The toggles per event miss 1.2 at both supplies. The ss_cold and
+  ff_hot load steps were not run on this layout.
 
 Start-up path
 -------------

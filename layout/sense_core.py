@@ -7,7 +7,7 @@ LAYERS = {
     "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
     "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0),
     "TV1": (125, 0), "TM1": (126, 0),
-    "M1pin": (8, 2), "M3pin": (30, 2),
+    "M1pin": (8, 2), "M2pin": (10, 2), "M3pin": (30, 2),
 }
 METALS = ["M1", "M2", "M3", "M4", "M5"]
 CUTS = ["V1", "V2", "V3", "V4"]
@@ -139,14 +139,13 @@ class Mos:
 # The phases swing VIN with 5 ns edges, so their tracks lie apart below the others, where each
 # 1 fF to iadp or tail is a 0.6 uA spike in I_ADP. C_L's switched plate (top) runs beside them.
 # The monitor's channel keeps the integrator plates sa and sb apart and away from vn, because
-# every femtofarad from sa to sb or vn adds to C_I. COMP2 has a channel of its own to the right
-# of the monitor's, at a wider pitch, with n2 on top and its output at the bottom, so the Miller
-# coupling of the second stage stays small. pb_lv is the one net that runs through both.
+# every femtofarad from sa to sb or vn adds to C_I. COMP2's first stage has a channel of its own
+# to the right of the monitor's, at a wider pitch. pb_lv is the one net that runs through both.
 PHASE_NETS = ["g1", "g2", "top"]
 LCM_NETS = ["sa", "VREF2", "sb", "vcs", "vcm", "vn", "vi", "ax", "av", "lcm_tail", "pd", "gate",
             "bt", "bx", "br", "pr", "bo", "x", "pb_lv", "iadp"]
-COMP2_NETS = ["pfm_event", "lim", "d1", "d2", "p1", "tail", "tap_a", "VREF1", "hys", None, "n2"]
-NETS = PHASE_NETS + LCM_NETS + [net for net in COMP2_NETS if net]
+COMP2_NETS = ["d1", "d2", "tail", "tap_a", "VREF1"]
+NETS = PHASE_NETS + LCM_NETS + COMP2_NETS
 PLATE_NETS = ["top", "VSS", "sa", "VOUT", "sb", "vcm", "vn", "vcs", "vi", "gate", "x"]
 
 ROW_START = 14.0
@@ -158,11 +157,12 @@ TRACK_METAL = "M3"                  # crossed by Metal2 risers from below and Me
 PHASE_GAP = 4.0
 LCM_Y = TRACK_Y + 0.8 * len(PHASE_NETS) + PHASE_GAP
 LCM_PITCH = 1.0
+COMP2_Y = TRACK_Y + 8.0
 COMP2_PITCH = 2.0
 
 track = {net: TRACK_Y + 0.8 * k for k, net in enumerate(PHASE_NETS)}
 track.update({net: LCM_Y + LCM_PITCH * k for k, net in enumerate(LCM_NETS)})
-track.update({net: TRACK_Y + COMP2_PITCH * k for k, net in enumerate(COMP2_NETS) if net})
+track.update({net: COMP2_Y + COMP2_PITCH * k for k, net in enumerate(COMP2_NETS)})
 reach = {net: [] for net in NETS}
 
 VOUT_RAIL = max(track.values()) + 1.8     # ntap strip, 1 um
@@ -172,13 +172,32 @@ QUAD_RAIL = QUAD_TOP + 1.3
 PLATE_Y = QUAD_RAIL + 4.0           # first plate track, 1 um pitch
 CAP_Y = PLATE_Y + len(PLATE_NETS) + 2.0
 
+# COMP2 second stage
+# Each local line lies at least 0.6 um from the pins it serves, because a shorter riser leaves a
+# notch under 0.21 um between its via pads (M2.b).
+BAND_Y = VOUT_RAIL - 1.9            # NMOS band under the second stage's PMOS
+BAND_RAIL = BAND_Y - 2.5            # its own ptap strip
+LIM_Y = BAND_Y - 1.1                # between the band's sources and its rail
+LINK_Y = VOUT_RAIL + 0.5            # n2, p1 and the output, over the VOUT rail
+UPPER_Y = PMOS_Y + 3.1              # p1 gates and hys above the PMOS row
+
+
+def rise(net, device, terminal, riser, y, line, width=0.3):
+    x, pin_y, low = device.pin(terminal)
+    stack(x, pin_y, low, riser, net)
+    box(riser, x - width / 2, pin_y, x + width / 2, y, net)
+    stack(x, y, *sorted([line, riser], key=METALS.index), net)
+    return x
+
 
 def drop(net, device, terminal, riser):
-    x, y, low = device.pin(terminal)
-    stack(x, y, low, riser, net)
-    box(riser, x - 0.15, y, x + 0.15, track[net], net)
-    stack(x, track[net], *sorted([TRACK_METAL, riser], key=METALS.index), net)
-    reach[net].append(x)
+    reach[net].append(rise(net, device, terminal, riser, track[net], TRACK_METAL))
+
+
+def link(net, y, line, riser, pins, width=0.3):
+    xs = [rise(net, device, terminal, riser, y, line, width) for device, terminal in pins]
+    box(line, min(xs) - 0.195, y - width / 2, max(xs) + 0.195, y + width / 2, net)
+    return min(xs)
 
 
 class Row:
@@ -297,15 +316,11 @@ def lcm_capacitors():
 
 
 # COMP2
-# The second stage and the inverter come first on both rows, so n2 stays within a few devices.
-# The NMOS start under COMP2's own PMOS, right of the monitor's tracks.
+# The tail and the input pair come first, so pb_lv and the tail stay short and away from the
+# second stage. The second stage's NMOS sit in a band of their own right under its PMOS, so n2
+# and p1 cross only the gap between the two and never enter the channel.
 def draw_comp2():
     left = pmos.x
-    pmos.add("0.5", "0.5", mos_nets("pfm_event", "n2", "VOUT"))  # XM9, XM14
-    pmos.add("0.5", "0.13", mos_nets("hys", "pfm_event", "VOUT"))
-    pmos.add("0.3", "4", mos_nets("n2", "p1", "hys"))  # XM8H, XM8, XM7 mirror
-    pmos.add("1.85", "2", mos_nets("n2", "p1", "VOUT"))
-    pmos.add("2", "2", mos_nets("p1", "p1", "VOUT"))
     pmos.add("10", "2", mos_nets("tail", "pb_lv", "VOUT"))  # XM0 tail
 
     # XM1, XM2 input pair, cross-quad: A B over B A, dummies at both ends of both rows
@@ -328,11 +343,45 @@ def draw_comp2():
     box("M1", start, QUAD_RAIL, pmos.x, QUAD_RAIL + 1.0, "VOUT")
     box("NWell", start - 0.5, PMOS_Y, pmos.x + 0.5, QUAD_RAIL + 1.5)
 
+    # second stage, PMOS over NMOS
+    # The band starts about 4 um clear of the pair's risers, and so that XM5's drain lies under
+    # XM8H's and XM10's gate under XM9's, where each pair joins in one straight riser.
+    pmos.x += 10.7
+    band = Row("nmos", BAND_Y, "M2", BAND_RAIL + 1.0 - BAND_Y)
+    band.x = pmos.x - 12.82
+    xm7 = pmos.add("2", "2", mos_nets("p1", "p1", "VOUT"))  # XM7, XM8, XM8H mirror
+    xm8 = pmos.add("1.85", "2", mos_nets("n2", "p1", "VOUT"))
+    pmos.x -= 1.5  # 2.5 um to XM8H, which n2 crosses
+    xm8h = pmos.add("0.3", "4", mos_nets("n2", "p1", "hys"))
+    xm9 = pmos.add("0.5", "0.5", mos_nets("pfm_event", "n2", "VOUT"), gate_at=-0.45)  # XM9, XM14
+    xm14 = pmos.add("0.5", "0.13", mos_nets("hys", "pfm_event", "VOUT"))
+    xm6 = band.add("0.4", "12", mos_nets("p1", "d2", "VSS"))  # XM6, XM5
+    xm5 = band.add("0.4", "12", mos_nets("n2", "d1", "VSS"))
+    xm10 = band.add("0.5", "0.45", mos_nets("pfm_event", "n2", "lim"), kind="nmosHV",
+                    gate_at=-0.45)  # XM10, XM11
+    xm11 = band.add("0.15", "4.5", mos_nets("lim", "d2", "VSS"))
+
+    # n2 runs on narrow Metal4 with no other net on that metal within 8 um
+    link("n2", LINK_Y, "M4", "M4", [(xm8, "d"), (xm8h, "d"), (xm9, "g"), (xm5, "d"), (xm10, "g")],
+         width=0.2)
+    link("p1", LINK_Y, "M4", "M4", [(xm7, "g"), (xm6, "d")])
+    link("p1", UPPER_Y, "M2", "M2", [(xm7, "g"), (xm7, "d"), (xm8, "g"), (xm8h, "g")])
+    link("hys", UPPER_Y, "M2", "M2", [(xm8h, "s"), (xm14, "d")])
+    link("lim", LIM_Y, "M3", "M2", [(xm10, "s"), (xm11, "d")])
+
+    # The output joins on Metal2 alone. The drains of XM9 and XM10 lie 0.05 um apart, and two
+    # Via2 stacks there would merge into one oversized cut (V2.a).
+    output = link("pfm_event", LINK_Y, "M2", "M2", [(xm10, "d"), (xm9, "d"), (xm14, "g")])
+    label("M2", output, LINK_Y, "pfm_event")
+
+    # band tap, joined to the VSS rail at its right end, over the last load dummy
+    band_left, band_right = xm6.x - 2.0, band.x + 1.3
+    pcell("ptap1", {"w": f"{band_right - band_left}u", "l": "0.78u"},
+          pya.DTrans(band_left, BAND_RAIL))
+    box("M1", band_left, BAND_RAIL, band_right, BAND_RAIL + 1.0, "VSS")
+    box("M1", band_right - 0.4, VSS_RAIL + 0.5, band_right, BAND_RAIL + 0.5, "VSS")
+
     nmos.x = max(nmos.x, left)
-    nmos.add("0.5", "0.45", mos_nets("pfm_event", "n2", "lim"), kind="nmosHV")  # XM10, XM11
-    nmos.add("0.15", "4.5", mos_nets("lim", "d2", "VSS"))
-    nmos.add("0.4", "12", mos_nets("n2", "d1", "VSS"))  # XM5, XM6
-    nmos.add("0.4", "12", mos_nets("p1", "d2", "VSS"))
     nmos.add("0.6", "18", DUMMY_N)  # XM3, XM4 loads
     nmos.add("0.6", "18", mos_nets("d1", "d1", "VSS"))
     nmos.add("0.6", "18", mos_nets("d2", "d2", "VSS"))
@@ -388,7 +437,7 @@ for net in NETS:
             net)
 
 # PORTS
-for net in ("tap_a", "VREF1", "VREF2", "pb_lv", "g1", "g2", "iadp", "tail", "pfm_event"):
+for net in ("tap_a", "VREF1", "VREF2", "pb_lv", "g1", "g2", "iadp", "tail"):
     label(TRACK_METAL, min(reach[net]), track[net], net)
 label("M1", ROW_START, VSS_RAIL + 0.5, "VSS")
 label("M1", rail_start + 0.5, VOUT_RAIL + 0.5, "VOUT")
