@@ -171,7 +171,7 @@ The whole `.ci/run` took 40 minutes of wall time on 8 cores (2,404 s for `make t
 - The cap_cmim model has no bottom-plate capacitance, so every unit carries an explicit 0.57 %
   capacitor to VSS on its quieter plate.
 - With COMP2 stuck high, the retrigger pumps V_OUT towards 0.4 VIN.
-- The sense core is 409 by 235 um (96,321 um2 by signoff's LVS figure). Its layout is built by
+- The sense core is 409.1 by 231.2 um (94,603 um2 by signoff's figure). Its layout is built by
   `make layout` into build/gds/sense_core.gds and is not committed. `make layout-plot` renders
   doc/sense_core_layout.png. signoff/sense_core.toml runs its DRC, LVS and one row on the
   extracted cell alone (COMP2's offset sigma).
