@@ -170,9 +170,11 @@ corners (schematic). Its faults lie between the blocks, at the mode changes.
      - Three stops met while building the fixes were each traced to a node that a slow edge crossed
        inside a loop (a loop around IBIAS in the pre-charge, an rhigh resistor switched by VIN, the
        boost timer's slow switch-off) and mended in the circuit, each in the design notes. The stop
-       reported at COMP1's edge was not reproduced. In the CI run the load step stops at tt and
-       3.3 V (301.5 us) and at ff_hot and 2.9 V (317.3 us), and the ring_switch deck at ff_hot at
-       node ibias, which block benches also show at ff_hot. These remain open.
+       reported at COMP1's edge was not reproduced. The load step stopped at tt and 3.3 V
+       (301.5 us) and at ff_hot and 2.9 V (317.3 us) on the first sense core layout, and none of
+       its six runs stopped on the two later layouts. The ring_switch deck still stops at ff_hot
+       at node ibias, a NaN from the ring's hv devices that block benches also show at ff_hot, and
+       the start-up at ss_cold stops at 234.3 us (channel layout). These remain open.
      - startup and loadstep at every corner, ring_switch; open stops listed in signoff/pending.
    * - R3-5
      - medium
@@ -181,7 +183,8 @@ corners (schematic). Its faults lie between the blocks, at the mode changes.
      - A switched-capacitor integrator moves C_I (X - V_REF2) onto C_F once a cycle, so the gain
        a cycle (10 fF over 4.17 pF) does not depend on f. A proportional slew path copies the
        excess of a 1:6 comparator into X and iadp while X is more than about 65 mV low. The lcm
-       bench runs 1,200 cycles after the step and fails a run shorter than five settling times.
+       bench runs 300 cycles before the step and 1,200 after it (700 and 2,000 at 5 MHz), and
+       fails a run shorter than five settling times or one that still drifts before the step.
      - lcm at every rate and corner (lcm_stability, iadp_error, iadp_ripple), the lcm_slew block
        bench (I_ADP reached 67 % of its final value 40 us after a 33 kHz to 2.8 MHz clock step).
    * - R3-6
