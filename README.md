@@ -49,7 +49,7 @@ Management Integrated Circuit" (Kobe University), Sections 2 and 3.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 87b5e0c with an empty
+Every figure below comes from one run of `.ci/run` on a clean clone of commit d0af3f7 with an empty
 HOME (ngspice 45 with the kit's models). The sense core (COMP2 and the monitor) is simulated from
 its extracted layout (capacitance only) in every bench, and every other block from its schematic.
 No figure comes from the model, which is not built yet. Each figure names its bench of
@@ -57,30 +57,28 @@ signoff/saiflux.toml. Rows that are not met are listed in signoff/pending with t
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Mean V_OUT at 10 uA, VIN 3.0 V (efficiency) | 0.96 to 1.04 V | 1.014 V | 1.005 V | 1.008 V |
-| Efficiency at 10 uA, VIN 3.0 V (efficiency) | at least 50 % | 60.6 % | 61.3 % | 57.2 % |
-| Efficiency at 100 uA, VIN 3.0 V (efficiency) | at least 50 % (65 % at tt, stretch) | 64.4 % | 65.5 % | 61.7 % |
-| Lowest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at least 0.96 V | 0.999 V / stopped | 1.002 / 0.977 V | stopped / 0.975 V |
-| Highest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at most 1.04 V | 1.015 V / stopped | 1.016 / 1.022 V | stopped / 1.011 V |
-| Ripple at 100 uA, VIN 2.9 / 3.3 V (loadstep) | at most 150 mV | 51 mV / stopped | 53 / 202 mV | stopped / 178 mV |
-| Lowest V_OUT after the step, project row (loadstep) | at least 0.88 V | 0.873 V / stopped | 0.926 / 0.856 V | stopped / 0.868 V |
-| Settling after the VIN ramp, 10 uA (startup) | at most 200 us | 153.0 us | 122.4 us | 252.8 us |
-| No-load input current, VIN 3.0 V (noload) | at most 300 nA | 176.6 nA | | |
+| Mean V_OUT at 10 uA, VIN 3.0 V (efficiency) | 0.96 to 1.04 V | 1.007 V | 1.010 V | 1.001 V |
+| Efficiency at 10 uA, VIN 3.0 V (efficiency) | at least 50 % | 59.4 % | 61.6 % | 55.4 % |
+| Efficiency at 100 uA, VIN 3.0 V (efficiency) | at least 50 % (65 % at tt, stretch) | 64.1 % | 65.2 % | 61.4 % |
+| Lowest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at least 0.96 V | 1.001 / 1.006 V | 1.002 / 1.010 V | 0.999 / 0.994 V |
+| Highest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at most 1.04 V | 1.014 / 1.053 V | 1.019 / 1.058 V | 1.016 / 1.013 V |
+| Ripple at 100 uA, VIN 2.9 / 3.3 V (loadstep) | at most 150 mV | 41.6 / 50.1 mV | 41.8 / 53.1 mV | 34.8 / 138.4 mV |
+| Lowest V_OUT after the step, project row (loadstep) | at least 0.88 V | 0.929 / 0.923 V | 0.927 / 0.916 V | 0.919 / 0.905 V |
+| Toggles a COMP2 event at 1 uA, project row (loadstep) | at most 1.2 | 1.22 / 1.67 | 1.25 / 1.67 | 2.17 / 1.00 |
+| Settling after the VIN ramp, 10 uA (startup) | at most 200 us | 108.1 us | 118.7 us | stopped |
+| No-load input current, VIN 3.0 V (noload) | at most 300 nA | 177.7 nA | | |
 | Ring slow to fast, project row (ring_switch) | at most 0.3 us | 0.189 us | 0.200 us | stopped |
-| COMP2 offset sigma, 30 samples (comp2_offset) | at most 4 mV | 1.88 mV | | |
-| I_ADP error, 10 kHz to 5 MHz (lcm) | within 15 % | -4.2 to +6.4 % | -13.5 to +3.4 % | +2.1 to +13.5 % |
-| Cycle-averaged I_ADP overshoot after a 10 mV V_REF2 step (lcm) | at most 20 % | 0.01 to 50.7 % | 0.01 to 42.5 % | 0.01 to 39.7 % |
-| I_ADP ripple within a cycle, project row (lcm) | at most 30 % | 0.8 to 83.4 % | 0.6 to 74.4 % | 0.9 to 97.5 % |
+| COMP2 offset sigma, 30 samples (comp2_offset) | at most 4 mV | 2.27 mV | | |
+| I_ADP error, 10 kHz to 5 MHz (lcm) | within 15 % | -4.6 to +5.3 % | -11.9 to +2.5 % | -1.0 to +14.1 % |
+| Cycle-averaged I_ADP overshoot after a 10 mV V_REF2 step (lcm) | at most 20 % | 0.08 to 8.2 % | 0.08 to 15.7 % | 0.09 to 8.0 % |
+| I_ADP ripple within a cycle, project row (lcm) | at most 30 % | 0.3 to 12.3 % | 0.2 to 10.9 % | 0.4 to 14.2 % |
 
-"Stopped" marks a run in which ngspice stopped with "Timestep too small": the load step at tt and
-3.3 V (301.5 us, just after the step), at ff_hot and 2.9 V (317.3 us), and the ring_switch deck at
-ff_hot (572.5 us, at node ibias). The corners are tt (3.0 V, 27 C), ss_cold (2.9 V, 0 C, passives
-wcs) and ff_hot (3.3 V, 70 C, passives bcs). The load-step rows and the monitor's overshoot and
-ripple miss on the extracted core. With the schematic core the same load step at tt gives a lowest
-V_OUT of 0.941 and 0.937 V and a ripple of 35 and 49 mV (`signoff sim ... loadstep --corner tt
---schematic`), so the extracted wiring of COMP2 is the first suspect. The monitor's overshoot is
-at most 9.1 % in the schematic runs that gave a value. doc/design_notes.rst has the analysis of
-each.
+"Stopped" marks a run in which ngspice stopped with "Timestep too small": the start-up at ff_hot
+(55.2 us, while the ring runs with V_OUT at 0.70 V) and the ring_switch deck at ff_hot (572.5 us,
+at node ibias). Both are the NaN that the ring's hv devices give at ff and 70 C
+(doc/design_notes.rst). The corners are tt (3.0 V, 27 C), ss_cold (2.9 V, 0 C, passives wcs) and
+ff_hot (3.3 V, 70 C, passives bcs). The 3.3 V light-load windows miss at tt and ss_cold, where a
+COMP2 event gives 1.67 toggles and pumps V_OUT.
 
 Efficiency is V_OUT times the load current over VIN times its current. The references and I_B
 come from outside the IP and are not in it. The logic's own supply current is not in any
@@ -139,25 +137,25 @@ trip points on a slow up and down ramp.
 
 ### Simulation cost
 
-The whole-converter benches take 560 to 1,060 ngspice time points a stage toggle (efficiency 650 to
-1,060, load step 690 to 860, start-up 560 to 860) and 2,180 at no load, where the slow ring's edges
-dominate. The plan assumed about 300. The load step now runs 60 to 148 toggles, where the landed
-design ran up to 942 while it relaxed between RING and a stalled PFM. The CPU time of one run, from
-the same CI run (ngspice's own figure for the whole-converter benches, wall time of one run on a
-loaded machine for the others):
+The whole-converter benches take 570 to 1,060 ngspice time points a stage toggle (efficiency 660 to
+1,060, load step 700 to 890, start-up 570) and 2,110 at no load, where the slow ring's edges
+dominate. The load step runs 65 to 166 toggles. The CPU time of one run, from the same CI run
+(ngspice's own figure for the whole-converter benches, wall time of one run on a loaded machine
+for the others):
 
 | Bench | Runs | CPU minutes a run |
 |---|---|---|
-| efficiency | 6 | 4.4 to 6.3 |
-| loadstep | 6 | 7.6 to 14.0 (two runs stopped) |
-| startup | 3 | 28.7 at tt, 21.8 at ss_cold, 4.5 at ff_hot |
-| noload | 1 | 3.3 |
-| ring_switch | 3 | under 1 |
-| comp2_offset | 30 | about 0.6 |
-| lcm | 12 | 6.8 to 7.9 (1,350 clock cycles a run) |
+| efficiency | 6 | 4.2 to 8.5 |
+| loadstep | 6 | 8.3 to 18.4 |
+| startup | 3 | 44.6 at tt, 41.2 at ss_cold (ff_hot stopped) |
+| noload | 1 | 3.9 |
+| ring_switch | 3 | about 1 |
+| comp2_offset | 30 | about 1 |
+| lcm | 12 | 13 to 18 (1,500 clock cycles a run), 21 to 26 at 5 MHz (2,700 cycles) |
 
-The whole `.ci/run` took 40 minutes of wall time on 8 cores (2,404 s for `make test`), over the
-30 minutes that CI aims at. The start-up at tt and the twelve monitor runs set that time.
+The whole `.ci/run` took 72 minutes of wall time on 8 cores (4,321 s for `make test`), over the
+30 minutes that CI aims at, while other simulations shared the machine. The start-up at tt and
+ss_cold and the twelve monitor runs set that time.
 
 ## Notes for integration
 
