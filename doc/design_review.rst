@@ -174,7 +174,8 @@ corners (schematic). Its faults lie between the blocks, at the mode changes.
        (301.5 us) and at ff_hot and 2.9 V (317.3 us) on the first sense core layout, and none of
        its six runs stopped on the two later layouts. The ring_switch deck still stops at ff_hot
        at node ibias, a NaN from the ring's hv devices that block benches also show at ff_hot, and
-       the start-up at ss_cold stops at 234.3 us (channel layout). These remain open.
+       the start-up stopped at ss_cold at 234.3 us on the channel layout and at ff_hot at 55.2 us,
+       while the ring runs, on the band layout. These remain open.
      - startup and loadstep at every corner, ring_switch; open stops listed in signoff/pending.
    * - R3-5
      - medium
@@ -190,9 +191,10 @@ corners (schematic). Its faults lie between the blocks, at the mode changes.
    * - R3-6
      - medium
      - CI took 58.7 minutes. The load step ran 942 toggles where about 110 regulate.
-     - After R3-1 to R3-3 the load step runs 60 to 148 toggles in 7.6 to 14.0 CPU minutes (CI run
-       on the extracted core). CI took 40 minutes on 8 cores, still over 30, set by the start-up at
-       tt (28.7 CPU minutes) and the twelve monitor runs. Each bench's CPU minutes are in the README.
+     - After R3-1 to R3-3 the load step runs 65 to 166 toggles in 8.3 to 18.4 CPU minutes (CI run
+       on the band layout). That CI run took 72 minutes on 8 cores shared with other simulations,
+       still over 30, set by the start-up at tt and ss_cold (about 45 CPU minutes each) and the
+       twelve monitor runs. Each bench's CPU minutes are in the README.
      - CI's own time.
    * - R3-7
      - low
