@@ -498,6 +498,18 @@ range_edge bench, ff_hot           GIDL off in every hv PMOS    stop at 25.8 us
   36.6 us in the bench. The lowest V_OUT after the step was 0.933 to 0.939 V and the ripple 49.0
   to 49.1 mV in all four. The sweep was not run at ss_cold and 2.9 V, where the margin to
   COMP1's 0.88 V is smallest.
+- **The ss_cold start-up stopped at 234.3 us on the channel layout, at boost_timer's NOR.** Every
+  node was dumped from 232 us in a rerun of that CI deck. The last accepted point was 234.3035 us.
+  The next 80 ns step used all of its Newton iterations while boost, boost_b and the NOR's inner
+  node swung by up to 2.2 V, then the solution diverged (warm at 69 V, V_OUT at 7 V) and turned
+  NaN, and every shorter retry started from that guess. This is the loop behind the 203 us stop:
+  when the boost ends, XSO opens, the source of XPO drops and its gate charge kicks pl, the line
+  that sets the ramp current. A branch gave XPO a 20 I_B line of its own (with the ramp copies
+  trimmed so that the hold-offs stayed within 3 % in the boost_timer block bench) and the ss_cold
+  start-up then ran through (125.9 us), but the tt start-up stopped at 75.08 us in the ring, where
+  the unchanged cell runs through (107.1 us). The change was not kept. On the band layout the
+  ss_cold start-up of the CI run runs through (118.7 us), so the hazard at the boost's end
+  remains in the circuit without showing in the benches.
 
 Corners and crossings
 ---------------------
