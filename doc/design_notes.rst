@@ -510,6 +510,27 @@ range_edge bench, ff_hot           GIDL off in every hv PMOS    stop at 25.8 us
   the unchanged cell runs through (107.1 us). The change was not kept. On the band layout the
   ss_cold start-up of the CI run runs through (118.7 us), so the hazard at the boost's end
   remains in the circuit without showing in the benches.
+- **The ring's ff stops are a Newton overshoot at a starved inner node, not an underflow.** A
+  scratch build of the kit's PSP 103 source with prints (loaded in scratch runs only) showed the
+  avalanche current and its derivatives finite at every bias reached, down to a few microvolts of
+  V_DS. In each traced stop one iteration first threw a stage's inner node past its rail (b2 from
+  0.198 to -0.896 V in the ring alone at ff and 70 C, b4 from 0.53 to -1.98 V in ring_osc at
+  ff_hot_wcs, a4 from 3.05 to 3.98 V in range_edge at ff_hot). With the switch at the stage
+  output, a node that the slow input cuts off is left a few hundred millivolts from its rail
+  with only a saturated starving device and about 2 fF on it. The model has no step limiting, so
+  the iterates reach tens of volts, where the hv avalanche term exceeds the channel current, and
+  grow to NaN within one step. With the term off the same excursions recover.
+- **A ring with its switches at the rails, tried on a branch and not yet merged.** Stages 1 to 5
+  had their switches at the rails and the starving devices at the output, stage 6 its PMOS switch
+  at VIN, and each inner node a cap_cmim to its rail (20 fF, 50 fF in stage 5), with the timing
+  capacitors cut from 9.4 to 7.9 fF. Attempts, schematic: stages 1 to 4 alone stopped range_edge
+  at ff_hot at 201.6 us; with stages 5 and 6 the ring_switch deck stopped at ff_hot at 151.7 us;
+  with 50 fF in stage 5 all 14 block and ring_switch runs ran through. ring_switch gave 0.252,
+  0.209 and 0.102 us at ff_hot, tt and ss_cold, the fast ring 2.10 to 2.74 MHz (1.34 MHz at
+  ss_hot, as before). The cost: 68 nA in slow mode at ff_hot against 47 nA, 139 nA of VIN current
+  in startup_path at ff_hot against 56 nA, and a switch time of 0.40 us at ss_hot against
+  0.26 us. No whole-converter bench was run with it, so it stays out of the product until the
+  start-up, no-load current and ring_switch rows are run at every corner.
 
 Corners and crossings
 ---------------------
