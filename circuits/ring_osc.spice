@@ -29,41 +29,59 @@ Cpb pb VSS 5f                                         $ wire
 * RING
 * Every stage is starved on both sides, so each node swings rail to rail and an
 * inverter never carries more than its sinks while its input ramps.
-XA1 a1 pb VIN VIN sg13_hv_pmos w=0.6u l=2u
-XP1 n1 n3 a1 VIN sg13_hv_pmos w=0.3u l=0.45u
-XN1 n1 n3 b1 VSS sg13_hv_nmos w=0.3u l=0.45u
-XB1 b1 nb VSS VSS sg13_hv_nmos w=0.6u l=2u
-XC1 n1 VSS cap_cmim w=2.5u l=2.5u                     $ timing
+* The switches sit at the rails and the starving devices at the output, and each inner
+* node carries a capacitor to its rail. A switch at the output leaves its source off its
+* rail at each cut-off, and ngspice's unlimited Newton step from there runs into the hv
+* avalanche term at ff and 70 C. The top plates face the rail, because with the top
+* plate on an NMOS inner node the benches' operating point fails at tt.
+XP1 a1 n3 VIN VIN sg13_hv_pmos w=0.3u l=0.45u
+XA1 n1 pb a1 VIN sg13_hv_pmos w=0.6u l=2u
+XB1 n1 nb b1 VSS sg13_hv_nmos w=0.6u l=2u
+XN1 b1 n3 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XC1 n1 VSS cap_cmim w=2.3u l=2.3u                     $ timing, 7.9 fF for the inner capacitors
+XCA1 VIN a1 cap_cmim w=3.65u l=3.65u                  $ 20 fF, 0.5 V in a 20 ns step at 0.5 uA
+XCB1 VSS b1 cap_cmim w=3.65u l=3.65u
 
-XA2 a2 pb VIN VIN sg13_hv_pmos w=0.6u l=2u
-XP2 n2 n1 a2 VIN sg13_hv_pmos w=0.3u l=0.45u
-XN2 n2 n1 b2 VSS sg13_hv_nmos w=0.3u l=0.45u
-XB2 b2 nb VSS VSS sg13_hv_nmos w=0.6u l=2u
-XC2 n2 VSS cap_cmim w=2.5u l=2.5u
+XP2 a2 n1 VIN VIN sg13_hv_pmos w=0.3u l=0.45u
+XA2 n2 pb a2 VIN sg13_hv_pmos w=0.6u l=2u
+XB2 n2 nb b2 VSS sg13_hv_nmos w=0.6u l=2u
+XN2 b2 n1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XC2 n2 VSS cap_cmim w=2.3u l=2.3u
+XCA2 VIN a2 cap_cmim w=3.65u l=3.65u
+XCB2 VSS b2 cap_cmim w=3.65u l=3.65u
 
-XA3 a3 pb VIN VIN sg13_hv_pmos w=0.6u l=2u
-XP3 n3 n2 a3 VIN sg13_hv_pmos w=0.3u l=0.45u
-XN3 n3 n2 b3 VSS sg13_hv_nmos w=0.3u l=0.45u
-XB3 b3 nb VSS VSS sg13_hv_nmos w=0.6u l=2u
-XC3 n3 VSS cap_cmim w=2.5u l=2.5u
+XP3 a3 n2 VIN VIN sg13_hv_pmos w=0.3u l=0.45u
+XA3 n3 pb a3 VIN sg13_hv_pmos w=0.6u l=2u
+XB3 n3 nb b3 VSS sg13_hv_nmos w=0.6u l=2u
+XN3 b3 n2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XC3 n3 VSS cap_cmim w=2.3u l=2.3u
+XCA3 VIN a3 cap_cmim w=3.65u l=3.65u
+XCB3 VSS b3 cap_cmim w=3.65u l=3.65u
 
 * EDGE SHARPENING
 * A ring node ramps for tens of us in slow mode. Each stage below is starved,
 * sees a steeper input than the one before and drives only minimum gates, so
 * its crowbar charge stays small and the output inverter switches within ns.
-XA4 a4 pb VIN VIN sg13_hv_pmos w=0.6u l=2u
-XP4 s1 n3 a4 VIN sg13_hv_pmos w=0.3u l=0.45u
-XN4 s1 n3 b4 VSS sg13_hv_nmos w=0.3u l=0.45u
-XB4 b4 nb VSS VSS sg13_hv_nmos w=0.6u l=2u
+XP4 a4 n3 VIN VIN sg13_hv_pmos w=0.3u l=0.45u
+XA4 s1 pb a4 VIN sg13_hv_pmos w=0.6u l=2u
+XB4 s1 nb b4 VSS sg13_hv_nmos w=0.6u l=2u
+XN4 b4 n3 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XCA4 VIN a4 cap_cmim w=3.65u l=3.65u
+XCB4 VSS b4 cap_cmim w=3.65u l=3.65u
 
-XA5 a5 pb VIN VIN sg13_hv_pmos w=1.5u l=0.45u         $ about 40 times the line, 14 nA slow at tt
-XP5 s2 s1 a5 VIN sg13_hv_pmos w=0.3u l=0.45u
-XN5 s2 s1 b5 VSS sg13_hv_nmos w=0.3u l=0.45u
-XB5 b5 nb VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+XP5 a5 s1 VIN VIN sg13_hv_pmos w=0.3u l=0.45u
+XA5 s2 pb a5 VIN sg13_hv_pmos w=1.5u l=0.45u         $ about 40 times the line, 14 nA slow at tt
+XB5 s2 nb b5 VSS sg13_hv_nmos w=1.5u l=0.45u
+XN5 b5 s1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XCA5 VIN a5 cap_cmim w=5.77u l=5.77u                  $ 50 fF for the larger stage current
+XCB5 VSS b5 cap_cmim w=5.77u l=5.77u
 
-* The third stage is limited to under 1 uA in both modes.
-XA6 a6 pb_hv VIN VIN sg13_hv_pmos w=4u l=0.45u        $ about 700 nA
-XP6 s3 s2 a6 VIN sg13_hv_pmos w=0.3u l=0.45u
+* The third stage is limited to under 1 uA in both modes. Only its PMOS switch sits
+* at the rail, because XB6 on s3 would load s3 with its long channel, and with VIN on
+* its gate XB6 holds b6 like a resistor.
+XP6 a6 s2 VIN VIN sg13_hv_pmos w=0.3u l=0.45u
+XA6 s3 pb_hv a6 VIN sg13_hv_pmos w=4u l=0.45u        $ about 700 nA
+XCA6 VIN a6 cap_cmim w=3.65u l=3.65u
 XN6 s3 s2 b6 VSS sg13_hv_nmos w=0.3u l=0.45u
 XB6 b6 VIN VSS VSS sg13_hv_nmos w=0.3u l=40u          $ under 1 uA with the gate at VIN
 

@@ -395,8 +395,6 @@ Merging the monitor, the layout and the control path
   double. We read the NaN as an overflow in that term's derivatives when a starved ring node
   brings a device to V_DS near zero, but ngspice does not name the device, and the reading is not
   proven.
-- **Still open.** The kit's switches must stay as they are and no option or tolerance counts, so
-  none of this is a fix. The bias and the ring are unchanged, and the stops listed above remain.
 
 =================================  ===========================  ================================
 Scratch run (schematic)            Change                       Result
@@ -411,6 +409,72 @@ ring_osc bench, ff_hot_wcs         impact ionization off        runs through
 range_edge bench, ff_hot           impact ionization off        runs through
 range_edge bench, ff_hot           GIDL off in every hv PMOS    stop at 25.8 us
 =================================  ===========================  ================================
+
+- **The NaN grows out of a Newton overshoot, not out of an underflow.** We built the kit's PSP 103
+  source a second time with OpenVAF, with prints of each device's terminal voltages, its avalanche
+  current and that current's derivatives, and loaded it in place of the kit's model in scratch runs
+  only. At every bias that the circuit reaches, V_DS of microvolts included, the avalanche current
+  and its derivatives stay finite (about 1e-131 A/V at 10 uV), so the reading above is wrong. Each
+  stop that we traced starts with one Newton iteration that throws an inner node of a starved stage
+  past its rail. In the ring alone (ff, 70 C) b2 went from 0.198 to -0.896 V, in the ring_osc bench
+  (ff_hot with wcs passives) b4 went from 0.53 to -1.98 V, and in the range_edge bench (ff_hot) a4
+  went from 3.05 to 3.98 V. With the switch at the stage output, its source followed the slow ring
+  input. When the input cut the switch off, that node was left a few hundred mV off its rail with
+  only a saturated starving device and about 2 fF on it, and the linear step from there overshot by
+  volts. The PSP source has no limiting, and in our traces each retry of a rejected step started
+  from the last iterate, so the following iterations reach tens of volts. From about 10 V on, the
+  hv avalanche term passes several times the channel current (the PMOS cards give A1 near 48 and
+  A2 near 39 V), and the iterates grow to 1e10 V and a NaN within that one step. With the avalanche
+  term off the same excursions recover, which is why only that switch removed the stops.
+- **Switches at the rails and capacitors on the inner nodes.** Stages 1 to 5 (the device numbers of
+  the ring and its edge chain) now have their switches at the rails and their starving devices at
+  the output, and stage 6 has its PMOS switch at VIN. An inner node then sits between a switch at
+  the rail and the starving device, and each carries a cap_cmim of 20 fF to its rail (50 fF in stage
+  5, which carries 40 times the line). The top plates face the rail, because with the top plate on
+  the NMOS inner nodes the ring_osc bench's operating point with its initial conditions failed at tt
+  and the ring sat at its DC point. The inner capacitors slowed the fast ring, so the timing
+  capacitors went from 9.4 to 7.9 fF. Capacitors alone on the old inner nodes were no cure (table
+  below). We counted the steps in which an iterate left -0.5 to 3.8 V, in the range_edge bench at
+  ff_hot (schematic) with the avalanche term off and a print build of the model. They fell from
+  4,284 with the old ring to 119, and the steps with an iterate beyond 10 V fell from 1,470 to 16.
+- **The fixed ring in the block benches.** All 14 runs ran through (schematic, tools/blocksim and
+  ``signoff sim``): the seven ring_osc cases, range_edge at ff_hot, at ff_hot with 2.9 V, at ff_hot
+  with wcs passives and at tt, and ring_switch at ff_hot, tt and ss_cold. The ring_switch
+  row reads 0.252, 0.209 and 0.102 us at ff_hot, tt and ss_cold. The fast rate of the ring_osc bench
+  is within 1 % of the old ring's at tt, ff_hot and ss_hot (2.47, 2.53 and 1.34 MHz against 2.47,
+  2.52 and 1.34 MHz). The bench's third slow edge falls after the request at 640 us at every ff case
+  and at ss_hot, as it did with the old ring at tt and ss_hot, so the slow rate is measured only at
+  tt, ss_cold and ss_cold with bcs passives. Two figures got worse. The single-phase slow-to-fast
+  switch of the ring_osc bench at ss and 70 C is 0.40 us against 0.26 us, and its operating point
+  now needs source stepping there. Slow mode costs more. Over 150 to 600 us of the ring_osc deck at
+  ff_hot (schematic, rerun with the VIN current written out) the fixed ring draws 68 nA against 47 nA,
+  because its slow edges come more often and each dwells 15 to 22 us in the edge chain's crowbar
+  against 6 to 7 us, at a similar 9 to 11 pC an edge. At tt the bench gives 55.5 nA over two whole
+  slow periods. The startup_path bench (schematic) ran through at tt and ff_hot, and at ff_hot its
+  VIN current over 400 to 500 us is 139 nA against 56 nA with the old ring, which we take to be the
+  same cost. The whole-converter benches were not rerun.
+
+=================================  ===========================  ================================
+Circuit attempt (schematic)        Change                       Result
+=================================  ===========================  ================================
+ring alone, ff, 70 C               none (this deck)             stop at 2.6 us
+ring alone, ff, 70 C               5 fF on each old inner node  stop at 36.3 us
+ring alone, ff, 70 C               10 or 20 fF on each          ring stays at its DC point
+ring alone, ff, 70 C               all stages reordered         stop at 20.4 us, no full edges
+ring alone, ff, 70 C               stages 1 to 4 reordered      stop at 37.4 us
+ring alone, ff, 70 C               same, with 20 fF             runs 150 us
+the 14 runs, first attempt         same, timing 7.9 fF          range_edge ff_hot stops, 201.6 us
+the 14 runs, second attempt        also stages 5 and 6          ring_switch ff_hot stops, 151.7 us
+the 14 runs, third attempt         50 fF in stage 5             all run through
+ring alone, ff, 70 C and 27 C      third attempt                runs 300 us
+=================================  ===========================  ================================
+
+The first attempt's range_edge stop began in stage 5, whose switches were then still at the output
+(b5 from 0.66 to -1.44 V and s2 from 0.83 to 14.3 V in one iteration). The second attempt's stop
+did not recur in twelve ring_switch runs at ff with the temperature moved by up to 1 C or VIN by
+10 mV, so we read it as a rare excursion that was left in stage 5. With 50 fF there, the steps out
+of range in the range_edge count above fell from 285 to 119, and the steps beyond 10 V in the
+ring_switch deck at ff_hot from 16 to 9.
 
 - **The step instant moves the lowest V_OUT by a few millivolts only.** At 1 uA and tt the
   COMP2 events come about 52 us apart. tools/stepsweep reran the load step at tt and 3.3 V
@@ -453,11 +517,15 @@ level_shift, power_path, arbiter and boost_timer completed. The figures that mat
   the edge, no runt). It was not kept, because it also shortens the hold-off within a burst
   to 168 ns at ss_cold with bcs passives, near COMP2's boosted release of 131 to 150 ns.
 - **range_edge.** COMP1 trips at 0.876 to 0.883 V going out and 0.906 V coming back, in 0.57 to 0.79 us
-  and 0.81 to 1.06 us. ff_hot and ff_hot at 2.9 V stop (node ibias), and ff_hot with wcs
-  passives stops after the out-of-range edge.
+  and 0.81 to 1.06 us. ff_hot and ff_hot at 2.9 V stopped (node ibias), and ff_hot with wcs
+  passives stopped after the out-of-range edge. With the ring's switches at the rails the same
+  bench (schematic) runs through at these three and tt, with COMP1 at 0.878 to 0.881 V going out and 0.905 to 0.906 V coming back.
+  The ss cases were not rerun.
 - **ring_osc.** Fast 2.1 to 2.8 MHz and the slow-to-fast switch 0.02 to 0.26 us where it ran. ss
   at 70 C gives 1.34 MHz fast, under the 1.5 MHz that the plan asks at ss_cold, and is listed as a
-  crossing miss. ff_hot with wcs passives stops (node ibias). Slow mode draws 23 to 62 nA.
+  crossing miss. ff_hot with wcs passives stopped (node ibias). Slow mode drew 23 to 62 nA. With
+  the ring's switches at the rails the same bench (schematic) runs through at all seven cases, fast 1.34 to 2.74 MHz, the switch
+  0.02 to 0.40 us (0.40 us at ss and 70 C) and slow mode 26 to 69 nA.
 - **startup_path.** COMP1's thresholds 0.926 V up and 0.858 to 0.865 V down, in_range rising at
   148 us of that bench at every case, bias lines within their settling band at 179 to 233 us (pb_lv)
   and 226 to 301 us (pb_hv), 46 to 110 nA from VIN.
