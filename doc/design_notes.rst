@@ -449,7 +449,7 @@ range_edge bench, ff_hot           GIDL off in every hv PMOS    stop at 25.8 us
   now needs source stepping there. Slow mode costs more. Over 150 to 600 us of the ring_osc deck at
   ff_hot (schematic, rerun with the VIN current written out) the fixed ring draws 68 nA against 47 nA,
   because its slow edges come more often and each dwells 15 to 22 us in the edge chain's crowbar
-  against 6 to 7 us, at a similar 9 to 11 pC an edge. At tt the bench gives 55.5 nA over two whole
+  against 6 to 7 us, for 9 to 11 pC an edge against 8 to 12 pC. At tt the bench gives 55.5 nA over two whole
   slow periods. The startup_path bench (schematic) ran through at tt and ff_hot, and at ff_hot its
   VIN current over 400 to 500 us is 139 nA against 56 nA with the old ring, which we take to be the
   same cost. The whole-converter benches were not rerun.
