@@ -562,6 +562,48 @@ ring_switch deck at ff_hot from 16 to 9.
   36.6 us in the bench. The lowest V_OUT after the step was 0.933 to 0.939 V and the ripple 49.0
   to 49.1 mV in all four. The sweep was not run at ss_cold and 2.9 V, where the margin to
   COMP1's 0.88 V is smallest.
+- **The light window before the step held the bench's own hand-over from the ring.** The
+  steady-state pass can hold only the arbiter's outputs, so the measured pass starts the
+  co-simulated arbiter from its reset state, in RING mode, with the stages already at 1.0 V.
+  In a short scratch deck of the light load (ff_hot, 2.9 V, clk_sel written out) clk_sel stays
+  low and ring_fast high for the first 0.5 us, and the fast ring clocks the stages three times
+  before the hand-over to PFM, which lifts V_OUT to 1.07 V. In the CI run of d0af3f7 (tt,
+  3.3 V) the same hand-over gave four toggles and lifted V_OUT to 1.157 V, which at 1 uA took
+  160 us to fall back to COMP2's threshold. That hand-over, not the light-load events, gave the
+  1.053 and 1.058 V of vout_mean_high and the 1.67 toggles per event at 3.3 V (tt and ss_cold):
+  every later event of those runs gave one toggle. The load-step measurement now starts its
+  first light window 20 us into the run (``lead``, like the efficiency bench's ``skip``), so the
+  window begins at the first COMP2 event after that. Read again with the lead from the six
+  waveforms of that CI run (extracted band layout), the highest window means are 1.007 to
+  1.025 V, and the toggles per event 1.0 in five runs and 2.0 at ff_hot and 2.9 V (below). The
+  hand-over from the ring to PFM is the start-up bench's case.
+- **At ff_hot and 2.9 V every light-load event gives two toggles.** At 2.9 V a toggle lifts V_OUT
+  by 24 mV, against about 54 mV at 3.3 V. COMP2 fires at 0.9896 V there (its trip sits about
+  4 mV low at the input at ff and 70 C), so after one toggle it sees about 6.6 mV of overdrive at
+  the input, of which the release hysteresis takes about 3 mV, and n2 slews on the small current
+  difference that is left. The first hold-off ends 0.47 us after the toggle, and COMP2 is still
+  high, so expired retriggers. The second toggle brings V_OUT to 1.034 V, and the window mean is
+  1.011 V, so the light window is not pumped out of its limits. Scratch runs of the light load
+  alone (ff_hot, 2.9 V, extracted band layout, the ring with its switches at the rails; the cell
+  changes in scratch copies only):
+
+  ==============================================  ===========================================
+  boost_timer in the scratch run                  COMP2 event to release, toggles an event
+  ==============================================  ===========================================
+  as built (first hold-off 473 ns in its bench)   0.74 us, 2 (second toggle 0.47 us after the first)
+  first hold-off lengthened to 626 ns             0.77 us, 2 (COMP2 released 0.62 us after the
+                                                  toggle, a few ns too late)
+  boost raised from 1 to 1.5 uA                   0.82 us, 2
+  boost off                                       1.08 us, 3
+  ==============================================  ===========================================
+
+  The boost helps little because the release is limited at n2 by the pair's current
+  difference, not by the tail. A first hold-off that outlasts the release at this corner
+  needs about 0.8 us, and after a 1 to 100 uA step V_OUT can fall by up to 0.5 mV/ns (100 uA
+  on 200 pF) while the second toggle waits for it, against 25 mV of margin to COMP1's 0.88 V in the worst load step. The
+  lengthened hold-off was therefore not kept, and toggles_per_event stays listed at 2.0 for
+  ff_hot at 2.9 V. The cure lies in COMP2 (a faster n2 at small overdrive, or a release that
+  does not wait for the hysteresis copy), which is a change of the drawn core.
 - **The ss_cold start-up stopped at 234.3 us on the channel layout, at boost_timer's NOR.** Every
   node was dumped from 232 us in a rerun of that CI deck. The last accepted point was 234.3035 us.
   The next 80 ns step used all of its Newton iterations while boost, boost_b and the NOR's inner
