@@ -626,7 +626,7 @@ ring_switch deck at ff_hot from 16 to 9.
   with only a saturated starving device and about 2 fF on it. The model has no step limiting, so
   the iterates reach tens of volts, where the hv avalanche term exceeds the channel current, and
   grow to NaN within one step. With the term off the same excursions recover.
-- **A ring with its switches at the rails, tried on a branch and not yet merged.** Stages 1 to 5
+- **A ring with its switches at the rails, first tried on a branch.** Stages 1 to 5
   had their switches at the rails and the starving devices at the output, stage 6 its PMOS switch
   at VIN, and each inner node a cap_cmim to its rail (20 fF, 50 fF in stage 5), with the timing
   capacitors cut from 9.4 to 7.9 fF. Attempts, schematic: stages 1 to 4 alone stopped range_edge
@@ -635,16 +635,24 @@ ring_switch deck at ff_hot from 16 to 9.
   0.209 and 0.102 us at ff_hot, tt and ss_cold, the fast ring 2.10 to 2.74 MHz (1.34 MHz at
   ss_hot, as before). The cost: 68 nA in slow mode at ff_hot against 47 nA, 139 nA of VIN current
   in startup_path at ff_hot against 56 nA, and a switch time of 0.40 us at ss_hot against
-  0.26 us. No whole-converter bench was run with it, so it stays out of the product until the
-  start-up, no-load current and ring_switch rows are run at every corner.
+  0.26 us.
+- **The rail-switch ring merged, and the whole converter with it.** With that ring in the
+  product (extracted band layout, ``signoff sim`` at one corner each) the start-up runs through
+  at every corner and settles in 100.4, 107.9 and 118.5 us at ff_hot, tt and ss_cold, in 31.8,
+  33.9 and 30.7 CPU minutes with 428, 459 and 407 toggles. The ff_hot start-up had stopped at
+  55.2 us with the old ring. ring_switch reads 0.252, 0.209 and 0.102 us at ff_hot, tt and
+  ss_cold, and the no-load input current at tt is 194.3 nA against 177.7 nA, the ring's slow mode
+  costing about 17 nA more, inside the 300 nA row.
 
 Corners and crossings
 ---------------------
 
 Every block bench in benches/blocks was run with tools/blocksim at tt, ss_cold and ff_hot and at
 the four crossings (ss at 70 C, ff at 70 C and 2.9 V, and ss and ff with their passives at the
-opposite extreme) on the merged design, outside CI. Every run of clock_select, decap, divider,
-level_shift, power_path, arbiter and boost_timer completed. The figures that matter:
+opposite extreme), outside CI, first on the design before the rail-switch ring and then again,
+all 91 runs, after it was merged (schematic blocks; the last block change). In the second pass
+every run completed, with no ngspice stop. The figures below are from the second pass where a
+block changed or a run had stopped before; the others did not move:
 
 - **power_path.** 29.2 pC a toggle at ss_cold with bcs passives against 33.3 pC ideal, 72.4 pC at
   ff_hot with wcs. Efficiency of the path 67.1 to 73.0 %, dead time 9.8 to 17.5 ns, gate charge
@@ -670,19 +678,24 @@ level_shift, power_path, arbiter and boost_timer completed. The figures that mat
   the race move to ff at 70 C instead (ramp 2 within a few millivolts of its threshold at
   the edge, no runt). It was not kept, because it also shortens the hold-off within a burst
   to 168 ns at ss_cold with bcs passives, near COMP2's boosted release of 131 to 150 ns.
-- **range_edge.** COMP1 trips at 0.876 to 0.883 V going out and 0.906 V coming back, in 0.57 to 0.79 us
-  and 0.81 to 1.06 us. ff_hot and ff_hot at 2.9 V stopped (node ibias), and ff_hot with wcs
-  passives stopped after the out-of-range edge. With the ring's switches at the rails the same
-  bench (schematic) runs through at these three and tt, with COMP1 at 0.878 to 0.881 V going out and 0.905 to 0.906 V coming back.
-  The ss cases were not rerun.
-- **ring_osc.** Fast 2.1 to 2.8 MHz and the slow-to-fast switch 0.02 to 0.26 us where it ran. ss
-  at 70 C gives 1.34 MHz fast, under the 1.5 MHz that the plan asks at ss_cold, and is listed as a
-  crossing miss. ff_hot with wcs passives stopped (node ibias). Slow mode drew 23 to 62 nA. With
-  the ring's switches at the rails the same bench (schematic) runs through at all seven cases, fast 1.34 to 2.74 MHz, the switch
-  0.02 to 0.40 us (0.40 us at ss and 70 C) and slow mode 26 to 69 nA.
+- **range_edge.** COMP1 trips at 0.876 to 0.883 V going out and 0.905 to 0.907 V coming back, in
+  0.57 to 0.78 us and 0.81 to 1.07 us, at all seven cases. With the old ring ff_hot and ff_hot at
+  2.9 V stopped (node ibias), and ff_hot with wcs passives stopped after the out-of-range edge.
+  At the drop-out IBIAS rises 45 to 96 mV and pb_hv steps 12 to 38 mV. The VIN current in range,
+  averaged from 100 to 119 us of the bench, is 52 to 100 nA, and 413 nA at ff with wcs passives,
+  where the ring's second slow edge (first 2.9 us after the return, period 113 us) and its 9 to
+  11 pC of crowbar charge fall inside that 19 us window.
+- **ring_osc.** With the ring's switches at the rails the bench runs through at all seven cases:
+  fast 2.10 to 2.74 MHz and 1.34 MHz at ss and 70 C, the slow-to-fast switch 0.02 to 0.40 us
+  (0.40 us at ss and 70 C) and slow mode 26 to 69 nA. ss at 70 C stays under the 1.5 MHz that
+  the plan asks of the fast ring at ss_cold, and is listed as a crossing miss. The bench's third
+  slow edge falls after its request at every ff case and at ss and 70 C, so its slow rate is
+  read only at tt, ss_cold and ss_cold with bcs passives (5.0 to 7.8 kHz). With the old ring,
+  ff_hot with wcs passives stopped (node ibias).
 - **startup_path.** COMP1's thresholds 0.926 V up and 0.858 to 0.865 V down, in_range rising at
   148 us of that bench at every case, bias lines within their settling band at 179 to 233 us (pb_lv)
-  and 226 to 301 us (pb_hv), 46 to 110 nA from VIN.
+  and 239 to 295 us (pb_hv), 53 to 139 nA from VIN (139 nA at ff_hot and at ff with wcs
+  passives, where the rail-switch ring's slow mode costs most).
 - **comp2_delay and comp2_hysteresis** (schematic COMP2). Delay 0.50 to 0.61 us at a 20 nA tail and 107 to
   140 ns at 1 uA, release 0.59 to 0.70 us and 131 to 150 ns, hysteresis 2.6 to 4.4 mV.
 - **lcm_slew** (schematic monitor). 40 us after a 33 kHz to 2.8 MHz clock step I_ADP holds 1.25 to

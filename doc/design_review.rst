@@ -144,15 +144,19 @@ corners (schematic). Its faults lie between the blocks, at the mode changes.
        clk_arb. It adds about 1 uA to COMP2's tail for about 0.9 us after every toggle, from a
        local 20 I_B line, so COMP2's release no longer waits for I_ADP. Its hold-off ramps set
        expired (about 0.43 us after an idle period, 0.25 us within a burst), and the arbiter
-       toggles again on each rising edge of expired while pfm_event is high.
-     - loadstep at every corner and both supplies, the project row loadstep_vout_min (lowest V_OUT
-       after the step at least 0.88 V), the boost_timer block bench.
+       toggles again on each rising edge of expired while pfm_event is high. The load step's first
+       light-load window starts 20 us after the bench's own hand-over from the ring, which clocked
+       the stages three to four times before it and had pumped V_OUT to 1.157 V at tt and 3.3 V.
+     - loadstep at every corner and both supplies, the project rows loadstep_vout_min (lowest V_OUT
+       after the step at least 0.88 V) and toggles_per_event (listed in signoff/pending at ff_hot
+       and 2.9 V, with three attempts in the design notes), the boost_timer block bench.
    * - R3-2
      - high
      - COMP1 reported out of range about 4 us late (at 0.58 V) and back in range 10 us late.
      - COMP1's tail and gain stage went to about 32 I_B each with shorter loads. The range_edge
-       block bench gives 0.59 us out and 0.87 us back for 20 mV beyond each threshold (tt).
-     - range_edge block bench (tt only so far), noload_current for its cost.
+       block bench gives 0.57 to 0.78 us out and 0.81 to 1.07 us back for 20 mV beyond each
+       threshold, at tt, ss_cold, ff_hot and the four crossings (schematic).
+     - range_edge block bench at seven cases (outside CI), noload_current for its cost.
    * - R3-3
      - high
      - At COMP1's in-range edge pb_hv fell 0.35 V and the ring ran at 70 to 80 MHz for 2 us. In
@@ -161,7 +165,10 @@ corners (schematic). Its faults lie between the blocks, at the mode changes.
      - The pre-charge is a mirror whose reference branch sits away from IBIAS and which a pb_hv
        copy turns off once the lines carry about 1 nA. pb_hv has 1 pF to VIN and pb_lv its
        capacitor to V_OUT. The ring's nb and pb lines have no capacitor, and its switches have
-       half-size dummies on the opposite phases.
+       half-size dummies on the opposite phases. The ring's switches later moved to the rails,
+       with the starving devices at each stage's output, which also ended its stops (R3-4).
+       ring_switch reads 0.252, 0.209 and 0.102 us at ff_hot, tt and ss_cold (signoff sim,
+       schematic ring).
      - range_edge block bench (pb_hv, IBIAS and the ring through every in_range edge), the project
        row ring_switch (slow to fast within 0.3 us) through the ring_switch deck, startup.
    * - R3-4
@@ -172,11 +179,13 @@ corners (schematic). Its faults lie between the blocks, at the mode changes.
        boost timer's slow switch-off) and mended in the circuit, each in the design notes. The stop
        reported at COMP1's edge was not reproduced. The load step stopped at tt and 3.3 V
        (301.5 us) and at ff_hot and 2.9 V (317.3 us) on the first sense core layout, and none of
-       its six runs stopped on the two later layouts. The ring_switch deck still stops at ff_hot
-       at node ibias, a NaN from the ring's hv devices that block benches also show at ff_hot, and
-       the start-up stopped at ss_cold at 234.3 us on the channel layout and at ff_hot at 55.2 us,
-       while the ring runs, on the band layout. These remain open.
-     - startup and loadstep at every corner, ring_switch; open stops listed in signoff/pending.
+       its six runs stopped on the two later layouts. The ring_switch deck then stopped at ff_hot
+       at node ibias, and the start-up at ff_hot at 55.2 us while the ring ran, both a NaN from a
+       starved inner node of the ring that a Newton step threw past its rail into the hv
+       avalanche term. With the ring's switches at the rails and a capacitor on each inner node,
+       the start-up and ring_switch run through at every corner, and all 91 block-bench runs of
+       the second pass (seven cases) ran through.
+     - startup and loadstep at every corner, ring_switch, the block benches at the crossings.
    * - R3-5
      - medium
      - The monitor loop rang at low clock rates (X overshot 35 % at 10 kHz) and I_ADP rippled 74 %
