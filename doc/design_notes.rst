@@ -40,7 +40,29 @@ Sense path
 - **I_ADP at 5 MHz and ss_cold was 15.9 % low.** The I_ADP copy sat near triode with COMP2's tail
   node close to V_OUT. The source and its copy went from W/L 2 to W/L 4, which gave -9.9 %.
 - **The 10 kHz LCM bench ran far too long.** ngspice limits its step to the ``.tran`` step, so the
-  bench takes ``period/400``.
+  bench took ``period/400``.
+- **The LCM overshoot figure moves with the time step.** To shorten CI the lcm bench was run at
+  ``period/100``, ``/200``, ``/400`` and ``/800`` (``signoff sim``, extracted core). I_ADP's error
+  and ripple moved by 0.5 points or less between /200, /400 and /800 at every rate tried. The
+  cycle-averaged overshoot after the 10 mV V_REF2 step did not converge:
+
+  =====================  ======  ======  ======  ======
+  Overshoot, %           /100    /200    /400    /800
+  =====================  ======  ======  ======  ======
+  tt, 10 kHz             4.25    4.26    4.25    5.11
+  tt, 100 kHz                    14.22   2.85    15.74
+  ss_cold, 100 kHz               8.21    15.65   9.76
+  tt, 1 MHz              8.69    5.74    8.15    6.17
+  tt, 5 MHz              2.76    0.10    0.08
+  =====================  ======  ======  ======  ======
+
+  The step of I_ADP is 3.3 % of its value, while I_ADP ripples 1.7 to 12 % within a cycle, so a
+  cycle mean that moves by 0.06 % of I_ADP moves the overshoot by about 2 points. We take the spread
+  to be numerical, from the charge spikes at the switch edges falling on different time points,
+  but that was not shown. The highest reading of any step is 15.7 %, under the 20 % limit. The
+  bench now runs at ``period/200``, which reads with /800 within 1.6 points in all four cases with
+  both (/400 differs from /800 by up to 12.9 points), and takes about 35 % less CPU than /400 (7 against 10 minutes at 1 MHz, 12
+  against 19 at 5 MHz, at tt). ``period/100`` misread the 5 MHz overshoot and was not kept.
 - **The monitor's I_ADP overshot 114 to 2,452 % after a V_REF2 step, and rippled 74 % at
   10 kHz.** The continuous-time loop around the source crossed near f at low rates, because the
   OTA's fixed floor set its bandwidth, and every loop that settles in a few cycles passes the
