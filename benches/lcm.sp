@@ -70,11 +70,10 @@ BTIEB xdut.xlcm.sb xdut.xlcm.vcs I=(v(xdut.xlcm.sb)-v(xdut.xlcm.vcs))*1m*(time <
 VCAL cal 0 PWL(0 0 2u 1 4u 0)
 XCAL cal 0 cap_cmim w=40.8u l=40.8u
 
-* ngspice caps its step at the .tran step. period/200 reads the same I_ADP error and ripple as
-* period/400 and period/800 within 0.5 points at tt (10 kHz to 5 MHz); the overshoot scatters by
-* several points with the step at any of them (design notes, Sense path). period/100 misreads the
-* 5 MHz overshoot.
-.tran {period/200} {tstop}
+* ngspice caps its step at the .tran step, so this sets the points a cycle. period/200 was
+* tried and refused by the measurement at ss_cold and 5 MHz, and the overshoot scatters by
+* several points with the step (design notes, Sense path).
+.tran {period/400} {tstop}
 
 .control
 set wr_singlescale

@@ -57,12 +57,21 @@ Sense path
   =====================  ======  ======  ======  ======
 
   The step of I_ADP is 3.3 % of its value, while I_ADP ripples 1.7 to 12 % within a cycle, so a
-  cycle mean that moves by 0.06 % of I_ADP moves the overshoot by about 2 points. We take the spread
-  to be numerical, from the charge spikes at the switch edges falling on different time points,
-  but that was not shown. The highest reading of any step is 15.7 %, under the 20 % limit. The
-  bench now runs at ``period/200``, which reads with /800 within 1.6 points in all four cases with
-  both (/400 differs from /800 by up to 12.9 points), and takes about 35 % less CPU than /400 (7 against 10 minutes at 1 MHz, 12
-  against 19 at 5 MHz, at tt). ``period/100`` misread the 5 MHz overshoot and was not kept.
+  cycle mean that moves by 0.06 % of I_ADP moves the overshoot by about 2 points. The spread may
+  be numerical, from the charge spikes at the switch edges falling on different time points, but
+  that was not shown. The highest reading of any step is 15.7 %, under the 20 % limit.
+  ``period/200`` reads with /800 within 1.6 points in all four cases with both (/400 differs
+  from /800 by up to 12.9 points) and takes about 35 % less CPU than /400 (7 against 10 minutes
+  at 1 MHz, 12 against 19 at 5 MHz, at tt), so the bench was moved to it. In the whole CI run at
+  ``period/200`` (commit e5421db) eleven of the twelve lcm runs passed, but at ss_cold and 5 MHz
+  the measurement refused the run. I_ADP was still rising before the step (3.43 uA in the first
+  cycle, 3.61 uA half-way, 3.64 uA at the step), and it reached 0.8 of its step 300 cycles after it, stayed
+  there until cycle 1,100 and settled only at cycle 1,500, a settling of 1,009 cycles against the
+  1,996 that the run holds. The same case settled within the run at ``period/400`` in the CI run
+  of commit d0af3f7. Whether that plateau is the loop's or the integration's was not found, so
+  the bench is back at ``period/400``, the step that every signed-off lcm figure so far comes
+  from, and the time-step study stays open in signoff/pending. ``period/100`` misread the 5 MHz
+  overshoot and was not kept.
 - **The monitor's I_ADP overshot 114 to 2,452 % after a V_REF2 step, and rippled 74 % at
   10 kHz.** The continuous-time loop around the source crossed near f at low rates, because the
   OTA's fixed floor set its bandwidth, and every loop that settles in a few cycles passes the

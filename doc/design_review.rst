@@ -197,6 +197,8 @@ corners (schematic). Its faults lie between the blocks, at the mode changes.
        fails a run shorter than five settling times or one that still drifts before the step.
      - lcm at every rate and corner (lcm_stability, iadp_error, iadp_ripple), the lcm_slew block
        bench (I_ADP reached 67 % of its final value 40 us after a 33 kHz to 2.8 MHz clock step).
+       The overshoot figure moves by up to 13 points with the time step at 100 kHz (design notes),
+       and its highest reading at any step tried is 15.7 %.
    * - R3-6
      - medium
      - CI took 58.7 minutes. The load step ran 942 toggles where about 110 regulate.
