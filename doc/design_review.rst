@@ -202,10 +202,12 @@ corners (schematic). Its faults lie between the blocks, at the mode changes.
    * - R3-6
      - medium
      - CI took 58.7 minutes. The load step ran 942 toggles where about 110 regulate.
-     - After R3-1 to R3-3 the load step runs 65 to 166 toggles in 8.3 to 18.4 CPU minutes (CI run
-       on the band layout). That CI run took 72 minutes on 8 cores shared with other simulations,
-       still over 30, set by the start-up at tt and ss_cold (about 45 CPU minutes each) and the
-       twelve monitor runs. Each bench's CPU minutes are in the README.
+     - After R3-1 to R3-3 the load step runs 65 to 166 toggles in 6.4 to 13.3 CPU minutes, and the
+       start-up, with the rail-switch ring, 407 to 459 toggles in 26.1 to 29.4 (CI run of commit
+       e806054, band layout). That CI run took about 59 minutes on 8 cores with nothing else
+       running, still over 30: its runs add up to about 330 CPU minutes, most of them in the
+       three start-ups and the twelve monitor runs. A monitor bench at a coarser time step was
+       tried and not kept (design notes). Each bench's CPU minutes are in the README.
      - CI's own time.
    * - R3-7
      - low

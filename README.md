@@ -49,7 +49,7 @@ Management Integrated Circuit" (Kobe University), Sections 2 and 3.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit d0af3f7 with an empty
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e806054 with an empty
 HOME (ngspice 45 with the kit's models). The sense core (COMP2 and the monitor) is simulated from
 its extracted layout (capacitance only) in every bench, and every other block from its schematic.
 No figure comes from the model, which is not built yet. Each figure names its bench of
@@ -58,27 +58,27 @@ signoff/saiflux.toml. Rows that are not met are listed in signoff/pending with t
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Mean V_OUT at 10 uA, VIN 3.0 V (efficiency) | 0.96 to 1.04 V | 1.007 V | 1.010 V | 1.001 V |
-| Efficiency at 10 uA, VIN 3.0 V (efficiency) | at least 50 % | 59.4 % | 61.6 % | 55.4 % |
-| Efficiency at 100 uA, VIN 3.0 V (efficiency) | at least 50 % (65 % at tt, stretch) | 64.1 % | 65.2 % | 61.4 % |
-| Lowest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at least 0.96 V | 1.001 / 1.006 V | 1.002 / 1.010 V | 0.999 / 0.994 V |
-| Highest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at most 1.04 V | 1.014 / 1.053 V | 1.019 / 1.058 V | 1.016 / 1.013 V |
-| Ripple at 100 uA, VIN 2.9 / 3.3 V (loadstep) | at most 150 mV | 41.6 / 50.1 mV | 41.8 / 53.1 mV | 34.8 / 138.4 mV |
-| Lowest V_OUT after the step, project row (loadstep) | at least 0.88 V | 0.929 / 0.923 V | 0.927 / 0.916 V | 0.919 / 0.905 V |
-| Toggles a COMP2 event at 1 uA, project row (loadstep) | at most 1.2 | 1.22 / 1.67 | 1.25 / 1.67 | 2.17 / 1.00 |
-| Settling after the VIN ramp, 10 uA (startup) | at most 200 us | 108.1 us | 118.7 us | stopped |
-| No-load input current, VIN 3.0 V (noload) | at most 300 nA | 177.7 nA | | |
-| Ring slow to fast, project row (ring_switch) | at most 0.3 us | 0.189 us | 0.200 us | stopped |
+| Efficiency at 10 uA, VIN 3.0 V (efficiency) | at least 50 % | 59.0 % | 61.3 % | 55.2 % |
+| Efficiency at 100 uA, VIN 3.0 V (efficiency) | at least 50 % (65 % at tt, stretch) | 63.6 % | 65.4 % | 61.4 % |
+| Lowest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at least 0.96 V | 1.001 / 1.006 V | 1.002 / 1.010 V | 0.999 / 0.993 V |
+| Highest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at most 1.04 V | 1.007 / 1.020 V | 1.011 / 1.025 V | 1.012 / 1.013 V |
+| Ripple at 100 uA, VIN 2.9 / 3.3 V (loadstep) | at most 150 mV | 51.5 / 50.0 mV | 38.3 / 53.1 mV | 35.0 / 139.0 mV |
+| Lowest V_OUT after the step, project row (loadstep) | at least 0.88 V | 0.928 / 0.922 V | 0.926 / 0.916 V | 0.919 / 0.905 V |
+| Toggles a COMP2 event at 1 uA, project row (loadstep) | at most 1.2 | 1.0 / 1.0 | 1.0 / 1.0 | 2.0 / 1.0 |
+| Settling after the VIN ramp, 10 uA (startup) | at most 200 us | 107.9 us | 118.5 us | 100.4 us |
+| No-load input current, VIN 3.0 V (noload) | at most 300 nA | 194.3 nA | | |
+| Ring slow to fast, project row (ring_switch) | at most 0.3 us | 0.209 us | 0.102 us | 0.252 us |
 | COMP2 offset sigma, 30 samples (comp2_offset) | at most 4 mV | 2.27 mV | | |
 | I_ADP error, 10 kHz to 5 MHz (lcm) | within 15 % | -4.6 to +5.3 % | -11.9 to +2.5 % | -1.0 to +14.1 % |
 | Cycle-averaged I_ADP overshoot after a 10 mV V_REF2 step (lcm) | at most 20 % | 0.08 to 8.2 % | 0.08 to 15.7 % | 0.09 to 8.0 % |
 | I_ADP ripple within a cycle, project row (lcm) | at most 30 % | 0.3 to 12.3 % | 0.2 to 10.9 % | 0.4 to 14.2 % |
 
-"Stopped" marks a run in which ngspice stopped with "Timestep too small": the start-up at ff_hot
-(55.2 us, while the ring runs with V_OUT at 0.70 V) and the ring_switch deck at ff_hot (572.5 us,
-at node ibias). Both are the NaN that the ring's hv devices give at ff and 70 C
-(doc/design_notes.rst). The corners are tt (3.0 V, 27 C), ss_cold (2.9 V, 0 C, passives wcs) and
-ff_hot (3.3 V, 70 C, passives bcs). The 3.3 V light-load windows miss at tt and ss_cold, where a
-COMP2 event gives 1.67 toggles and pumps V_OUT.
+No run stopped. The corners are tt (3.0 V, 27 C), ss_cold (2.9 V, 0 C, passives wcs) and ff_hot
+(3.3 V, 70 C, passives bcs). The load step's first light-load window starts 20 us after the
+bench's hand-over from the ring. The toggles row misses at ff_hot and 2.9 V, where COMP2 releases
+after the first hold-off (signoff/pending). The monitor's overshoot figure moves by several points
+with the bench's time step (doc/design_notes.rst, Sense path), and the figures above are those of
+its `period/400` step.
 
 Efficiency is V_OUT times the load current over VIN times its current. The references and I_B
 come from outside the IP and are not in it. The logic's own supply current is not in any
@@ -137,25 +137,29 @@ trip points on a slow up and down ramp.
 
 ### Simulation cost
 
-The whole-converter benches take 570 to 1,060 ngspice time points a stage toggle (efficiency 660 to
-1,060, load step 700 to 890, start-up 570) and 2,110 at no load, where the slow ring's edges
-dominate. The load step runs 65 to 166 toggles. The CPU time of one run, from the same CI run
-(ngspice's own figure for the whole-converter benches, wall time of one run on a loaded machine
-for the others):
+The whole-converter benches take 570 to 1,140 ngspice time points a stage toggle (efficiency 690 to
+1,140, load step 740 to 920, start-up 570 to 580) and 2,230 at no load, where the slow ring's edges
+dominate. The load step runs 65 to 166 toggles, the start-up 407 to 459. The CPU time of one run,
+from the same CI run (ngspice's own figure for the whole-converter benches, wall time of one run
+for the others, with eight runs sharing the machine's eight cores):
 
 | Bench | Runs | CPU minutes a run |
 |---|---|---|
-| efficiency | 6 | 4.2 to 8.5 |
-| loadstep | 6 | 8.3 to 18.4 |
-| startup | 3 | 44.6 at tt, 41.2 at ss_cold (ff_hot stopped) |
-| noload | 1 | 3.9 |
-| ring_switch | 3 | about 1 |
+| efficiency | 6 | 3.4 to 5.7 |
+| loadstep | 6 | 6.4 to 13.3 |
+| startup | 3 | 27.3 at ff_hot, 26.1 at ss_cold, 29.4 at tt |
+| noload | 1 | 3.0 |
+| ring_switch | 3 | under 1 |
 | comp2_offset | 30 | about 1 |
-| lcm | 12 | 13 to 18 (1,500 clock cycles a run), 21 to 26 at 5 MHz (2,700 cycles) |
+| lcm | 12 | 9 to 10 (1,500 clock cycles a run), 14 to 17 at 5 MHz (2,700 cycles) |
 
-The whole `.ci/run` took 72 minutes of wall time on 8 cores (4,321 s for `make test`), over the
-30 minutes that CI aims at, while other simulations shared the machine. The start-up at tt and
-ss_cold and the twelve monitor runs set that time.
+The whole `.ci/run` took about 59 minutes of wall time on 8 cores (3,447 s for `make test`), with
+no other simulation on the machine, still over the 30 minutes that CI aims at. The runs above add
+up to about 330 CPU minutes, so eight cores need at least 42 minutes for them. The start-ups
+(83 CPU minutes together) and the twelve monitor runs (about 130) are the bulk, and the last
+monitor run, at 5 MHz and ff_hot, began 36 minutes into the converter's sign-off and ended it
+17 minutes later. A monitor bench at `period/200` took about 35 % less CPU, but was not kept
+(doc/design_notes.rst, Sense path).
 
 ## Notes for integration
 
