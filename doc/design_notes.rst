@@ -603,8 +603,8 @@ ring_switch deck at ff_hot from 16 to 9.
   160 us to fall back to COMP2's threshold. That hand-over, not the light-load events, gave the
   1.053 and 1.058 V of vout_mean_high and the 1.67 toggles per event at 3.3 V (tt and ss_cold):
   every later event of those runs gave one toggle. The load-step measurement now starts its
-  first light window 20 us into the run (``lead``, like the efficiency bench's ``skip``), so the
-  window begins at the first COMP2 event after that. Read again with the lead from the six
+  first light window 20 us into the run (``skip``, as in the efficiency bench), so the
+  window begins at the first COMP2 event after that. Read again with the skip from the six
   waveforms of that CI run (extracted band layout), the highest window means are 1.007 to
   1.025 V, and the toggles per event 1.0 in five runs and 2.0 at ff_hot and 2.9 V (below). The
   hand-over from the ring to PFM is the start-up bench's case.

@@ -72,17 +72,17 @@ def efficiency(table, skip, periods=20):
             "pfm_periods": len(found[: periods + 1]) - 1, "window_us": (stop - start) * 1e6}
 
 
-def loadstep(table, step_on, step_off, settle, lead=0.0):
+def loadstep(table, step_on, step_off, settle, skip=0.0):
     """Window means around a load step, and the ripple in the settled part of the heavy window.
 
-    The light window before the step begins `lead` seconds into the run, since the measured
+    The light window before the step begins `skip` seconds into the run, since the measured
     pass starts the arbiter from its reset state (RING) with the stages already at 1.0 V, and
     its first microsecond is a hand-over from the ring to PFM, which the step does not hold.
     """
     time, vout = table["time"], table["vout"]
-    if not 0.0 <= lead < step_on:
-        raise MeasureError(f"the lead of {lead * 1e6:g} us must end before the step at {step_on * 1e6:g} us")
-    windows = {"light_before": (lead, step_on), "heavy": (step_on, step_off), "light_after": (step_off, time[-1])}
+    if not 0.0 <= skip < step_on:
+        raise MeasureError(f"the skip of {skip * 1e6:g} us must end before the step at {step_on * 1e6:g} us")
+    windows = {"light_before": (skip, step_on), "heavy": (step_on, step_off), "light_after": (step_off, time[-1])}
     means = {}
     for name, (start, stop) in windows.items():
         first, last = whole_periods(table, start, stop, least=1)
@@ -163,7 +163,7 @@ def settings(words):
 FIGURES = {
     "efficiency": lambda table, given: efficiency(table, given["skip"], int(given.get("periods", 20))),
     "loadstep": lambda table, given: loadstep(table, given["step_on"], given["step_off"], given["settle"],
-                                             given.get("lead", 0.0)),
+                                             given.get("skip", 0.0)),
     "startup": lambda table, given: settling(table, given["ramp_start"], given["tail"]),
     "noload": lambda table, given: supply_current(table, given["skip"], int(given.get("periods", 3))),
 }

@@ -120,23 +120,23 @@ def test_double_toggles_counted():
     assert figures["toggles_per_event_1u"] == pytest.approx(2.0)
 
 
-def test_lead_leaves_out_the_hand_over():
+def test_skip_leaves_out_the_hand_over():
     light = sawtooth()
     light["vout"][:300] += 0.1  # ring edges at the start lift V_OUT
     light["clk"][:300] = np.where(np.arange(300) // 50 % 2 == 0, 0.0, 3.0)
     table = joined(light, sawtooth(period=1e-6, periods=40), sawtooth())
     step_on = 30 * 4e-6
     kept = pfm.loadstep(table, step_on, step_on + 40e-6, settle=10e-6)
-    led = pfm.loadstep(table, step_on, step_on + 40e-6, settle=10e-6, lead=10e-6)
+    skipped = pfm.loadstep(table, step_on, step_on + 40e-6, settle=10e-6, skip=10e-6)
     assert kept["vout_mean_light_before_v"] > 1.002 and kept["toggles_per_event_1u"] > 1.05
-    assert led["vout_mean_light_before_v"] == pytest.approx(1.0, abs=1e-3)
-    assert led["toggles_per_event_1u"] == pytest.approx(1.0)
+    assert skipped["vout_mean_light_before_v"] == pytest.approx(1.0, abs=1e-3)
+    assert skipped["toggles_per_event_1u"] == pytest.approx(1.0)
 
 
-def test_lead_past_the_step_fails():
+def test_skip_past_the_step_fails():
     table = joined(sawtooth(), sawtooth(period=1e-6, periods=40), sawtooth())
     with pytest.raises(pfm.MeasureError):
-        pfm.loadstep(table, 30 * 4e-6, 30 * 4e-6 + 40e-6, settle=10e-6, lead=200e-6)
+        pfm.loadstep(table, 30 * 4e-6, 30 * 4e-6 + 40e-6, settle=10e-6, skip=200e-6)
 
 
 # START-UP
