@@ -423,10 +423,11 @@ Whole converter
   the converter moving. The output switch and the local line closed a loop back onto the ramp
   current in that crossing. A keeper on the boost ramp, gated by boost, now makes the NOR snap.
   The stop reported under R3-4, at COMP1's edge with V_OUT falling slowly at 10 uA, was not
-  reproduced on the landed circuit. Two stops remain open at ff_hot. The start-up stops at
+  reproduced on the landed circuit. Two stops were then left open at ff_hot, both closed later by
+  the rail-switch ring (below). The start-up stopped at
   56.5 us, where the dump shows only the ring moving (n3 rising from 0.18 to 2.16 V and the
   edge chain's s1 starting to fall), the place of the earlier slow-edge stops. The ring_switch
-  deck stops 2.5 us after its fourth request with trouble named at IBIAS while the fast ring runs. The three stops we met while building this path (above and
+  deck stopped 2.5 us after its fourth request with trouble named at IBIAS while the fast ring runs. The three stops we met while building this path (above and
   under Start-up path) each sat at a node that a slow analog edge crossed inside a loop, and each
   went away with the circuit change named there, with no change of tolerance.
 - **Run cost after the fix.** The load step takes 62,000 to 105,000 time points, 66 to 148 stage

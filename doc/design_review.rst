@@ -248,7 +248,8 @@ without injection, ring dummies) was worked through by hand by a reviewer who ha
        122 mV jump at 3.3 V.
      - A burst detector lengthens the first hold-off after an idle boost (391 to 473 ns) and keeps
        the short one within a burst (232 to 279 ns), boost_timer block bench at three corners.
-     - loadstep at 3.3 V (vout_mean_high), which still misses, and the project row
+     - loadstep at 3.3 V (vout_mean_high, 1.020 V at tt and 1.025 V at ss_cold in the CI run of
+       commit e806054, with the load-step measurement's 20 us skip), and the project row
        toggles_per_event (at most 1.2 toggles a COMP2 event in the 1 uA windows).
    * - C-3
      - high
@@ -283,5 +284,6 @@ without injection, ring dummies) was worked through by hand by a reviewer who ha
      - low
      - A 1 us COMP1 needs a 40 to 50 nA gain stage, so the no-load current rises to about 180 to
        210 nA, and the 1 uA stretch efficiency falls to about 47 %.
-     - Accepted. The no-load row still holds (176.6 nA at tt in the CI run).
+     - Accepted. The no-load row still holds (194.3 nA at tt in the CI run of commit e806054,
+       with the rail-switch ring).
      - noload at tt.
