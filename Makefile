@@ -12,7 +12,7 @@ SENSE_CORE_GDS := build/gds/sense_core.gds
 
 include rtl/cosim.mk
 
-.PHONY: all sim loadstep startup noload test measure-test signoff layout layout-plot blocks crossings clean
+.PHONY: all sim loadstep startup noload test measure-test signoff layout layout-plot blocks crossings noise clean
 
 all: cosim
 
@@ -53,6 +53,19 @@ blocks: cosim
 crossings: cosim
 	for corner in $(CROSSINGS); do \
 	  for deck in $(BLOCK_BENCHES); do tools/blocksim $$corner $$deck || exit 1; done; \
+	done
+
+# NOISE ESTIMATE
+# ngspice reports an error in a control section and goes on, so the log is searched for one.
+NOISE_CORNERS := tt ss_cold ff_hot
+NOISE_BENCHES := benches/blocks/rhigh_noise.sp benches/blocks/comp2_noise.sp
+
+noise:
+	for corner in $(NOISE_CORNERS); do \
+	  for deck in $(NOISE_BENCHES); do \
+	    tools/blocksim $$corner $$deck || exit 1; \
+	    if grep -i error build/blocksim/$$(basename $$deck .sp).$$corner/run.log; then exit 1; fi; \
+	  done; \
 	done
 
 clean:
