@@ -733,3 +733,82 @@ block changed or a run had stopped before; the others did not move:
 - **lcm_slew** (schematic monitor). 40 us after a 33 kHz to 2.8 MHz clock step I_ADP holds 1.25 to
   1.52 uA, 66 to 70 % of its value 400 us later, at the three corners and the four crossings.
   That later value lies 1 to 11 % under f C_L V_REF2 (11 % at ss and 70 C).
+
+COMP2 noise estimate
+--------------------
+
+COMP2's input-referred noise is estimated from .noise at a static bias. ngspice has no periodic
+noise analysis and its devices make no noise in transient, so these figures are estimates for
+the datasheet, and no row gates them. They come from the schematic COMP2 and the schematic
+divider (no extraction), in the runs of ``make noise`` at commit 7b1c2e7 (tools/blocksim with
+benches/blocks/rhigh_noise.sp and benches/blocks/comp2_noise.sp at tt, ss_cold and ff_hot).
+
+- **The kit's rhigh makes thermal noise.** One divider unit (rhigh 0.5 by 150 um) with no
+  current gives 89.76 nV/rtHz at 10 kHz and tt, and 4kTR with the unit's 486.0 kOhm gives the
+  same. The two agree within 0.1 % at ss_cold (646.1 kOhm) and ff_hot (330.0 kOhm) too, from
+  100 Hz to 1 MHz. With 50 nA through the unit its flicker noise shows below 100 Hz (98.0 against
+  89.8 nV/rtHz at 10 Hz and tt). Note that the model's unit is 486 kOhm at tt, above the
+  408 kOhm of 300 drawn squares, because its effective width is 0.04 um less and its heads add
+  resistance.
+- **Bias.** The output is held at half V_OUT by a source, which opens the hysteresis loop with
+  XM14 partly on, and the current into that source is the signal. A bisection on VREF1 brings
+  that current within 1 % of half the tail, where the output inverter is balanced. The floor
+  tail is XM0 alone (55.4, 54.8 and 55.5 nA at tt, ss_cold and ff_hot), and the 1 uA case adds
+  an ideal source. The balance lies 1.05, -0.04 and 2.75 mV above tap_a on the floor and 0.42,
+  -0.87 and 1.56 mV at 1 uA. VREF1 and the tail source are noiseless, so the reference's noise
+  and I_ADP's noise are left out.
+- **Band.** The integrated figure runs from 10 Hz to 1 MHz, which ends near 1/(2 t_d) of the
+  floor's 0.5 us decision. The 1 uA tail decides in about 0.13 us, so it also gets a band to
+  4 MHz. Above its band the floor's gain falls and the referred density climbs steeply.
+
+The densities are input-referred, in nV/rtHz:
+
+=========  ========  ========  ========  ========  ========  ========
+Frequency  Floor tt  ss_cold   ff_hot    1 uA tt   ss_cold   ff_hot
+=========  ========  ========  ========  ========  ========  ========
+10 Hz      5371      5137      5741      3311      3196      3566
+100 Hz     1750      1680      1866      1086      1058      1157
+1 kHz      679       647       726       421       406       438
+10 kHz     381       358       424       145       138       161
+100 kHz    339       317       382       79.5      72.6      91.1
+1 MHz      413       380       486       70.9      64.6      81.4
+=========  ========  ========  ========  ========  ========  ========
+
+==================================  ========  ========  ========
+Input-referred rms (uV)             tt        ss_cold   ff_hot
+==================================  ========  ========  ========
+Floor tail, 10 Hz to 1 MHz          411       382       473
+1 uA tail, 10 Hz to 1 MHz           80.9      74.7      91.5
+1 uA tail, 10 Hz to 4 MHz           163       147       191
+Divider alone at tap_a, to 1 MHz    20.0      18.3      22.5
+==================================  ========  ========  ========
+
+On the floor the white level of about 340 nV/rtHz comes from the input pair and its loads in
+weak inversion at about 27 nA a side, and it falls as the square root of the tail (4.3 times
+lower at 1 uA). Below a few kilohertz the pair's flicker noise and the divider's thermal noise
+(its 5.25 MOhm source resistance, filtered by the 10 pF of speed-up capacitors) take over. The
+divider alone adds only its kT/C of about 20 uV. Referred to V_OUT through the 2/5 tap, the
+floor's 0.38 to 0.47 mV rms is 0.95 to 1.18 mV rms, under the 2.6 to 4.4 mV of hysteresis
+(comp2_hysteresis bench) and under the 2.27 mV offset sigma of the extracted core.
+
+Planted faults
+--------------
+
+Each fault is a patch in tests/faults that the faults check applies to a copy of the project.
+
+- **layout_quad_gate** (sense core configuration) draws the d1 half in the upper row of COMP2's
+  cross-quad with VREF1 on its gate. LVS of the drawn sense core refuses it, with 23 lv PMOS in
+  the layout against 22 and an extra gate on VREF1 (``signoff run signoff/sense_core.toml`` at
+  commit bf23205, which also passed the clean cell).
+- **ring_fast_width** (converter configuration) draws the ring's fast line reference XPF at
+  0.6 um, the width of the switches beside it, instead of 2 um. The ring_switch row then reads
+  0.430, 0.545 and 0.460 us at tt, ss_cold and ff_hot against its 0.3 us limit, where the clean
+  ring reads 0.209, 0.102 and 0.252 us (schematic, the ring_switch row alone through
+  ``signoff run signoff/saiflux.toml --only spec``, which the faults check runs with that row
+  named, on this tree and on a patched copy at commit 399689c).
+
+The arbiter has a patch ready as well (logic_retrigger_no_timer), which drops expired from the
+ring-edge toggles, so a ring edge during a COMP2 event toggles the stages before the hold-off
+ends. In the arbiter block bench at tt (tools/blocksim, commit 399689c) it gives 6 edges in the
+16 to 17.45 us hold-off window against 1, with the first retrigger at 16.36 us instead of
+17.46 us. It waits for the logic bench, which no configuration runs yet.

@@ -108,7 +108,8 @@ whole-converter benches the same way, each with its own plot. CORNER=ss_cold or 
 corner. `make test` is what CI runs: the measurement tests,
 then `signoff run signoff/saiflux.toml` whole. `make blocks` runs every block testbench in
 benches/blocks at one corner (CORNER=tt by default) with tools/blocksim, and `make crossings` runs
-them at the crossings of the specification's ranges. `tools/stepsweep RUNDIR SHIFT_US...` reruns a
+them at the crossings of the specification's ranges. `make noise` runs the COMP2 noise estimate
+(benches/blocks/rhigh_noise.sp and comp2_noise.sp) at tt, ss_cold and ff_hot. `tools/stepsweep RUNDIR SHIFT_US...` reruns a
 finished `signoff sim` load step (its run folder, for example
 build/signoff/saiflux.sim.loadstep/spec/loadstep/tt_vdd_3.3) with the step moved later by each
 shift, to see the step at other instants of the light-load PFM period.
