@@ -2,7 +2,8 @@
 .subckt divider VOUT VSS tap_a tap_b
 
 * RESISTOR STRING
-* 45 equal rhigh units of 408 kOhm (300 squares), 18.4 MOhm in all and 54 nA at 1.0 V.
+* 45 equal rhigh units of 300 squares, 486 kOhm each in the kit's tt model, 21.9 MOhm in all
+* and 46 nA at 1.0 V.
 XR1 n1 VSS VSS rhigh w=0.5u l=150u
 XR2 n2 n1 VSS rhigh w=0.5u l=150u
 XR3 n3 n2 VSS rhigh w=0.5u l=150u

@@ -728,8 +728,9 @@ block changed or a run had stopped before; the others did not move:
   148 us of that bench at every case, bias lines within their settling band at 179 to 233 us (pb_lv)
   and 239 to 295 us (pb_hv), 53 to 139 nA from VIN (139 nA at ff_hot and at ff with wcs
   passives, where the rail-switch ring's slow mode costs most).
-- **comp2_delay and comp2_hysteresis** (schematic COMP2). Delay 0.50 to 0.61 us at a 20 nA tail and 107 to
-  140 ns at 1 uA, release 0.59 to 0.70 us and 131 to 150 ns, hysteresis 2.6 to 4.4 mV.
+- **comp2_delay and comp2_hysteresis** (schematic COMP2). The benches' tail sources stand in
+  for I_ADP (20 nA and 1 uA) on top of COMP2's own floor of about 55 nA, so the tails are about
+  75 nA and 1.06 uA. Delay 0.50 to 0.61 us and 107 to 140 ns, release 0.59 to 0.70 us and 131 to 150 ns, hysteresis 2.6 to 4.4 mV.
 - **lcm_slew** (schematic monitor). 40 us after a 33 kHz to 2.8 MHz clock step I_ADP holds 1.25 to
   1.52 uA, 66 to 70 % of its value 400 us later, at the three corners and the four crossings.
   That later value lies 1 to 11 % under f C_L V_REF2 (11 % at ss and 70 C).

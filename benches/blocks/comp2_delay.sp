@@ -1,4 +1,4 @@
-COMP2 delay and release at 20 nA and 1 uA of tail
+COMP2 delay and release with 20 nA and 1 uA of I_ADP on its floor
 .include $ROOT/circuits/comp2.spice
 .option method=gear reltol=1e-4
 

@@ -1,4 +1,4 @@
-COMP2 edges and hysteresis on a slow ramp at 20 nA and 1 uA of tail
+COMP2 edges and hysteresis on a slow ramp with 20 nA and 1 uA of I_ADP on its floor
 .include $ROOT/circuits/comp2.spice
 .option method=gear reltol=1e-4
 

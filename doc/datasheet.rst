@@ -1,0 +1,92 @@
+Saiflux datasheet
+=================
+
+Saiflux is a fully integrated switched-capacitor buck converter for IHP SG13G2. It supplies an
+always-on domain with 1.0 V from a 2.9 to 3.3 V input at loads of 1 to 100 uA, over 0 to 70 C,
+with no external component. Two complementary series-parallel 2/5 stages run in opposite phases
+and are clocked by a pulse-frequency loop around an adaptive-bias comparator (COMP2), whose tail
+current follows the load through a switched-capacitor load-current monitor. The comparator is
+therefore fast at heavy load and costs nanoamps at light load.
+
+A start-up and fail-safe path (COMP1 and a current-starved ring oscillator, both from VIN) clocks
+the stages while V_OUT is out of range. A clock arbiter hands the stages from the ring to the PFM
+loop once V_OUT is in range and COMP2 has reported it high, and falls back to the ring when PFM
+edges stop.
+
+The architecture follows H. Asano, T. Hirose, Y. Kojima, N. Kuroki and M. Numa, "A Wide Load Range
+Switched Capacitor DC-DC Converter with Adaptive Bias Comparator for Ultra-Low-Power Power
+Management Integrated Circuit", Sections 2 and 3.
+
+Block diagram
+-------------
+
+::
+
+              VIN (2.9-3.3 V, hv domain)                              VOUT (1.0 V, lv domain)
+   ring_osc --clk_ring--+------------------------> level_down --> clock arbiter (RTL)
+     ^ fast/slow        |                                            ^ pfm_event  |clk_arb |ring_fast
+   comp1 --in_range-----+--> clock_select <--level_up <--------------+------------+        |
+     ^ tap_b            |         |clk                               |                     v
+   divider              |     nonoverlap --ph1 ph1b ph2 ph2b--> gate drivers --> stages A, B --> VOUT
+     tap_a -------------+--------------------------------> sense core: COMP2 --pfm_event--> arbiter
+                                                               ^ I_B + I_ADP (+ boost)
+                                   g1/g2 (VIN level) --> sense core: monitor (C_L, integrator)
+   bias (I_B = 1.2 nA) --> comp1, ring_osc, COMP2, monitor        decap (hv NMOS, 0.9 nF) on VOUT
+
+Pins
+----
+
+======  =========  ===============  =====================================================
+Pin     Direction  Range            Function
+======  =========  ===============  =====================================================
+VIN     supply     2.9 to 3.3 V     Input supply, hv domain and power stages
+VOUT    output     1.00 V +/- 40 mV Regulated output, also the supply of the lv control
+VSS     ground     0 V              Ground and substrate
+VREF1   input      0.4 V            Reference of COMP1 and COMP2, gate load only
+VREF2   input      0.3 V            Reference of the load-current monitor, gate load only
+IBIAS   input      1.2 nA           Bias current sunk into the IP, sets every bias
+======  =========  ===============  =====================================================
+
+Operating conditions
+--------------------
+
+=================================  ===============================  ==========================
+Condition                          Range                            Note
+=================================  ===============================  ==========================
+Input voltage VIN                  2.9 to 3.3 V
+Load current                       1 to 100 uA                      0 uA is allowed (no-load row)
+Output capacitance outside the IP  200 pF                           on-chip, cap_cmim
+Ambient temperature                0 to 70 C
+VREF1, VREF2                       0.4 V, 0.3 V                     source impedance up to 1 MOhm
+IBIAS                              1.2 nA                           source impedance 20 GOhm or more
+=================================  ===============================  ==========================
+
+The IP holds 0.9 nF of hv NMOS decap on VOUT. Every figure below was simulated with the
+references fed through 1 MOhm and 2 pF, and I_B from a source of 20 GOhm and 1 pF.
+
+Electrical characteristics
+--------------------------
+
+.. include:: characteristics.rst
+
+Typical curves
+--------------
+
+.. include:: curves.rst
+
+Integration notes
+-----------------
+
+- The flying capacitors take 400,000 um2 of MIM in 72 cap_cmim units of 8.33 pF, over the kit's
+  recommended total of 174,800 um2 a chip (rule MIM.gR). Each unit respects the 5,625 um2 device
+  limit (MIM.g). The excess is not verified against the kit's yield data, which this kit does not
+  give.
+- The logic's own supply current is not in any transistor figure, because the co-simulated arbiter
+  draws none in ngspice. Its estimate from the digital flow's power report is given with the
+  electrical characteristics.
+- If COMP2 is stuck reporting V_OUT low, the retrigger pumps V_OUT towards 0.4 VIN (1.32 V at
+  3.3 V). If it is stuck reporting V_OUT high, PFM toggles stop and COMP1 and the ring hold V_OUT
+  between COMP1's thresholds (about 0.88 and 0.91 V).
+- The sense core (COMP2 and the monitor) is drawn and its extracted netlist (capacitance only) is
+  simulated in every figure that involves it. Every other block is simulated from its schematic
+  with estimated wire loads.
