@@ -12,7 +12,7 @@ SENSE_CORE_GDS := build/gds/sense_core.gds
 
 include rtl/cosim.mk
 
-.PHONY: all sim loadstep startup noload test measure-test signoff layout layout-plot blocks crossings clean
+.PHONY: all sim loadstep startup noload test measure-test signoff layout layout-plot blocks crossings logic flow clean
 
 all: cosim
 
@@ -35,6 +35,14 @@ sim: cosim $(SENSE_CORE_GDS)
 loadstep startup noload: cosim $(SENSE_CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 	$(PYTHON) tools/plot_vout build/sim/$@_$(CORNER).png build/signoff/saiflux.sim.$@/spec/$@/$(CORNER)*/
+
+# LOGIC
+# The logic bench needs the real-number model, rtl/saiflux_model.sv (LOGIC_MODEL names another copy).
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	flow/run
 
 # CI
 test: cosim measure-test signoff

@@ -733,3 +733,160 @@ block changed or a run had stopped before; the others did not move:
 - **lcm_slew** (schematic monitor). 40 us after a 33 kHz to 2.8 MHz clock step I_ADP holds 1.25 to
   1.52 uA, 66 to 70 % of its value 400 us later, at the three corners and the four crossings.
   That later value lies 1 to 11 % under f C_L V_REF2 (11 % at ss and 70 C).
+
+Logic
+-----
+
+The clock arbiter (rtl/clock_arbiter.sv) is checked by two Icarus Verilog benches, both run by
+benches/logic.py (``make logic`` and the ``logic`` bench of signoff/saiflux.toml), and goes
+through the stock OpenROAD flow by flow/run (``make flow`` and the ``logic_flow`` bench). Every
+figure below is from the RTL or the real-number model, none from transistors.
+
+**Reset test.** benches/logic/reset_test.sv holds in_range low with all three clocks running
+(clk_ring at 400 ns, expired at 274 ns, pfm_event at 484 ns, so their edges meet in every order)
+and releases it on a ring edge. COMP2 then stops for 15 us, so the watchdog returns to RING, and
+starts again, and in_range falls and rises once more in PFM. Every output bit is sampled 1 ns
+after each clock edge while in_range is high. Note that ``$isunknown`` returned true for known
+values when passed to the checking task in Icarus 13, so both benches test X and Z with a
+reduction XOR instead.
+
+**Logic bench.** benches/logic/logic_bench.sv drives vin and iload of saiflux_model and forces its
+internal signals. Each case runs in its own simulation. These monitors run in every case:
+
+- the arbiter's outputs are never X or Z after the model's first reset;
+- clk_sel rises only while the ring clock is low, with in_range high, and after COMP2 has
+  reported V_OUT high at a rising ring edge;
+- clk_sel falls with in_range high (a fall-back) only while the ring clock is low;
+- every clk_arb edge in PFM has a cause at the same instant: a rising COMP2 edge, a rising
+  expired with COMP2 high, or a ring edge with both high.
+
+=======================  ==================================================  =====================================
+Case                     Stimulus                                            Checks of its own
+=======================  ==================================================  =====================================
+startup                  V_OUT from 0 V, VIN ramp to 3.0 V over 50 us,       hand-over within 150 us, mean V_OUT
+                         100 kOhm load                                       0.96 to 1.04 V over the next 50 us
+handover                 COMP2 forced high for 20 us after reset, released   no hand-over while forced, ring
+                                                                             clocks the stages, hand-over after
+steady                   800 us each at 1, 10 and 100 uA                     no fall-back, mean 0.96 to 1.04 V
+heavy_step               1 to 100 uA in 100 ns at VIN 2.9 and 3.3 V          at least one retrigger, no fall-back
+                                                                             or COMP1 reset, mean after 40 us
+watchdog                 COMP2 forced low after an event, 10 kOhm load       fall-back after 24 or 25 rising ring
+                         to 1.0 V holds V_OUT above COMP1's threshold        edges and at least 2.4 ms, ring_fast
+                                                                             high, return to PFM
+watchdog_paired_edges    two 100 ns COMP2 events 20 and 40 us after every    no fall-back in 5 ms
+                         rising ring edge, same load
+comp2_stuck_low          COMP2 forced low at 10 uA for 300 us                stage toggles in each 50 us of the
+                                                                             last 200 us, four COMP1 resets or
+                                                                             more, V_OUT 0.86 to 1.10 V
+comp2_stuck_high         COMP2 forced high at 10 uA for 200 us               mean V_OUT 1.10 to 1.25 V (towards
+                                                                             0.4 VIN), retriggers go on, no reset
+comp1_dropout            in_range forced low 5 ns after a toggle at          clk_sel low 1 ns later, clk_arb
+                         100 uA, for 2 us                                    follows the ring, hand-over and mean
+                                                                             0.96 to 1.04 V after
+=======================  ==================================================  =====================================
+
+Results of ``LOGIC_MODEL=build/model/saiflux_model.sv python3 benches/logic.py`` (the model of
+commit 7d048a4 at its tt defaults, copied into build/, and the RTL of this commit):
+
+=======================  ==========  ==============================================================
+Case                     Result      Figures
+=======================  ==========  ==============================================================
+reset test               0 unknown   924 samples of three bits, 905 of them in PFM, 4 mode changes
+startup                  pass        mean V_OUT 1.010 V from 150 to 200 us
+handover                 pass        hand-over 0.51 us after COMP2's release
+steady                   pass        mean V_OUT 1.011, 1.010 and 1.007 V at 1, 10 and 100 uA
+heavy_step, 2.9 V        pass        111 retriggers of 112 toggles, lowest V_OUT 0.899 V, 0.966 V mean
+heavy_step, 3.3 V        pass        32 retriggers of 103 toggles, lowest V_OUT 0.927 V, 1.008 V mean
+watchdog                 fail        fall-back 2,866 us and 23 rising ring edges after the last edge
+watchdog_paired_edges    fail        fall-back 26 rising ring edges after the pairs began (50 events)
+comp2_stuck_low          pass        V_OUT 0.878 to 1.038 V, means of 0.955 to 0.963 V, 14 resets
+comp2_stuck_high         pass        mean V_OUT 1.176 V, 555 retriggers in 200 us
+comp1_dropout            pass        mean V_OUT 1.007 V after recovery
+=======================  ==========  ==============================================================
+
+- **The watchdog takes an even number of toggles for none.** Its activity test is the parity of
+  the PFM clock against its value at the last rising ring edge, so a ring cycle that holds two
+  toggles counts as idle. In the watchdog case the count already stood at 2 when COMP2 stopped,
+  and in 2 ms of steady PFM at each of 1, 3, 10 and 30 uA it reached 8 to 11 (a probe of
+  idle_cycles outside the bench). The paired-edges case shows the effect: with two COMP2 events in every slow ring
+  cycle the arbiter falls back to RING, which the plan allows only after 24 cycles without a PFM
+  edge. With the plan's 67 pC a COMP2 event at 3.3 V and the slow ring's 5.0 to 7.8 kHz (ring_osc
+  block bench), two events a slow cycle come at 0.67 to 1.05 uA, inside the load range. The RTL is not changed here, the two cases stay in the
+  bench as misses, and the logic_bench row stays in signoff/pending.
+- **COMP2 stuck low holds V_OUT between COMP1's trip and about 1.04 V.** COMP1 resets the arbiter
+  at 0.88 V, and once COMP1 reports in range the arbiter clocks the stages with the fast ring until
+  it hands over, which COMP2 (reporting V_OUT high) allows at the next ring cycle. Those two or
+  three toggles lift V_OUT by about 40 mV each in the model, so the mean is near 0.96 V rather than
+  0.9 V.
+- **The heavy step retriggers at 2.9 and 3.3 V only.** At VIN 3.0 V the model's first toggle after
+  the step lifts V_OUT above 1.0 V before the hold-off ends, and no retrigger comes. The case runs
+  at the load-step bench's supplies.
+
+Flow
+~~~~
+
+flow/run runs the stock flow of $FLOW_HOME (platform ihp-sg13g2, Yosys with read_slang,
+NUM_CORES=2) in build/flow, or in the bench's own folder under signoff, with flow/config.mk and
+flow/constraint.sdc. It then times the routed block one library corner at a time on its own
+extraction and writes the power report, and measure/flow.py reads the figures from those reports
+and from the flow's route and final metrics.
+
+The SDC has three clocks, which the arbiter's crossings are built to take in any phase, so they
+are declared asynchronous:
+
+=========  ======  ==========  ===========================================================
+Clock      Port    Period      Basis
+=========  ======  ==========  ===========================================================
+clk_ring   in[1]   250 ns      fast ring at most 2.74 MHz over the block-bench cases
+pfm_event  in[2]   250 ns      COMP2's delay and release at a 1 uA tail, 238 ns at least
+expired    in[0]   100 ns      half the shortest hold-off of boost_timer
+=========  ======  ==========  ===========================================================
+
+in_range (in[3]) is the asynchronous reset and is not timed. At its release every register's next
+state equals its reset state (pfm_mode waits for released, and pfm_mode holds the others), so a
+recovery miss cannot change the state. The paths from the clocks to the outputs get a 5 ns
+maximum, inside the loop's 30 ns from COMP2 to a switch edge. Every delay is derated by 5 %
+(0.95 early, 1.05 late). The flow has CORNERS = slow fast with the library's slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) files, HOLD_SLACK_MARGIN of 0.1 ns, CTS_CLUSTER_SIZE of 8 and
+CTS_BUF_DISTANCE of 100 um, tracks of 0.48 by 0.42 um on Metal1 to Metal5 and a layer adjustment
+of 0.3.
+
+- **The flow's own final timing lost the clock nets' parasitics.** The tree builder names its
+  buffers and nets after the clock ports (clkbuf_0_in[1]), the database keeps the brackets
+  escaped, and OpenSTA found the names of 133 SPEF lines nowhere in the first run (STA-1648 and
+  STA-1650 in 6_report.log). flow/corner.tcl renames every bracketed instance and non-port net before its own
+  extraction, and measure/flow.py refuses a corner log that holds an STA warning.
+- **Clock buffers.** The builder put buf_4 and buf_8 in a two-level tree on every clock net,
+  down to nets of one to six sinks. With CTS_BUF_LIST limited to buf_1 and buf_2 the estimated
+  supply current fell from 6,189 to 5,214 nA and the slacks moved by under 0.1 ns.
+
+Results of ``signoff sim signoff/saiflux.toml logic_flow`` (routed block, the flow's own
+extraction, RTL of this commit):
+
+====================================  ==============
+Figure                                Value
+====================================  ==============
+Setup slack, slow corner              4.319 ns
+Hold slack, slow corner               0.383 ns
+Setup slack, fast corner              4.718 ns
+Hold slack, fast corner               0.160 ns
+Detailed-route violations             0
+Cells (no fill)                       118
+Registers                             14
+Clock buffers and inverters           40 and 7
+Cell area                             1,637 um2
+Core and die                          90 by 90 um, 130 by 130 um
+Supply current at 1.0 V               5,214 nA
+Flow run time (make, 2 cores)         75 s wall, 85 s CPU
+====================================  ==============
+
+The setup figures are set by the 5 ns output maximum (clk_ring to clk_arb at the slow corner,
+pfm_event to ring_fast at the fast one), and the register paths have 99 ns or more. The supply
+current comes from the typical library (1.2 V, 25 C) with clk_ring at its fast tt rate of
+2.47 MHz throughout, pfm_event and expired at 2.3 MHz (one COMP2 event and one expiry a toggle at
+100 uA and VIN 3.0 V) and in_range static, and OpenSTA's own propagation of activity inside.
+Dynamic current is scaled to 1.0 V in proportion to the supply and leakage is taken at 1.2 V.
+About half is the clock tree and 40 % the registers. At 100 uA this is about 5 % of the load,
+which no transistor run contains, and it falls roughly in proportion to the toggle rate at
+lighter loads. The ring is in fact fast in PFM only while COMP2 reports V_OUT low, so the figure
+is high.

@@ -25,9 +25,12 @@ export PLACE_DENSITY = 0.5
 export MAKE_TRACKS   = $(FLOW_DESIGN_DIR)/make_tracks.tcl
 
 # CLOCK TREE
-# The library's fanout limit of 8 binds the tree's leaves as well.
+# The library's fanout limit of 8 binds the tree's leaves as well. The builder's own
+# choice of buf_4 and buf_8 drew a fifth more supply current than these at the same
+# slack, for nets of at most eight sinks at a few MHz.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2
 
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DESIGN_DIR)/fastroute.tcl

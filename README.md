@@ -82,8 +82,10 @@ its `period/400` step.
 
 Efficiency is V_OUT times the load current over VIN times its current. The references and I_B
 come from outside the IP and are not in it. The logic's own supply current is not in any
-transistor run either, because d_cosim models the arbiter ideally. Its estimate from the flow's
-power report is not available yet, since the logic flow is not built.
+transistor run either, because d_cosim models the arbiter ideally. The flow's power report of the
+routed arbiter (`signoff sim signoff/saiflux.toml logic_flow`, typical library scaled to 1.0 V,
+clocked as at 100 uA) gives 5.2 uA, about 5 % of a 100 uA load, falling roughly with the toggle
+rate at lighter loads (doc/design_notes.rst, Logic).
 
 ## Tools
 
@@ -94,6 +96,8 @@ The project needs these tools on the machine. CI checks that they are there and 
 | `signoff` | the project's sign-off command; only its last line SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and d_cosim | every simulation |
 | Verilator 5 | builds the arbiter for d_cosim |
+| Icarus Verilog 13 | the arbiter's reset test and logic bench (`make logic`) |
+| Yosys with read_slang, OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME` | the arbiter's flow (`make flow`) |
 | KLayout 0.30 with the kit's PCells | draws the sense core (`make layout`) |
 | IHP SG13G2 0.3.0 under `$PDK_ROOT` | device models |
 | Python 3 with NumPy and pytest | the benches' measurements and their tests |
@@ -112,6 +116,11 @@ them at the crossings of the specification's ranges. `tools/stepsweep RUNDIR SHI
 finished `signoff sim` load step (its run folder, for example
 build/signoff/saiflux.sim.loadstep/spec/loadstep/tt_vdd_3.3) with the step moved later by each
 shift, to see the step at other instants of the light-load PFM period.
+
+`make logic` runs the arbiter's reset test and its logic bench around the real-number model
+(rtl/saiflux_model.sv, or the copy that LOGIC_MODEL names), and `make flow` takes the arbiter
+through the OpenROAD flow into build/flow and prints its slacks, route violations and supply
+current.
 
 A clean machine needs only `bash .ci/run`, which installs the packages it uses and then runs
 `make test`.
