@@ -1,4 +1,3 @@
-# One library corner loaded at a time, on the routed block with its own extraction.
 read_lef $::env(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 read_lef $::env(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef
 read_liberty $::env(LIB_FILE)

@@ -1,4 +1,3 @@
-# Power of the routed block at the typical library with the activity of a 100 uA load.
 source [file join [file dirname [info script]] corner.tcl]
 
 # ACTIVITY

@@ -1,4 +1,4 @@
-// Reset test of clock_arbiter: every output bit known on every clock edge after reset.
+// Reset test of clock_arbiter, which must leave no output bit unknown after reset.
 
 `timescale 1ns / 1ps
 
