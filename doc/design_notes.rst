@@ -753,12 +753,12 @@ reduction XOR instead.
 **Logic bench.** benches/logic/logic_bench.sv drives vin and iload of saiflux_model and forces its
 internal signals. Each case runs in its own simulation. These monitors run in every case:
 
-- the arbiter's outputs are never X or Z after the model's first reset;
+- The arbiter's outputs are never X or Z after the model's first reset.
 - clk_sel rises only while the ring clock is low, with in_range high, and after COMP2 has
-  reported V_OUT high at a rising ring edge;
-- clk_sel falls with in_range high (a fall-back) only while the ring clock is low;
-- every clk_arb edge in PFM has a cause at the same instant: a rising COMP2 edge, a rising
-  expired with COMP2 high, or a ring edge with both high.
+  reported V_OUT high at a rising ring edge.
+- clk_sel falls with in_range high (a fall-back) only while the ring clock is low.
+- Every clk_arb edge in PFM has a cause at the same instant, which is a rising COMP2 edge, a
+  rising expired with COMP2 high, or a ring edge with both high.
 
 =======================  ==================================================  =====================================
 Case                     Stimulus                                            Checks of its own
@@ -785,8 +785,9 @@ comp1_dropout            in_range forced low 5 ns after a toggle at          clk
                                                                              0.96 to 1.04 V after
 =======================  ==================================================  =====================================
 
-Results of ``LOGIC_MODEL=build/model/saiflux_model.sv python3 benches/logic.py`` (the model of
-commit 7d048a4 at its tt defaults, copied into build/, and the RTL of this commit):
+Results of ``LOGIC_MODEL=build/model/saiflux_model.sv python3 benches/logic.py`` at commit
+22cdc84 (the model of commit 7d048a4 at its tt defaults, copied into build/, and the arbiter RTL
+as it stands since commit 1c25fbe):
 
 =======================  ==========  ==============================================================
 Case                     Result      Figures
@@ -804,15 +805,16 @@ comp2_stuck_high         pass        mean V_OUT 1.176 V, 555 retriggers in 200 u
 comp1_dropout            pass        mean V_OUT 1.007 V after recovery
 =======================  ==========  ==============================================================
 
-- **The watchdog takes an even number of toggles for none.** Its activity test is the parity of
-  the PFM clock against its value at the last rising ring edge, so a ring cycle that holds two
-  toggles counts as idle. In the watchdog case the count already stood at 2 when COMP2 stopped,
-  and in 2 ms of steady PFM at each of 1, 3, 10 and 30 uA it reached 8 to 11 (a probe of
-  idle_cycles outside the bench). The paired-edges case shows the effect: with two COMP2 events in every slow ring
-  cycle the arbiter falls back to RING, which the plan allows only after 24 cycles without a PFM
-  edge. With the plan's 67 pC a COMP2 event at 3.3 V and the slow ring's 5.0 to 7.8 kHz (ring_osc
-  block bench), two events a slow cycle come at 0.67 to 1.05 uA, inside the load range. The RTL is not changed here, the two cases stay in the
-  bench as misses, and the logic_bench row stays in signoff/pending.
+- **The watchdog takes an even number of toggles for none.** Its activity test is the parity of the
+  PFM clock against its value at the last rising ring edge, so a ring cycle that holds two toggles
+  counts as idle. In the watchdog case the count already stood at 2 when COMP2 stopped, and in 2 ms
+  of steady PFM at each of 1, 3, 10 and 30 uA it reached 8 to 11 (a probe of idle_cycles outside
+  the bench). The paired-edges case shows the effect. With two COMP2 events in every slow ring
+  cycle the arbiter falls back to RING, which the plan (Saiflux architecture, Control) allows only
+  after 24 cycles without a PFM edge. With the plan's 67 pC a COMP2 event at 3.3 V and the slow ring's 5.0 to 7.8 kHz (ring_osc
+  block bench), two events a slow cycle come at 0.67 to 1.05 uA, inside the load range. The RTL is
+  left as it is, the two cases stay in the bench as misses, and the logic_bench row stays in
+  signoff/pending.
 - **COMP2 stuck low holds V_OUT between COMP1's trip and about 1.04 V.** COMP1 resets the arbiter
   at 0.88 V, and once COMP1 reports in range the arbiter clocks the stages with the fast ring until
   it hands over, which COMP2 (reporting V_OUT high) allows at the next ring cycle. Those two or
@@ -860,8 +862,9 @@ of 0.3.
   down to nets of one to six sinks. With CTS_BUF_LIST limited to buf_1 and buf_2 the estimated
   supply current fell from 6,189 to 5,214 nA and the slacks moved by under 0.1 ns.
 
-Results of ``signoff sim signoff/saiflux.toml logic_flow`` (routed block, the flow's own
-extraction, RTL of this commit):
+Results of ``signoff sim signoff/saiflux.toml logic_flow`` with the flow of commit 22cdc84
+(routed block, the flow script's own extraction). flow/run in a clean clone of that commit gave
+the same figures, in 90 s of wall time and 103 s of CPU.
 
 ====================================  ==============
 Figure                                Value
