@@ -811,10 +811,10 @@ comp1_dropout            pass        mean V_OUT 1.007 V after recovery
   of steady PFM at each of 1, 3, 10 and 30 uA it reached 8 to 11 (a probe of idle_cycles outside
   the bench). The paired-edges case shows the effect. With two COMP2 events in every slow ring
   cycle the arbiter falls back to RING, which the plan (Saiflux architecture, Control) allows only
-  after 24 cycles without a PFM edge. With the plan's 67 pC a COMP2 event at 3.3 V and the slow ring's 5.0 to 7.8 kHz (ring_osc
-  block bench), two events a slow cycle come at 0.67 to 1.05 uA, inside the load range. The RTL is
-  left as it is, the two cases stay in the bench as misses, and the logic_bench row stays in
-  signoff/pending.
+  after 24 cycles without a PFM edge. With the plan's 67 pC a COMP2 event at 3.3 V and the slow
+  ring's 5.0 to 7.8 kHz (ring_osc block bench), two events a slow cycle come at 0.67 to 1.05 uA,
+  inside the load range. The RTL is left as it is, the two cases stay in the bench as misses, and
+  the logic_bench row stays in signoff/pending.
 - **COMP2 stuck low holds V_OUT between COMP1's trip and about 1.04 V.** COMP1 resets the arbiter
   at 0.88 V, and once COMP1 reports in range the arbiter clocks the stages with the fast ring until
   it hands over, which COMP2 (reporting V_OUT high) allows at the next ring cycle. Those two or
