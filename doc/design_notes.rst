@@ -884,12 +884,13 @@ Flow run time (make, 2 cores)         75 s wall, 85 s CPU
 ====================================  ==============
 
 The setup figures are set by the 5 ns output maximum (clk_ring to clk_arb at the slow corner,
-pfm_event to ring_fast at the fast one), and the register paths have 99 ns or more. The supply
-current comes from the typical library (1.2 V, 25 C) with clk_ring at its fast tt rate of
-2.47 MHz throughout, pfm_event and expired at 2.3 MHz (one COMP2 event and one expiry a toggle at
-100 uA and VIN 3.0 V) and in_range static, and OpenSTA's own propagation of activity inside.
-Dynamic current is scaled to 1.0 V in proportion to the supply and leakage is taken at 1.2 V.
-About half is the clock tree and 40 % the registers. At 100 uA this is about 5 % of the load,
-which no transistor run contains, and it falls roughly in proportion to the toggle rate at
-lighter loads. The ring is in fact fast in PFM only while COMP2 reports V_OUT low, so the figure
-is high.
+pfm_event to ring_fast at the fast one), and the register paths have 99 ns or more. The flow's own
+final report, with both corners in one session and part of the clock nets' parasitics missing,
+gives 4.360 ns of setup and 0.157 ns of hold slack, 41 ps above and 3 ps below the figures here.
+The supply current comes from the typical library (1.2 V, 25 C) with clk_ring at its fast tt rate
+of 2.47 MHz throughout, pfm_event and expired at 2.3 MHz (one COMP2 event and one expiry a toggle
+at 100 uA and VIN 3.0 V) and in_range static, and OpenSTA's own propagation of activity inside.
+Dynamic current is scaled to 1.0 V in proportion to the supply and leakage is taken at 1.2 V. About
+half is the clock tree and 40 % the registers. At 100 uA this is about 5 % of the load, which no
+transistor run contains, and it falls roughly in proportion to the toggle rate at lighter loads.
+The ring is in fact fast in PFM only while COMP2 reports V_OUT low, so the figure is high.

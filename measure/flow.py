@@ -67,7 +67,8 @@ def route_violations(reports, logs):
     return in_report
 
 
-def block_size(logs):
+def final_metrics(logs):
+    """Size of the block, and the flow's own worst slacks over both corners for comparison."""
     metrics = logs / "6_report.json"
     if not metrics.is_file():
         raise FlowError(f"metrics {metrics} are missing")
@@ -76,7 +77,9 @@ def block_size(logs):
         return {"cell_count": values["finish__design__instance__count__stdcell"],
                 "cell_area_um2": values["finish__design__instance__area__stdcell"],
                 "register_count": values["finish__design__instance__count__class:sequential_cell"],
-                "clock_buffer_count": values["finish__design__instance__count__class:clock_buffer"]}
+                "clock_buffer_count": values["finish__design__instance__count__class:clock_buffer"],
+                "flow_setup_slack_ns": values["finish__timing__setup__ws"],
+                "flow_hold_slack_ns": values["finish__timing__hold__ws"]}
     except (json.JSONDecodeError, KeyError) as error:
         raise FlowError(f"{metrics.name}: {error}") from None
 
@@ -113,7 +116,7 @@ def figures(work):
         result[f"setup_slack_{corner}_ns"] = values["setup_slack_ns"]
         result[f"hold_slack_{corner}_ns"] = values["hold_slack_ns"]
     result["route_violations"] = route_violations(reports, logs)
-    result.update(block_size(logs))
+    result.update(final_metrics(logs))
     clean_log(work / "power.log")
     power = key_values(reports / "arbiter_power.rpt", POWER_KEYS)
     result["supply_current_na"] = supply_current_na(power)

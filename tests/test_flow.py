@@ -27,6 +27,7 @@ def test_known_case(work):
     assert figures["hold_slack_fast_ns"] == pytest.approx(-0.1577)
     assert figures["route_violations"] == 2
     assert figures["cell_count"] == 118
+    assert figures["flow_hold_slack_ns"] == pytest.approx(0.154657)
     assert figures["flow_wall_s"] == pytest.approx(68.75)
     assert figures["flow_cpu_s"] == pytest.approx(77.54)
 
@@ -89,6 +90,15 @@ def test_route_counts_must_agree(work):
 def test_dropped_parasitics_fail(work):
     path = work / "corner_slow.log"
     path.write_text(path.read_text() + "[WARNING STA-1650] 6_final.spef line 2054, net clkbuf_0_in\\[1\\] not found.\n")
+    with pytest.raises(flow.FlowError):
+        flow.figures(work)
+
+
+def test_missing_final_metric_fails(work):
+    path = work / LOGS / "6_report.json"
+    values = json.loads(path.read_text())
+    del values["finish__timing__setup__ws"]
+    path.write_text(json.dumps(values))
     with pytest.raises(flow.FlowError):
         flow.figures(work)
 
