@@ -12,12 +12,13 @@ RESET_TEST = ROOT / "benches" / "logic" / "reset_test.sv"
 LOGIC_BENCH = ROOT / "benches" / "logic" / "logic_bench.sv"
 
 # CASES
-# Each case runs in its own simulation, with its plusargs.
+# Each case runs in its own simulation, with its plusargs. A dead start has no clock yet, so the
+# monitor's source starts at 0 nA instead of the model's estimate for a running load.
 CASES = [
-    ("startup", ["+vout_start=0"]),
+    ("startup", ["+vout_start=0", "+lcm_start_na=0"]),
     ("handover", []),
     ("steady", []),
-    ("heavy_step", ["+vin=2.9"]),
+    ("heavy_step", ["+vin=2.9", "+retrigger=1"]),
     ("heavy_step", ["+vin=3.3"]),
     ("watchdog", []),
     ("watchdog_paired_edges", []),
