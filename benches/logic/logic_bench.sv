@@ -28,7 +28,6 @@ module logic_bench;
   assign stage_clk = dut.in_range ? dut.clk_arb : dut.clk_ring;
 
   realtime last_event_rise = -1.0, last_expired_rise = -1.0, last_ring_edge = -1.0;
-  realtime last_range_fall = -1.0;
   bit comp2_high_reported = 1'b0;
   int arb_edges = 0, stage_edges = 0, retriggers = 0, handovers = 0, fallbacks = 0;
   int ring_rises = 0, range_falls = 0;
@@ -39,10 +38,7 @@ module logic_bench;
   always @(posedge dut.expired) last_expired_rise = $realtime;
   always @(dut.clk_ring) last_ring_edge = $realtime;
   always @(posedge dut.clk_ring) ring_rises++;
-  always @(negedge dut.in_range) begin
-    last_range_fall = $realtime;
-    range_falls++;
-  end
+  always @(negedge dut.in_range) range_falls++;
   always @(stage_clk) stage_edges++;
 
   // COMP2 has reported V_OUT high once it was low at a rising ring edge, as
