@@ -90,6 +90,7 @@ def main():
     # LOGIC BENCH
     run(["iverilog", "-g2012", "-o", "logic_bench", LOGIC_BENCH, model, ARBITER], folder)
     failures = 0
+    by_case = {}
     for name, plusargs in CASES:
         label = " ".join([name] + [arg.lstrip("+") for arg in plusargs])
         text = run(["vvp", "-n", "logic_bench", f"+case={name}"] + plusargs, folder)
@@ -100,8 +101,11 @@ def main():
                 print(line)
         print(f"case {label}: {'pass' if failed == 0 else 'fail'}, {failed} of {checks} checks failed")
         failures += failed
+        by_case[name] = by_case.get(name, 0) + failed
 
     print(f"failures = {failures}")
+    for name, failed in by_case.items():
+        print(f"failures_{name} = {failed}")
     print(f"reset_unknown_outputs = {unknown}")
 
 

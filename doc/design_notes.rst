@@ -812,7 +812,12 @@ The arbiter has a patch ready as well (logic_retrigger_no_timer), which drops ex
 ring-edge toggles, so a ring edge during a COMP2 event toggles the stages before the hold-off
 ends. In the arbiter block bench at tt (tools/blocksim, commit 399689c) it gives 6 edges in the
 16 to 17.45 us hold-off window against 1, with the first retrigger at 16.36 us instead of
-17.46 us. It waits for the logic bench, which no configuration runs yet.
+17.46 us. The logic bench's edge check first took any ring edge as a retrigger's cause, so it
+would have passed such edges. It now counts a ring edge only while expired is high, as the
+arbiter's own terms do, and the heavy-step cases have a row of their own (logic_retrigger),
+because the bench's watchdog cases stand pending. With the patch applied to a copy, 37 and 38
+checks of the two heavy-step cases failed, and every other case failed too (benches/logic.py
+on a patched copy, outside signoff).
 
 Logic
 -----

@@ -36,7 +36,7 @@ module logic_bench;
 
   always @(posedge dut.pfm_event) last_event_rise = $realtime;
   always @(posedge dut.expired) last_expired_rise = $realtime;
-  always @(dut.clk_ring) last_ring_edge = $realtime;
+  always @(dut.clk_ring) if (dut.expired === 1'b1) last_ring_edge = $realtime;
   always @(posedge dut.clk_ring) ring_rises++;
   always @(negedge dut.in_range) range_falls++;
   always @(stage_clk) stage_edges++;
@@ -83,7 +83,7 @@ module logic_bench;
         retriggers++;
         check(comp2 === 1'b1, "clk_arb moved in PFM with COMP2 low");
         check(edge_time == last_expired_rise || edge_time == last_ring_edge,
-              "clk_arb moved in PFM with no expired or ring edge");
+              "clk_arb moved in PFM with no expired edge, nor a ring edge after the hold-off");
       end
     end
   endtask
