@@ -12,7 +12,8 @@ SENSE_CORE_GDS := build/gds/sense_core.gds
 
 include rtl/cosim.mk
 
-.PHONY: all sim loadstep startup noload test measure-test signoff layout layout-plot blocks crossings clean
+.PHONY: all sim loadstep startup noload test measure-test signoff layout layout-plot blocks crossings clean \
+        model-curve model-loadstep
 
 all: cosim
 
@@ -54,6 +55,18 @@ crossings: cosim
 	for corner in $(CROSSINGS); do \
 	  for deck in $(BLOCK_BENCHES); do tools/blocksim $$corner $$deck || exit 1; done; \
 	done
+
+# MODEL
+# Both targets rerun the real-number model from the parameters that the model bench fitted in
+# its last `signoff sim $(CONFIG) model --corner X` run at tt, ss_cold and ff_hot, and write a
+# table and a plot into doc/.
+MODEL_RUNS := build/signoff/saiflux.sim.model/spec/model
+
+model-curve:
+	$(PYTHON) tools/model_sweep.py curve $(MODEL_RUNS) doc
+
+model-loadstep:
+	$(PYTHON) tools/model_sweep.py loadstep $(MODEL_RUNS) doc
 
 clean:
 	rm -rf build spec

@@ -63,6 +63,15 @@ def run_model(vvp, folder, name, args, vin, iload):
     return pfm.load(place, f"{name}.txt")
 
 
+def monitor_start(iload):
+    """The monitor's source at the start of the transistor benches, from their steady-state pass."""
+    text = (ROOT / "benches" / "common" / "monitor_dc.spice").read_text()
+    share = re.search(r"(?im)^Iinit_x\s+\S+\s+0\s+\{([0-9.eE+-]+)\*iload_start\}", text)
+    if not share:
+        raise SystemExit("benches/common/monitor_dc.spice no longer sets the monitor's start as share*iload_start")
+    return float(share[1]) * iload
+
+
 def plusargs(parameters):
     return [f"+{name}={value:.6g}" for name, value in parameters.items()]
 
@@ -117,10 +126,15 @@ def main():
     show("block_cpu_min", block_cpu, 3)
     show("bench_wall_min", (time.time() - started) / 60, 3)
 
-    # PARAMETER FILE
-    # The make targets rerun the model from these values.
-    lines = [f"{name} {value:.6g}" for name, value in parameters.items()]
-    (folder / "model_parameters.txt").write_text("\n".join(lines) + "\n")
+    # RECORD
+    # The make targets rerun the model from these values and name the run that made them.
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", "none"),
+              "commit": commit.stdout.strip() if commit.returncode == 0 else "unknown",
+              "tran_eff_10u_pct": f"{tran_eff:.4g}", "eff_10u_pct": f"{figures['eff_10u_pct']:.4g}",
+              "eff_1u_pct": f"{figures['eff_1u_pct']:.4g}"}
+    (folder / "model_run.txt").write_text("".join(f"{key} {value}\n" for key, value in record.items()))
+    (folder / "model_parameters.txt").write_text("".join(f"{name} {value:.6g}\n" for name, value in parameters.items()))
 
 
 def blocks(folder, header, cells, prefix):
@@ -181,7 +195,7 @@ def blocks(folder, header, cells, prefix):
     parameters.update(law)
 
     # STANDING CURRENTS
-    table = run_deck("quiescent", folder, header, cells, replace={"{lcm}": prefix})
+    table = run_deck("quiescent", folder, header, cells, replace={"{lcm}": prefix.replace("xdut.", "xdut.xsense.")})
     standing = fit.quiescent(table, quiet=(6e-6, 12e-6), fast=(13e-6, 20e-6), held_iadp=0.018 * 0.1e-6,
                              vout_ratio=law["lcm_vout_ratio"])
     for name, value in standing.items():
@@ -204,7 +218,9 @@ def models(folder, parameters):
     figures = {}
     for name, iload in (("10u", 10e-6), ("1u", 1e-6)):
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        table = run_model(vvp, folder, f"eff_{name}", plusargs(parameters), VIN, iload)
+        # The model's monitor starts where the transistor benches start theirs.
+        start = [f"+lcm_start_na={monitor_start(iload) * 1e9:.6g}"]
+        table = run_model(vvp, folder, f"eff_{name}", plusargs(parameters) + start, VIN, iload)
         result = pfm.efficiency(table, SKIP, PERIODS)
         split = fit.current_split(table, SKIP, PERIODS)
         figures[f"eff_{name}_pct"] = result["eff_pct"]

@@ -30,7 +30,8 @@ def edges(time, value, level):
 # POWER STAGES
 
 def string_time_constant(time, current, edge, stop):
-    """R_sw C_fly from the charge that follows a clock edge, between 10 % and 63 % of its total."""
+    """R_sw C_fly from the charge that follows a clock edge, between 10 % and 63 % of its total,
+    and the delay from the edge to the start of that exponential."""
     inside = (time >= edge) & (time <= stop)
     t, i = time[inside], current[inside]
     if len(t) < 10:
@@ -42,13 +43,19 @@ def string_time_constant(time, current, edge, stop):
     share = charge / total
     t10 = t[np.argmax(share >= 0.1)]
     t63 = t[np.argmax(share >= 1 - np.exp(-1))]
-    return (t63 - t10) / (1 - np.log(1 / 0.9))
+    tau = (t63 - t10) / (1 - np.log(1 / 0.9))
+    return tau, t10 - np.log(1 / 0.9) * tau - edge
 
 
 def power(table, vdd, vout, start, stop):
-    """Packet, bottom-plate and gate charge a toggle, C_fly and R_sw from the power deck."""
+    """Packet, bottom-plate and gate charge a toggle, C_fly, R_sw and the clock path's delays.
+
+    The level shift runs from clk_arb to the stage clock (clk), and the drive from clk to the
+    start of the strings' exponential.
+    """
     time = table["time"]
     clock = edges(time, column(table, "v(clk)"), vdd / 2)
+    logic = edges(time, column(table, "v(clk_arb)"), vout / 2)
     inside = clock[(clock > start) & (clock < stop)]
     if len(inside) < 2:
         raise FitError(f"only {len(inside)} clock edges from {start * 1e6:g} to {stop * 1e6:g} us")
@@ -63,11 +70,16 @@ def power(table, vdd, vout, start, stop):
         raise FitError(f"V_OUT {vout} V is not below 2/5 of VIN {vdd} V")
     c_fly = q_out * 6 / (25 * (0.4 * vdd - vout))
     following = np.append(inside[1:], stop)
-    tau = np.mean([string_time_constant(time, table["i(vout_src)"], edge, nxt)
-                   for edge, nxt in zip(inside, following)])
+    strings = np.array([string_time_constant(time, table["i(vout_src)"], edge, nxt)
+                        for edge, nxt in zip(inside, following)])
+    tau, drive = np.mean(strings, axis=0)
+    shift = np.mean([edge - logic[logic < edge][-1] for edge in inside if np.any(logic < edge)])
+    if not 0 < shift < 1e-6 or not 0 < drive < 1e-6:
+        raise FitError(f"clock path delays of {shift * 1e9:g} and {drive * 1e9:g} ns are not plausible")
     return {"q_out_pc": q_out * 1e12, "q_in_pc": q_in * 1e12, "qgate_pc": q_gate * 1e12, "q_lv_pc": q_lv * 1e12,
             "cfly_pf": c_fly * 1e12, "cbottom_pf": (q_in - 0.4 * q_out) / vdd * 1e12,
-            "cgate_pf": q_gate / vdd * 1e12, "tau_ns": tau * 1e9, "rsw_ohm": tau / c_fly}
+            "cgate_pf": q_gate / vdd * 1e12, "tau_ns": tau * 1e9, "rsw_ohm": tau / c_fly,
+            "shift_ns": shift * 1e9, "drive_ns": drive * 1e9}
 
 
 def capacitance(table, name, start, stop, slope):

@@ -13,14 +13,16 @@ module saiflux_model (
   logic clk_ring;
   logic expired;       // boost_timer hold-off passed
   logic clk_sel, ring_fast, clk_arb;
-  logic clk;           // stage clock after clock_select
+  logic clk_select;    // clock_select's choice
+  logic clk;           // stage clock after the level shift and clock_select
+  logic clk_stage;     // the switches, after nonoverlap and the drivers
 
   clock_arbiter arbiter (
       .in ({in_range, pfm_event, clk_ring, expired}),
       .out({clk_sel, ring_fast, clk_arb})
   );
 
-  assign clk = in_range ? clk_arb : clk_ring;
+  assign clk_select = in_range ? clk_arb : clk_ring;
 
   // PARAMETERS
   // Defaults are the tt fit of the model bench, and every value can be given as a plusarg.
@@ -29,9 +31,10 @@ module saiflux_model (
   real qboost_pc, iboost_ua, boost_us, hold_first_us, hold_burst_us, warm_us;
   real comp2_floor_na, comp2_t0_ns, comp2_qa_fc, comp2_qb_fc_mv;
   real comp2_rel_t0_ns, comp2_rel_qa_fc, comp2_rel_qb_fc_mv, comp2_hyst_mv;
-  real lcm_gain, lcm_floor_na, lcm_vout_ratio, lcm_cycles, cl_pf;
+  real lcm_gain, lcm_floor_na, lcm_vout_ratio, lcm_cycles, lcm_start_na, cl_pf, cs_pf;
   real vref1, vref2, range_in_v, range_out_v;
   real ring_fast_mhz, ring_slow_khz;
+  real shift_ns, drive_ns;
   real vout_start, fine_ns, coarse_ns;
 
   function automatic real arg(input string name, input real fallback);
@@ -67,26 +70,40 @@ module saiflux_model (
     lcm_floor_na       = arg("lcm_floor_na", 1.2);
     lcm_vout_ratio     = arg("lcm_vout_ratio", 2.25);
     lcm_cycles         = arg("lcm_cycles", 50.0);
+    lcm_start_na       = arg("lcm_start_na", -1.0);
     cl_pf              = arg("cl_pf", 2.5);
+    cs_pf              = arg("cs_pf", 50.0);
     vref1              = arg("vref1", 0.4);
     vref2              = arg("vref2", 0.3);
     range_in_v         = arg("range_in_v", 0.90);
     range_out_v        = arg("range_out_v", 0.88);
     ring_fast_mhz      = arg("ring_fast_mhz", 2.0);
     ring_slow_khz      = arg("ring_slow_khz", 8.0);
+    shift_ns           = arg("shift_ns", 25.0);
+    drive_ns           = arg("drive_ns", 15.0);
     vout_start         = arg("vout_start", 1.0);
     fine_ns            = arg("fine_ns", 5.0);
     coarse_ns          = arg("coarse_ns", 20.0);
+  end
+
+  // CLOCK PATH
+  // Transport delays, so a short pulse of the arbiter still reaches the stages.
+  always @(clk_select) clk <= #(shift_ns) clk_select;
+  real t_stage_edge;
+  always @(clk) begin
+    t_stage_edge = $realtime * 1e-9 + drive_ns * 1e-9;
+    clk_stage <= #(drive_ns) clk;
   end
 
   // STATE
   real v_unit_a, v_unit_b;     // voltage of each flying unit, stage A and B
   real q_vin, q_vout_load;     // charge drawn from VIN, delivered to the load
   real i_adp, i_tail;
+  real x_node, i_source;       // monitor's hold node X and its source
   real progress;               // COMP2 decision, 1 when it switches
   real ring_phase;
   real t_now, t_toggle, t_arb_edge, t_last_cycle, t_boost_end, t_expire;
-  logic boost, clk_seen, clk_arb_seen;
+  logic boost, clk_seen;
   int unsigned toggles;
 
   // COMP2 DELAY LAW
@@ -118,17 +135,57 @@ module saiflux_model (
     v_unit = v_new;
   endtask
 
+  // BOOST TIMER
+  // Every clk_arb edge restarts the boost and drops expired at once. A toggle that follows
+  // another within the boost, once the burst detector has warmed, gets the short hold-off.
+  always @(clk_arb) begin
+    t_now = $realtime * 1e-9;
+    t_expire = t_now + 1e-6 * ((boost && t_now - t_arb_edge >= warm_us * 1e-6) ? hold_burst_us : hold_first_us);
+    t_boost_end = t_now + boost_us * 1e-6;
+    t_arb_edge = t_now;
+    boost = 1'b1;
+    expired = 1'b0;
+  end
+
+  // MONITOR
+  // Each g1 shares X with the empty C_L, and the integrator then moves the source by its share of
+  // the error in X, so the source settles where C_L V_REF2 a cycle leaves. The slew path takes
+  // over while X is more than 65 mV low, and sets the source to the present rate's need.
+  task automatic monitor_cycle();
+    real share, rate, integrator_cycles;
+    share = cs_pf / (cs_pf + cl_pf);
+    x_node = x_node * share;
+    integrator_cycles = lcm_cycles - cs_pf / cl_pf;
+    if (integrator_cycles < 2.0) integrator_cycles = 2.0;
+    if (x_node < vref2 - 0.065 && t_last_cycle > 0.0) begin
+      rate = 1.0 / (t_now - t_last_cycle);
+      if (i_source < cl_pf * 1e-12 * vref2 * rate) i_source = cl_pf * 1e-12 * vref2 * rate;
+    end else begin
+      i_source = i_source * (1.0 + (vref2 - x_node) / vref2 / integrator_cycles);
+    end
+    if (i_source < 0.0) i_source = 0.0;
+    i_adp = lcm_gain * i_source + lcm_floor_na * 1e-9;
+    t_last_cycle = t_now;
+  endtask
+
   // START
   // Both stages stand settled in their phases at V_OUT, and COMP1 reports out of range for
   // the first nanosecond, which resets the arbiter as at the end of a start-up.
   initial begin
+    clk = 1'b0;
+    clk_stage = 1'b0;
+    t_stage_edge = -1.0;
     #0.001;
     vout = vout_start;
     v_unit_a = vout / 2.0;
     v_unit_b = (vin - vout) / 3.0;
     q_vin = 0.0;
     q_vout_load = 0.0;
-    i_adp = lcm_floor_na * 1e-9;
+    x_node = vref2;
+    // Without a start value the source carries C_L V_REF2 a packet at the starting load.
+    i_source = lcm_start_na >= 0.0 ? lcm_start_na * 1e-9
+             : cl_pf * vref2 * iload / (2.0 * 25.0 / 6.0 * cfly_pf * (0.4 * vin - vout));
+    i_adp = lcm_gain * i_source + lcm_floor_na * 1e-9;
     progress = 0.0;
     ring_phase = 0.0;
     clk_ring = 1'b0;
@@ -144,8 +201,7 @@ module saiflux_model (
     in_range = 1'b1;
     #0.5 in_range = 1'b0;
     #0.5 in_range = 1'b1;
-    clk_seen = clk;
-    clk_arb_seen = clk_arb;
+    clk_seen = 1'b0;
     forever step();
   end
 
@@ -153,19 +209,24 @@ module saiflux_model (
   // A fine step while the strings settle and a coarse one otherwise, cut short to land on the
   // next timer edge.
   task automatic step();
-    real dt, dq_in, dq_out, overdrive, i_vout, i_vin, ring_rate, c_load, packet;
+    real dt, dq_in, dq_out, overdrive, i_vout, i_vin, ring_rate, c_load;
     t_now = $realtime * 1e-9;
     dt = (t_now - t_toggle < 12.0 * rsw_ohm * cfly_pf * 1e-12 ? fine_ns : coarse_ns) * 1e-9;
     if (boost && t_boost_end - t_now > 1e-12 && t_boost_end - t_now < dt) dt = t_boost_end - t_now;
     if (!expired && t_expire - t_now > 1e-12 && t_expire - t_now < dt) dt = t_expire - t_now;
+    // land 2 ps after a stage edge, once its update has taken place
+    if (t_stage_edge + 2e-12 - t_now > 1e-12 && t_stage_edge + 2e-12 - t_now < dt) dt = t_stage_edge + 2e-12 - t_now;
     #(dt * 1e9);
     t_now = $realtime * 1e-9;
 
     // power stages
     dq_in = 0.0;
     dq_out = 0.0;
-    settle(v_unit_a, clk, dt, dq_in, dq_out);
-    settle(v_unit_b, !clk, dt, dq_in, dq_out);
+    settle(v_unit_a, clk_stage, dt, dq_in, dq_out);
+    settle(v_unit_b, !clk_stage, dt, dq_in, dq_out);
+
+    // monitor hold node
+    x_node += i_source * dt / (cs_pf * 1e-12);
 
     // standing and monitor currents
     i_vout = iq_vout_na * 1e-9 + lcm_vout_ratio * i_adp + (boost ? qboost_pc * 1e-12 / (boost_us * 1e-6) : 0.0);
@@ -176,30 +237,15 @@ module saiflux_model (
     q_vout_load += iload * dt;
 
     // stage toggle: gate and bottom-plate charge, monitor update
-    if (clk !== clk_seen) begin
-      clk_seen = clk;
+    if (clk_stage !== clk_seen) begin
+      clk_seen = clk_stage;
       toggles++;
       q_vin += (cgate_pf + cbottom_pf) * 1e-12 * vin;
-      if (t_toggle > 0.0) begin
-        packet = lcm_gain * cl_pf * 1e-12 * vref2 / 2.0 / (t_now - t_toggle);
-        // The monitor's slew path takes over while X is far below V_REF2, so a rising clock
-        // rate is followed within a few cycles and a falling one at the integrator's own rate.
-        if (packet > 1.3 * i_adp) i_adp += (packet - i_adp) / 4.0;
-        else i_adp += (packet - i_adp) / (2.0 * lcm_cycles);
-      end
-      if (i_adp < lcm_floor_na * 1e-9) i_adp = lcm_floor_na * 1e-9;
+      if (clk_stage) monitor_cycle();
       t_toggle = t_now;
     end
 
-    // boost_timer, restarted by every clk_arb edge
-    if (clk_arb !== clk_arb_seen) begin
-      clk_arb_seen = clk_arb;
-      t_expire = t_now + 1e-6 * ((boost && t_now - t_arb_edge >= warm_us * 1e-6) ? hold_burst_us : hold_first_us);
-      t_boost_end = t_now + boost_us * 1e-6;
-      t_arb_edge = t_now;
-      boost = 1'b1;
-      expired = 1'b0;
-    end
+    // boost_timer
     if (boost && t_now >= t_boost_end - 1e-12) boost = 1'b0;
     if (!expired && t_now >= t_expire - 1e-12) expired = 1'b1;
 
@@ -231,9 +277,10 @@ module saiflux_model (
     // ring
     ring_rate = (ring_fast || !in_range) ? ring_fast_mhz * 1e6 : ring_slow_khz * 1e3;
     ring_phase += 2.0 * ring_rate * dt;
+    // The edge lands 1 ps after the step, so the arbiter sees every other change of the step first.
     if (ring_phase >= 1.0) begin
       ring_phase -= 1.0;
-      clk_ring = !clk_ring;
+      clk_ring <= #0.001 !clk_ring;
     end
   endtask
 

@@ -13,10 +13,11 @@ CASES = Path(__file__).parent / "cases"
 def power_table(tau=45e-9, q_out=40e-12, q_in=18e-12, q_gate=1e-12, period=4e-6, stop=12e-6):
     time = np.arange(0, stop, 0.5e-9)
     clock = np.where((time % period) >= period / 2, 3.0, 0.0)
-    since = np.where(time % (period / 2) < 1, time % (period / 2), 0)
-    pulse = np.exp(-since / tau) / tau
+    since = (time % (period / 2)) - 20e-9
+    pulse = np.where(since >= 0, np.exp(-since / tau) / tau, 0.0)
     pulse[time < period / 2] = 0
-    return {"time": time, "v(clk)": clock, "i(vout_src)": q_out * pulse, "i(vpwr)": -q_in * pulse,
+    logic = np.where(((time + 30e-9) % period) >= period / 2, 1.0, 0.0)
+    return {"time": time, "v(clk)": clock, "v(clk_arb)": logic, "i(vout_src)": q_out * pulse, "i(vpwr)": -q_in * pulse,
             "i(vdrv)": -q_gate * pulse, "i(vlv)": -0.01 * q_gate * pulse}
 
 
@@ -28,6 +29,8 @@ def test_power_recovers_time_constant_and_charges():
     assert result["tau_ns"] == pytest.approx(45, rel=0.03)
     assert result["rsw_ohm"] == pytest.approx(45e-9 / 48e-12, rel=0.03)
     assert result["cbottom_pf"] == pytest.approx((18 - 16) / 3, rel=0.02)
+    assert result["shift_ns"] == pytest.approx(30, abs=1)
+    assert result["drive_ns"] == pytest.approx(20, abs=2)
 
 
 def test_power_follows_a_slower_string():

@@ -58,8 +58,8 @@ XCU vcu 0 cap_cmim w=74.5u l=74.5u
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vpwr) i(vdrv) i(vlv) i(vout_src) v(clk) i(vdec) i(vcu)
+save i(vpwr) i(vdrv) i(vlv) i(vout_src) v(clk) v(clk_arb) i(vdec) i(vcu)
 tran 1n 12u 0 1n
-wrdata power.txt i(vpwr) i(vdrv) i(vlv) i(vout_src) v(clk) i(vdec) i(vcu)
+wrdata power.txt i(vpwr) i(vdrv) i(vlv) i(vout_src) v(clk) v(clk_arb) i(vdec) i(vcu)
 .endc
 .end

@@ -21,7 +21,8 @@ Xarb VOUT VSS a_clk_arb clk_arb lv_buffer
 * current of C_L at 0.1 uA of load, and the bench takes that share out of the V_OUT current.
 .param iload_start=0.1e-6
 Vin_src vin_src 0 {vdd}
-Vhold vload 0 PWL(0 1.0 1u 1.01)
+Vhold vload 0 1.01
+.ic v(vout)=1.01
 
 .include ../common/monitor_dc.spice
 
