@@ -43,6 +43,8 @@ def run_deck(name, folder, header, cells, extra=(), replace=None):
     lines = whole.inline(DECKS / f"{name.split('_')[0]}.sp")
     text = "\n".join([f"* model bench, {name}", header, cells, *extra, *lines, ".end"])
     for key, value in (replace or {}).items():
+        if key not in text:
+            raise SystemExit(f"the {name} deck holds no {key!r} to replace")
         text = text.replace(key, value)
     whole.ngspice(text, place, "run")
     return wave.read(place / f"{name.split('_')[0]}.txt")
@@ -157,6 +159,9 @@ def blocks(folder, header, cells, prefix):
     # COMP2
     table = run_deck("comp2", folder, header, cells)
     decisions, releases = fit.comp2_delays(table, VOUT, 0.4, STEPS, TAILS)
+    i_comp2, q_comp2 = fit.comp2_charge(table, VOUT, STEPS, TAILS, quiet=(0.4e-6, 0.95e-6), high=(4.0e-6, 4.95e-6))
+    show("icomp2_high_na", i_comp2 * 1e9)
+    show("qcomp2_pc", q_comp2 * 1e12)
     decide = fit.delay_law(decisions)
     release = fit.delay_law(releases, floor=decide["floor_na"] * 1e-9, hysteresis=np.arange(0, 5.01e-3, 0.25e-3))
     for tail, overdrive, seconds in decisions:
@@ -170,7 +175,8 @@ def blocks(folder, header, cells, prefix):
     parameters.update(comp2_floor_na=decide["floor_na"], comp2_t0_ns=decide["t0_ns"], comp2_qa_fc=decide["qa_fc"],
                       comp2_qb_fc_mv=decide["qb_fc_mv"], comp2_rel_t0_ns=release["t0_ns"],
                       comp2_rel_qa_fc=release["qa_fc"], comp2_rel_qb_fc_mv=release["qb_fc_mv"],
-                      comp2_hyst_mv=release["hyst_mv"])
+                      comp2_hyst_mv=release["hyst_mv"], qcomp2_pc=q_comp2 * 1e12,
+                      icomp2_high_na=i_comp2 * 1e9)
 
     # BOOST TIMER
     table = run_deck("boost", folder, header, cells)
@@ -195,8 +201,9 @@ def blocks(folder, header, cells, prefix):
     parameters.update(law)
 
     # STANDING CURRENTS
-    table = run_deck("quiescent", folder, header, cells, replace={"{lcm}": prefix.replace("xdut.", "xdut.xsense.")})
-    standing = fit.quiescent(table, quiet=(6e-6, 12e-6), fast=(13e-6, 20e-6), held_iadp=0.018 * 0.1e-6,
+    held = {"{lcm}": prefix.replace("xdut.", "xdut.xsense."), ".param vset=1.0 ": ".param vset=1.01 "}
+    table = run_deck("quiescent", folder, header, cells, replace=held)
+    standing = fit.quiescent(table, quiet=(6e-6, 12e-6), fast=(13e-6, 20e-6), held_iadp=monitor_start(10e-6),
                              vout_ratio=law["lcm_vout_ratio"])
     for name, value in standing.items():
         show(name, value)

@@ -46,8 +46,8 @@ Cw3 out3 0 25f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tap) v(out1) v(out2) v(out3)
+save v(tap) v(out1) v(out2) v(out3) i(vvout)
 tran 1n 25u 0 5n
-wrdata comp2.txt v(tap) v(out1) v(out2) v(out3)
+wrdata comp2.txt v(tap) v(out1) v(out2) v(out3) i(vvout)
 .endc
 .end

@@ -16,13 +16,14 @@ Xarb VOUT VSS a_clk_arb clk_arb lv_buffer
 .include ../common/steady.spice
 
 * V_OUT is held 10 mV above its trip by a source through the load meter, so COMP2 reports
-* V_OUT high and every current from VIN and V_OUT is standing.
-* The monitor's integrator has no clock, so monitor_dc holds its source at 1.8 nA, the mean
-* current of C_L at 0.1 uA of load, and the bench takes that share out of the V_OUT current.
-.param iload_start=0.1e-6
+* V_OUT high and every current from VIN and V_OUT is standing. The bench sets the steady
+* state's vset to 1.01 V to match.
+* The monitor's integrator has no clock, so monitor_dc holds its source at its value for the
+* 10 uA start of the efficiency bench, and the bench takes the V_OUT current of that I_ADP
+* out. At ss_cold the operating point failed with the source held near zero.
+.param iload_start=10e-6
 Vin_src vin_src 0 {vdd}
-Vhold vload 0 1.01
-.ic v(vout)=1.01
+Vhold vload 0 {vset}
 
 .include ../common/monitor_dc.spice
 
