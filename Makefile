@@ -57,15 +57,25 @@ crossings: cosim
 	done
 
 # MODEL
-# Both targets rerun the real-number model from the parameters that the model bench fitted in
-# its last `signoff sim $(CONFIG) model --corner X` run at tt, ss_cold and ff_hot, and write a
-# table and a plot into doc/.
-MODEL_RUNS := build/signoff/saiflux.sim.model/spec/model
+# Both targets rerun the real-number model from the parameters that the model bench fitted at
+# tt, ss_cold and ff_hot, and write a table and a plot into doc/. Each corner's record is kept in
+# build/model_runs/CORNER, since every `signoff sim` run clears the bench's other corners, and
+# a missing record is made by running the bench at that corner.
+MODEL_RUNS := build/model_runs
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_RECORDS := $(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner)/model_parameters.txt)
 
-model-curve:
+$(MODEL_RUNS)/%/model_parameters.txt: | cosim $(SENSE_CORE_GDS)
+	$(SIGNOFF) sim $(CONFIG) model --corner $*
+	mkdir -p $(@D)
+	cp build/signoff/saiflux.sim.model/spec/model/$*/model_run.txt \
+	   build/signoff/saiflux.sim.model/spec/model/$*/model_parameters.txt \
+	   build/signoff/saiflux.sim.model/spec/model/$*/command.log $(@D)/
+
+model-curve: $(MODEL_RECORDS)
 	$(PYTHON) tools/model_sweep.py curve $(MODEL_RUNS) doc
 
-model-loadstep:
+model-loadstep: $(MODEL_RECORDS)
 	$(PYTHON) tools/model_sweep.py loadstep $(MODEL_RUNS) doc
 
 clean:

@@ -31,8 +31,9 @@ RTAP tap_src tap 10k
 CTAP tap 0 1p
 
 * DEVICES UNDER TEST
-* The monitor's output is held near the tail's level, and a source stands in for I_ADP.
-VIADP iadp 0 0.7
+* A source stands in for I_ADP. The idle monitor's output is held at V_OUT, where its source
+* and copies carry no current, so the supply current is COMP2's own.
+VIADP iadp 0 {vout}
 XS1 VOUT 0 VREF1 VREF2 tap pb_lv g g iadp tail1 out1 sense_core
 ITAIL1 VOUT tail1 {tail1}
 Cw1 out1 0 25f
