@@ -159,9 +159,6 @@ def blocks(folder, header, cells, prefix):
     # COMP2
     table = run_deck("comp2", folder, header, cells)
     decisions, releases = fit.comp2_delays(table, VOUT, 0.4, STEPS, TAILS)
-    i_comp2, q_comp2 = fit.comp2_charge(table, VOUT, STEPS, TAILS, quiet=(0.4e-6, 0.95e-6), high=(4.0e-6, 4.95e-6))
-    show("icomp2_high_na", i_comp2 * 1e9)
-    show("qcomp2_pc", q_comp2 * 1e12)
     decide = fit.delay_law(decisions)
     release = fit.delay_law(releases, floor=decide["floor_na"] * 1e-9, hysteresis=np.arange(0, 5.01e-3, 0.25e-3))
     for tail, overdrive, seconds in decisions:
@@ -175,8 +172,7 @@ def blocks(folder, header, cells, prefix):
     parameters.update(comp2_floor_na=decide["floor_na"], comp2_t0_ns=decide["t0_ns"], comp2_qa_fc=decide["qa_fc"],
                       comp2_qb_fc_mv=decide["qb_fc_mv"], comp2_rel_t0_ns=release["t0_ns"],
                       comp2_rel_qa_fc=release["qa_fc"], comp2_rel_qb_fc_mv=release["qb_fc_mv"],
-                      comp2_hyst_mv=release["hyst_mv"], qcomp2_pc=q_comp2 * 1e12,
-                      icomp2_high_na=i_comp2 * 1e9)
+                      comp2_hyst_mv=release["hyst_mv"])
 
     # BOOST TIMER
     table = run_deck("boost", folder, header, cells)

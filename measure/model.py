@@ -115,32 +115,6 @@ def comp2_delays(table, vout, ref, steps, outputs):
     return decisions, releases
 
 
-def comp2_charge(table, vout, steps, outputs, quiet, high):
-    """V_OUT current of COMP2 while it reports V_OUT low, and the charge of a decision and release.
-
-    The comparators share one supply. The current while high comes from a stretch in which all
-    of them are high (high), less the standing current with all low (quiet), over their count.
-    The charge of the edges is what each step's window holds beyond those two.
-    """
-    time = table["time"]
-    supply = -column(table, "i(vvout)")
-    count = len(outputs)
-    low = pfm.mean(time, supply, *quiet)
-    extra = (pfm.mean(time, supply, *high) - low) / count
-    charges = []
-    for fall, _, _, _, end in steps:
-        start, stop = fall - 0.1e-6, end - 0.1e-6
-        held = 0.0
-        for name, _ in outputs:
-            state = column(table, name) > vout / 2
-            inside = (time >= start) & (time <= stop)
-            held += pfm.integral(time, np.where(inside & state, 1.0, 0.0), start, stop)
-        charges.append((pfm.integral(time, supply, start, stop) - low * (stop - start) - extra * held) / count)
-    if min(charges) <= 0:
-        raise FitError("a COMP2 decision draws no charge above its static currents")
-    return max(extra, 0.0), float(np.mean(charges))
-
-
 def delay_law(points, floor=None, hysteresis=(0.0,)):
     """Fit delay = t0 + (qa + qb / (overdrive - h)) / (floor + tail) by least squares.
 

@@ -30,7 +30,7 @@ module saiflux_model (
   real iq_vin_na, iq_vout_na, iring_fast_ua;
   real qboost_pc, iboost_ua, boost_us, hold_first_us, hold_burst_us, warm_us;
   real comp2_floor_na, comp2_t0_ns, comp2_qa_fc, comp2_qb_fc_mv;
-  real comp2_rel_t0_ns, comp2_rel_qa_fc, comp2_rel_qb_fc_mv, comp2_hyst_mv, qcomp2_pc, icomp2_high_na;
+  real comp2_rel_t0_ns, comp2_rel_qa_fc, comp2_rel_qb_fc_mv, comp2_hyst_mv;
   real lcm_gain, lcm_floor_na, lcm_vout_ratio, lcm_cycles, lcm_start_na, cl_pf, cs_pf;
   real vref1, vref2, range_in_v, range_out_v;
   real ring_fast_mhz, ring_slow_khz;
@@ -66,8 +66,6 @@ module saiflux_model (
     comp2_rel_qa_fc    = arg("comp2_rel_qa_fc", 5.0);
     comp2_rel_qb_fc_mv = arg("comp2_rel_qb_fc_mv", 20.0);
     comp2_hyst_mv      = arg("comp2_hyst_mv", 3.0);
-    qcomp2_pc          = arg("qcomp2_pc", 0.1);
-    icomp2_high_na     = arg("icomp2_high_na", 0.0);
     lcm_gain           = arg("lcm_gain", 1.0);
     lcm_floor_na       = arg("lcm_floor_na", 1.2);
     lcm_vout_ratio     = arg("lcm_vout_ratio", 2.25);
@@ -231,7 +229,7 @@ module saiflux_model (
     x_node += i_source * dt / (cs_pf * 1e-12);
 
     // standing and monitor currents
-    i_vout = iq_vout_na * 1e-9 + lcm_vout_ratio * i_adp + (pfm_event ? icomp2_high_na * 1e-9 : 0.0) + (boost ? qboost_pc * 1e-12 / (boost_us * 1e-6) : 0.0);
+    i_vout = iq_vout_na * 1e-9 + lcm_vout_ratio * i_adp + (boost ? qboost_pc * 1e-12 / (boost_us * 1e-6) : 0.0);
     i_vin = iq_vin_na * 1e-9 + ((ring_fast || !in_range) ? iring_fast_ua * 1e-6 : 0.0);
     c_load = cout_pf * 1e-12;
     vout = vout + (dq_out - (iload + i_vout) * dt) / c_load;
@@ -260,8 +258,6 @@ module saiflux_model (
       if (progress >= 1.0) begin
         pfm_event = 1'b1;
         progress = 0.0;
-        // the second stage's swing for the decision and its release
-        vout -= qcomp2_pc * 1e-12 / c_load;
       end
     end else begin
       overdrive = 0.4 * vout - vref1 - comp2_hyst_mv * 1e-3;

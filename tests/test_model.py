@@ -190,19 +190,3 @@ def test_garbled_wave_fails():
     with pytest.raises(wave.WaveError):
         wave.read(CASES / "garbled_wave.txt")
 
-
-def test_comp2_charge_takes_out_the_static_currents():
-    time = np.arange(0, 10e-6, 1e-9)
-    high = (time >= 1.5e-6) & (time < 5.5e-6)
-    supply = 300e-9 + np.where(high, 3 * 40e-9, 0.0)
-    supply[(time > 1.5e-6) & (time < 1.6e-6)] += 3 * 0.5e-12 / 0.1e-6
-    out = np.where(high, 1.0, 0.0)
-    table = {"time": time, "i(vvout)": -supply, "v(out1)": out, "v(out2)": out, "v(out3)": out}
-    outputs = [("v(out1)", 0), ("v(out2)", 0), ("v(out3)", 0)]
-    extra, charge = fit.comp2_charge(table, 1.0, [(1e-6, 3e-3, 5e-6, 6e-3, 9e-6)], outputs, (0.4e-6, 0.95e-6),
-                                     (4.0e-6, 4.95e-6))
-    assert extra == pytest.approx(40e-9, rel=0.01)
-    assert charge == pytest.approx(0.5e-12, rel=0.03)
-    table["i(vvout)"] = supply
-    with pytest.raises(fit.FitError):
-        fit.comp2_charge(table, 1.0, [(1e-6, 3e-3, 5e-6, 6e-3, 9e-6)], outputs, (0.4e-6, 0.95e-6), (4.0e-6, 4.95e-6))

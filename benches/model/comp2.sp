@@ -31,8 +31,7 @@ RTAP tap_src tap 10k
 CTAP tap 0 1p
 
 * DEVICES UNDER TEST
-* A source stands in for I_ADP. The idle monitor's output is held at V_OUT, where its source
-* and copies carry no current, so the supply current is COMP2's own.
+* A source stands in for I_ADP, and the idle monitor's output is held at V_OUT.
 VIADP iadp 0 {vout}
 XS1 VOUT 0 VREF1 VREF2 tap pb_lv g g iadp tail1 out1 sense_core
 ITAIL1 VOUT tail1 {tail1}
@@ -47,8 +46,8 @@ Cw3 out3 0 25f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tap) v(out1) v(out2) v(out3) i(vvout)
+save v(tap) v(out1) v(out2) v(out3)
 tran 1n 25u 0 5n
-wrdata comp2.txt v(tap) v(out1) v(out2) v(out3) i(vvout)
+wrdata comp2.txt v(tap) v(out1) v(out2) v(out3)
 .endc
 .end
