@@ -24,7 +24,7 @@ SKIP = 15e-6       # as in the efficiency bench
 PERIODS = 20
 
 # COMP2 TAP STEPS: fall, overdrive, rise, release overdrive, end (comp2.sp)
-STEPS = [(1e-6, 3e-3, 5e-6, 6e-3, 9e-6), (9e-6, 10e-3, 13e-6, 12e-3, 17e-6), (17e-6, 30e-3, 21e-6, 30e-3, 25e-6)]
+STEPS = [(1e-6, 5e-3, 5e-6, 6e-3, 9e-6), (9e-6, 10e-3, 13e-6, 12e-3, 17e-6), (17e-6, 30e-3, 21e-6, 30e-3, 25e-6)]
 TAILS = [("v(out1)", 0.0), ("v(out2)", 150e-9), ("v(out3)", 1e-6)]
 MONITOR_RATES = [1e5, 1e6]
 

@@ -733,3 +733,124 @@ block changed or a run had stopped before; the others did not move:
 - **lcm_slew** (schematic monitor). 40 us after a 33 kHz to 2.8 MHz clock step I_ADP holds 1.25 to
   1.52 uA, 66 to 70 % of its value 400 us later, at the three corners and the four crossings.
   That later value lies 1 to 11 % under f C_L V_REF2 (11 % at ss and 70 C).
+
+Real-number model
+-----------------
+
+rtl/saiflux_model.sv models the converter in real numbers around rtl/clock_arbiter.sv, which it
+instantiates unchanged, so every toggle, retrigger and fall-back is the product's logic. It runs
+in Icarus Verilog (``iverilog -g2012``) with a fixed step (5 ns while the strings settle, 20 ns
+otherwise, cut short to land on every timer and stage edge). A 10 ms run at 10 uA takes about
+9 s of CPU. benches/model/run.sv drives it from a schedule of VIN and load and writes a wave
+table in the columns of the transistor benches, so measure/pfm.py takes its efficiency exactly
+as it takes the transistors' (V_OUT times the load current over VIN times the input current,
+over whole PFM periods between COMP2 events).
+
+Equations
+~~~~~~~~~
+
+Every parameter below is a plusarg, and the defaults are a tt fit.
+
+- **Stages.** Each stage is one unit voltage v, since its six units swing together. In phase 1
+  two strings of three units and three switches join VIN and V_OUT, and v settles towards
+  (VIN - V_OUT)/3. In phase 2 three strings of two units and two switches join V_OUT and VSS,
+  and v settles towards V_OUT/2. Both settle with R_sw C_fly, and each step uses the exact
+  exponential. Phase 1 delivers 2 C_fly dv to V_OUT and draws the same from VIN, and phase 2
+  delivers 3 C_fly dv. A settled toggle of both stages therefore moves
+  (25/6) C_fly (0.4 VIN - V_OUT), and a phase shorter than R_sw C_fly moves less, which gives
+  the slow- and fast-switching limits of the output resistance.
+- **Charge a toggle.** Each stage edge draws (C_gate + C_bottom) VIN from VIN, the gate side
+  (level shift, clock select, nonoverlap and drivers) and the bottom plates with everything else
+  that the stages take beyond 2/5 of their output.
+- **Output.** C_out dV_OUT/dt = i_stages - I_L - I_Q,OUT - k_ADP I_ADP - q_boost / t_boost, the
+  last term only while the boost runs. VIN carries I_Q,IN, and I_ring,fast while the ring runs fast.
+- **Clock path.** The stage clock follows clk_arb (or clk_ring while COMP1 reports out of range)
+  after t_shift, and the switches follow it after t_drive.
+- **COMP2.** The decision integrates dt / t_d until it reaches 1, with
+  t_d = t_0 + (q_a + q_b / V_od) / I_tail, V_od = V_REF1 - 0.4 V_OUT and
+  I_tail = I_floor + I_ADP + I_boost. The release has the same form with its own constants and
+  V_od = 0.4 V_OUT - V_REF1 - V_hys.
+- **Monitor.** The source I_src charges X on C_S (50 pF). Each g1 shares X with the empty C_L
+  (2.5 pF), and the integrator then scales I_src by 1 + (V_REF2 - X) / (V_REF2 N_int), with
+  N_int the measured lag less C_S/C_L cycles. While X is more than 65 mV low the slew path sets
+  I_src to C_L V_REF2 at the present rate. I_ADP = g I_src + I_ADP,floor.
+- **boost_timer.** Every clk_arb edge starts a boost of I_boost for t_boost and drops expired
+  for t_hold,first, or t_hold,burst when the previous boost has run longer than t_warm.
+- **COMP1 and ring.** in_range rises above 0.90 V and falls below 0.88 V. The ring runs at
+  f_fast while COMP1 reports out of range or ring_fast is high, and at 8 kHz otherwise.
+
+A bench that forces ``pfm_event`` or ``in_range`` overrides the model's own assignment, so a
+stuck COMP2 or COMP1 acts on the arbiter, the ring and the clock select as in the circuit.
+
+Fitting
+~~~~~~~
+
+The ``model`` bench (benches/model.py) runs these decks of benches/model at the corner through
+signoff's header and netlist, with VIN at 3.0 V and V_OUT at 1.0 V, and fits with
+measure/model.py. Every deck is a transient.
+
+=============  ====================================  =================================================
+Deck           Blocks                                Parameters
+=============  ====================================  =================================================
+power          level_up, clock_select, nonoverlap,   C_fly from the settled charge a toggle into a held
+               four gate drivers, both stages        V_OUT, R_sw = tau / C_fly with tau from the 10 to
+                                                     63 % points of the charge after each edge,
+                                                     C_bottom and C_gate from the stage and gate-side
+                                                     VIN charge, t_shift and t_drive. C_out from the
+                                                     decap and one 200 pF unit on a slow triangle
+comp2          three extracted sense cores           t_0, q_a, q_b and I_floor by least squares over
+                                                     tails of 0, 0.15 and 1 uA and overdrives of 5, 10
+                                                     and 30 mV, the release law over 6, 12 and 30 mV
+boost          boost_timer                           I_boost, t_boost, both hold-offs, t_warm and
+                                                     q_boost from two lone toggles and a burst
+monitor        extracted sense core at 100 kHz and   g and I_ADP,floor from the I_ADP at which each run
+               1 MHz, 100 cycles each, started 25 %  is heading (I_ADP V_REF2 / X at the end of g1),
+               high                                  N_lcm from the decay towards it, k_ADP from the
+                                                     V_OUT current at both rates
+quiescent      the whole converter with the          I_Q,IN and I_Q,OUT with V_OUT held at 1.01 V and
+               arbiter's outputs held                the clock still, then I_ring,fast and f_fast with
+                                                     ring_fast raised
+=============  ====================================  =================================================
+
+The monitor's source in the quiescent deck is held at the efficiency bench's starting value
+(1.8 % of 10 uA), and k_ADP times that current is taken out of I_Q,OUT. The model's monitor
+starts from the same value as the transistors'. COMP1's thresholds and the slow ring rate are
+not fitted. Neither moves the efficiency at 1 or 10 uA.
+
+The bench then runs the model at 10 and 1 uA and VIN 3.0 V, and the transistor efficiency
+bench (benches/whole.py with benches/efficiency.sp) at 10 uA and VIN 3.0 V in the background.
+It prints every fitted parameter, the delays it fitted from, both efficiencies, their
+difference and the input current of each split into a standing part (from the stretches 1 us
+or more after a toggle) and a charge a toggle. The block decks take about 2.3 CPU minutes and
+the transistor run 4.4 to 4.6, so the bench's wall time is about 4.6 minutes.
+
+Agreement
+~~~~~~~~~
+
+AGREEMENT_TABLE
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+- **The quiescent V_OUT current read 29.7 uA.** The monitor's operating-point ties had been
+  written for the sense core alone, so in the whole converter they landed on a new, floating
+  node, and the monitor's source stood fully on into COMP2's tail. The ties now take the
+  converter's instance path.
+- **No operating point in the quiescent deck at ss_cold.** With V_OUT on a source and the
+  monitor held near zero, gmin and source stepping failed, and the transient operating point left
+  in_range low with the ring stalled at VIN and 1.25 uA drawn from VIN. The monitor is now held
+  at the efficiency bench's 10 uA start, as in that bench's own steady-state pass, which
+  converges at every corner, and its share is taken out of I_Q,OUT.
+- **I_ADP jumped to 18 uA in the model.** A first monitor took C_L V_REF2 over the time since
+  the last toggle, so two toggles 20 ns apart read as a 20 MHz clock. The monitor now keeps X on
+  C_S, as the circuit does.
+- **The model retriggered 20 ns after a COMP2 event.** A ring edge and the fall of expired fell
+  in the same solver step, and the arbiter saw the ring edge first. boost_timer now reacts to
+  clk_arb at once, and each ring edge lands 1 ps after its step.
+- **The model read 3.1 points high at tt.** In the transistors a COMP2 event reaches the stages
+  33 to 49 ns later, and the fast ring draws 2.6 uA from VIN meanwhile. The clock path's delays
+  from the power deck (level shift and drive) are now in the model, which took the difference to
+  2.7 points.
+- **COMP2's own supply charge is not in the model.** In the comp2 deck the idle monitor draws
+  about 43 uA from V_OUT with its integrator unclocked, which swamps COMP2's current, so the
+  charge of a decision could not be separated and was left out.

@@ -3,7 +3,7 @@ Model bench: COMP2 decision and release at three tails and three overdrives
 * its own tap steps and tail current, with the monitor idle.
 .option rshunt=1e13
 .param vout=1.0 ref=0.4 up=10m
-.param od1=3m od2=10m od3=30m rel1=6m rel2=12m rel3=30m
+.param od1=5m od2=10m od3=30m rel1=6m rel2=12m rel3=30m
 .param tail1=0 tail2=150n tail3=1u
 
 * SUPPLIES AND BIAS
