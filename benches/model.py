@@ -159,18 +159,19 @@ def blocks(folder, header, cells, prefix):
     # COMP2
     table = run_deck("comp2", folder, header, cells)
     decisions, releases = fit.comp2_delays(table, VOUT, 0.4, STEPS, TAILS)
-    decide = fit.delay_law(decisions)
+    # The decision's offset and the release's hysteresis are both taken from the nominal trip.
+    decide = fit.delay_law(decisions, hysteresis=np.arange(-2e-3, 4.51e-3, 0.25e-3))
     release = fit.delay_law(releases, floor=decide["floor_na"] * 1e-9, hysteresis=np.arange(0, 5.01e-3, 0.25e-3))
     for tail, overdrive, seconds in decisions:
         show(f"comp2_delay_{tail * 1e9:.0f}n_{overdrive * 1e3:.0f}mv_ns", seconds * 1e9)
     for tail, overdrive, seconds in releases:
         show(f"comp2_release_{tail * 1e9:.0f}n_{overdrive * 1e3:.0f}mv_ns", seconds * 1e9)
-    for name in ("t0_ns", "qa_fc", "qb_fc_mv", "floor_na", "rms_error_pct"):
-        show(f"comp2_{name}", decide[name])
+    for name in ("t0_ns", "qa_fc", "qb_fc_mv", "floor_na", "hyst_mv", "rms_error_pct"):
+        show(f"comp2_{name}".replace("hyst", "offset"), decide[name])
     for name in ("t0_ns", "qa_fc", "qb_fc_mv", "hyst_mv", "rms_error_pct"):
         show(f"comp2_rel_{name}", release[name])
     parameters.update(comp2_floor_na=decide["floor_na"], comp2_t0_ns=decide["t0_ns"], comp2_qa_fc=decide["qa_fc"],
-                      comp2_qb_fc_mv=decide["qb_fc_mv"], comp2_rel_t0_ns=release["t0_ns"],
+                      comp2_qb_fc_mv=decide["qb_fc_mv"], comp2_offset_mv=decide["hyst_mv"], comp2_rel_t0_ns=release["t0_ns"],
                       comp2_rel_qa_fc=release["qa_fc"], comp2_rel_qb_fc_mv=release["qb_fc_mv"],
                       comp2_hyst_mv=release["hyst_mv"])
 

@@ -118,7 +118,8 @@ def comp2_delays(table, vout, ref, steps, outputs):
 def delay_law(points, floor=None, hysteresis=(0.0,)):
     """Fit delay = t0 + (qa + qb / (overdrive - h)) / (floor + tail) by least squares.
 
-    The floor (COMP2's own tail) is searched on a grid unless given, and so is h.
+    The floor (COMP2's own tail) is searched on a grid unless given, and so is h, the trip's
+    offset for a decision or the hysteresis for a release.
     """
     tail, overdrive, delay = (np.array(values, float) for values in zip(*points))
     if len(delay) < 4:
@@ -140,7 +141,7 @@ def delay_law(points, floor=None, hysteresis=(0.0,)):
             if best is None or error < best[0]:
                 best = (error, i_floor, h, solution)
     if best is None:
-        raise FitError("no hysteresis on the grid is below every release overdrive")
+        raise FitError("no offset on the grid is below every overdrive")
     error, i_floor, h, (t0, qa, qb) = best
     return {"t0_ns": t0 * 1e9, "qa_fc": qa * 1e15, "qb_fc_mv": qb * 1e18, "floor_na": i_floor * 1e9,
             "hyst_mv": h * 1e3, "rms_error_pct": 100 * error}

@@ -29,7 +29,7 @@ module saiflux_model (
   real cfly_pf, rsw_ohm, cout_pf, cbottom_pf, cgate_pf;
   real iq_vin_na, iq_vout_na, iring_fast_ua;
   real qboost_pc, iboost_ua, boost_us, hold_first_us, hold_burst_us, warm_us;
-  real comp2_floor_na, comp2_t0_ns, comp2_qa_fc, comp2_qb_fc_mv;
+  real comp2_floor_na, comp2_t0_ns, comp2_qa_fc, comp2_qb_fc_mv, comp2_offset_mv;
   real comp2_rel_t0_ns, comp2_rel_qa_fc, comp2_rel_qb_fc_mv, comp2_hyst_mv;
   real lcm_gain, lcm_floor_na, lcm_vout_ratio, lcm_cycles, lcm_start_na, cl_pf, cs_pf;
   real vref1, vref2, range_in_v, range_out_v;
@@ -62,6 +62,7 @@ module saiflux_model (
     comp2_t0_ns        = arg("comp2_t0_ns", 60.0);
     comp2_qa_fc        = arg("comp2_qa_fc", 5.0);
     comp2_qb_fc_mv     = arg("comp2_qb_fc_mv", 20.0);
+    comp2_offset_mv    = arg("comp2_offset_mv", 0.0);
     comp2_rel_t0_ns    = arg("comp2_rel_t0_ns", 60.0);
     comp2_rel_qa_fc    = arg("comp2_rel_qa_fc", 5.0);
     comp2_rel_qb_fc_mv = arg("comp2_rel_qb_fc_mv", 20.0);
@@ -252,7 +253,7 @@ module saiflux_model (
     // COMP2
     i_tail = comp2_floor_na * 1e-9 + i_adp + (boost ? iboost_ua * 1e-6 : 0.0);
     if (!pfm_event) begin
-      overdrive = vref1 - 0.4 * vout;
+      overdrive = vref1 - 0.4 * vout - comp2_offset_mv * 1e-3;
       if (overdrive > 0.0) progress += dt * decide_rate(comp2_t0_ns, comp2_qa_fc, comp2_qb_fc_mv, overdrive, i_tail);
       else progress = 0.0;
       if (progress >= 1.0) begin

@@ -75,6 +75,16 @@ def test_delay_law_finds_the_hysteresis():
     assert result["qb_fc_mv"] == pytest.approx(400, rel=0.02)
 
 
+def test_delay_law_finds_an_offset_of_either_sign():
+    for offset in (-1.5, 3.0):
+        law = dict(LAW, hyst_mv=offset)
+        points = [(tail, overdrive, fit.delay(law, tail, overdrive))
+                  for tail in (0, 150e-9, 1e-6) for overdrive in (5e-3, 10e-3, 30e-3)]
+        result = fit.delay_law(points, hysteresis=np.arange(-2e-3, 4.51e-3, 0.25e-3))
+        assert result["hyst_mv"] == pytest.approx(offset)
+        assert result["floor_na"] == pytest.approx(80, rel=0.05)
+
+
 def test_delay_law_refuses_too_few_or_negative_points():
     with pytest.raises(fit.FitError):
         fit.delay_law(law_points(LAW)[:3])

@@ -52,7 +52,8 @@ Management Integrated Circuit" (Kobe University), Sections 2 and 3.
 Every figure below comes from one run of `.ci/run` on a clean clone of commit e806054 with an empty
 HOME (ngspice 45 with the kit's models). The sense core (COMP2 and the monitor) is simulated from
 its extracted layout (capacitance only) in every bench, and every other block from its schematic.
-No figure comes from the model, which is not built yet. Each figure names its bench of
+No figure here comes from the model, whose bench is not in that CI run (doc/design_notes.rst,
+Real-number model). Each figure names its bench of
 signoff/saiflux.toml. Rows that are not met are listed in signoff/pending with their best figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
@@ -94,6 +95,7 @@ The project needs these tools on the machine. CI checks that they are there and 
 | `signoff` | the project's sign-off command; only its last line SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and d_cosim | every simulation |
 | Verilator 5 | builds the arbiter for d_cosim |
+| Icarus Verilog (`iverilog`, `vvp`) | runs the real-number model in the model bench and the model targets |
 | KLayout 0.30 with the kit's PCells | draws the sense core (`make layout`) |
 | IHP SG13G2 0.3.0 under `$PDK_ROOT` | device models |
 | Python 3 with NumPy and pytest | the benches' measurements and their tests |
@@ -106,7 +108,10 @@ through `signoff sim` (about 3.5 minutes on two cores), prints its figures and p
 build/sim/efficiency_tt.png. `make loadstep`, `make startup` and `make noload` run the other
 whole-converter benches the same way, each with its own plot. CORNER=ss_cold or ff_hot picks another
 corner. `make test` is what CI runs: the measurement tests,
-then `signoff run signoff/saiflux.toml` whole. `make blocks` runs every block testbench in
+then `signoff run signoff/saiflux.toml` whole. `make model-curve` and `make model-loadstep` rerun the
+real-number model from the parameters that the model bench fitted at tt, ss_cold and ff_hot
+(running the bench at a corner whose record is missing from build/model_runs), and write
+doc/model_curve.csv and .png and doc/model_loadstep.csv and .png. `make blocks` runs every block testbench in
 benches/blocks at one corner (CORNER=tt by default) with tools/blocksim, and `make crossings` runs
 them at the crossings of the specification's ranges. `tools/stepsweep RUNDIR SHIFT_US...` reruns a
 finished `signoff sim` load step (its run folder, for example
@@ -134,6 +139,17 @@ current. The start-up bench has no first pass and starts with every node at 0 V.
 Means, ripple and efficiency are taken over whole PFM periods between rising COMP2 edges by
 measure/pfm.py. The LCM figures come from measure/lcm.py, and the COMP2 offset from the deck's own
 trip points on a slow up and down ramp.
+
+### Model bench
+
+The model bench (`model`, benches/model.py) is a command bench. signoff's kind models checks
+neither that its blocks are transistors nor that its figures come from a simulation, so the
+bench lists every block it simulates in `cell` (sense_core as its extracted netlist), builds
+each deck of benches/model from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with VIN set to 3.0 V,
+fits the model's parameters from those transients, runs the model at 10 and 1 uA, and runs the
+transistor efficiency bench at 10 uA itself, in the background. No figure is carried from
+another run, and a failed simulation or fit ends the bench with a non-zero exit. The model, its
+equations and its fits are described in doc/design_notes.rst (Real-number model).
 
 ### Simulation cost
 
