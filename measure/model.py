@@ -50,12 +50,12 @@ def string_time_constant(time, current, edge, stop):
 def power(table, vdd, vout, start, stop):
     """Packet, bottom-plate and gate charge a toggle, C_fly, R_sw and the clock path's delays.
 
-    The level shift runs from clk_arb to the stage clock (clk), and the drive from clk to the
-    start of the strings' exponential.
+    The level shift runs from the arbiter's bridge output (a_clk) through its buffer to the stage
+    clock (clk), and the drive from clk to the start of the strings' exponential.
     """
     time = table["time"]
     clock = edges(time, column(table, "v(clk)"), vdd / 2)
-    logic = edges(time, column(table, "v(clk_arb)"), vout / 2)
+    logic = edges(time, column(table, "v(a_clk)"), vout / 2)
     inside = clock[(clock > start) & (clock < stop)]
     if len(inside) < 2:
         raise FitError(f"only {len(inside)} clock edges from {start * 1e6:g} to {stop * 1e6:g} us")

@@ -17,7 +17,7 @@ def power_table(tau=45e-9, q_out=40e-12, q_in=18e-12, q_gate=1e-12, period=4e-6,
     pulse = np.where(since >= 0, np.exp(-since / tau) / tau, 0.0)
     pulse[time < period / 2] = 0
     logic = np.where(((time + 30e-9) % period) >= period / 2, 1.0, 0.0)
-    return {"time": time, "v(clk)": clock, "v(clk_arb)": logic, "i(vout_src)": q_out * pulse, "i(vpwr)": -q_in * pulse,
+    return {"time": time, "v(clk)": clock, "v(a_clk)": logic, "i(vout_src)": q_out * pulse, "i(vpwr)": -q_in * pulse,
             "i(vdrv)": -q_gate * pulse, "i(vlv)": -0.01 * q_gate * pulse}
 
 

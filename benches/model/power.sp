@@ -12,9 +12,10 @@ VLV vlv 0 {vout}
 VOUT_SRC vout 0 {vout}
 
 * CLOCK
-* clk_arb comes from the arbiter's lv buffer, and COMP1 reports in range.
-VCLK clk_src 0 pulse(0 {vout} {period/2} 2n 2n {period/2-2n} {period})
-RCLK clk_src clk_arb 1k
+* The source stands in for the arbiter's output bridge (3 ns edges), which drives clk_arb through
+* its lv buffer, and COMP1 reports in range.
+VCLK a_clk 0 pulse(0 {vout} {period/2} 3n 3n {period/2-3n} {period})
+Xbuffer vlv 0 a_clk clk_arb lv_buffer
 Cw_clk_arb clk_arb 0 25f
 Xup vdrv vlv 0 clk_arb clk_arb_hv level_up
 Xselect vdrv 0 vdrv 0 clk_arb_hv clk clock_select
@@ -58,8 +59,8 @@ XCU vcu 0 cap_cmim w=74.5u l=74.5u
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vpwr) i(vdrv) i(vlv) i(vout_src) v(clk) v(clk_arb) i(vdec) i(vcu)
+save i(vpwr) i(vdrv) i(vlv) i(vout_src) v(clk) v(a_clk) i(vdec) i(vcu)
 tran 1n 12u 0 1n
-wrdata power.txt i(vpwr) i(vdrv) i(vlv) i(vout_src) v(clk) v(clk_arb) i(vdec) i(vcu)
+wrdata power.txt i(vpwr) i(vdrv) i(vlv) i(vout_src) v(clk) v(a_clk) i(vdec) i(vcu)
 .endc
 .end
