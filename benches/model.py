@@ -149,12 +149,13 @@ def blocks(folder, header, cells, prefix):
     c_decap = fit.capacitance(table, "i(vdec)", 2.5e-6, 5.5e-6, 0.04 / 4e-6)
     c_unit = fit.capacitance(table, "i(vcu)", 2.5e-6, 5.5e-6, 0.04 / 4e-6)
     c_out = c_decap + 24 * c_unit
-    for name in ("rsw_ohm", "cfly_pf", "q_out_pc", "q_in_pc", "qgate_pc", "q_lv_pc", "tau_ns"):
+    for name in ("rsw_ohm", "cfly_pf", "q_out_pc", "q_in_pc", "qgate_pc", "q_lv_pc", "tau_ns", "shift_ns", "drive_ns"):
         show(name, power[name])
     show("qbottom_pc", power["cbottom_pf"] * VIN)
     show("cout_pf", c_out * 1e12)
     parameters.update(rsw_ohm=power["rsw_ohm"], cfly_pf=power["cfly_pf"], cbottom_pf=power["cbottom_pf"],
-                      cgate_pf=power["cgate_pf"], cout_pf=c_out * 1e12)
+                      cgate_pf=power["cgate_pf"], cout_pf=c_out * 1e12, shift_ns=power["shift_ns"],
+                      drive_ns=power["drive_ns"])
 
     # COMP2
     table = run_deck("comp2", folder, header, cells)
