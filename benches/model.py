@@ -163,6 +163,16 @@ def blocks(folder, header, cells, prefix):
     # The decision's offset and the release's hysteresis are both taken from the nominal trip.
     decide = fit.delay_law(decisions, hysteresis=np.arange(-2e-3, 4.51e-3, 0.25e-3))
     release = fit.delay_law(releases, floor=decide["floor_na"] * 1e-9, hysteresis=np.arange(0, 5.01e-3, 0.25e-3))
+    bridge = re.search(r"adc_bridge\(in_low=(\S+) in_high=(\S+) rise_delay=(\S+)n fall_delay=(\S+)n", (ROOT / "circuits/arbiter.spice").read_text())
+    if not bridge:
+        raise SystemExit("circuits/arbiter.spice gives no adc_bridge thresholds")
+    edges = fit.bridge_edges(table, VOUT, STEPS, TAILS, float(bridge[1]), float(bridge[2]))
+    edge = fit.edge_law(edges, decide["floor_na"] * 1e-9)
+    edge["bridge_rise_ns"] += float(bridge[3])
+    edge["bridge_fall_ns"] += float(bridge[4])
+    for name, value in edge.items():
+        show(name, value)
+    parameters.update(edge)
     for tail, overdrive, seconds in decisions:
         show(f"comp2_delay_{tail * 1e9:.0f}n_{overdrive * 1e3:.0f}mv_ns", seconds * 1e9)
     for tail, overdrive, seconds in releases:

@@ -847,10 +847,16 @@ Design failures met
 - **The model retriggered 20 ns after a COMP2 event.** A ring edge and the fall of expired fell
   in the same solver step, and the arbiter saw the ring edge first. boost_timer now reacts to
   clk_arb at once, and each ring edge lands 1 ps after its step.
-- **The model read 3.1 points high at tt.** In the transistors a COMP2 event reaches the stages
-  33 to 49 ns later, and the fast ring draws 2.6 uA from VIN meanwhile. The clock path's delays
-  from the power deck (level shift and drive) are now in the model, which took the difference to
-  2.7 points.
+- **The model read 3.1 points high at tt.** In the transistors a COMP2 event reaches the stage
+  clock 33 to 49 ns later, and the fast ring draws 2.6 uA from VIN meanwhile, while the model
+  toggled at once. With 25 and 15 ns of level shift and drive in a scratch run of the model the
+  difference fell to 2.7 points. The power deck now measures both delays, from a bridge-like
+  3 ns edge through the arbiter's lv buffer, and the bench passes them to the model.
+- **COMP2's trip lies low at ff_hot.** With a smallest overdrive of 3 mV the floor-only
+  comparator never decided at ff_hot, because its trip sits about 4 mV low there. The deck's
+  smallest overdrive is now 5 mV, and the decision law fits the trip's offset from 0.4 V on a
+  grid of -2 to 4.5 mV. At ff_hot it lands on the grid's end (4.5 mV), so the law holds only
+  for overdrives above that.
 - **COMP2's own supply charge is not in the model.** In the comp2 deck the idle monitor draws
   about 43 uA from V_OUT with its integrator unclocked, which swamps COMP2's current, so the
   charge of a decision could not be separated and was left out.

@@ -115,6 +115,38 @@ def comp2_delays(table, vout, ref, steps, outputs):
     return decisions, releases
 
 
+def bridge_edges(table, vout, steps, outputs, low, high):
+    """Time from COMP2's output crossing V_OUT/2 to the arbiter bridge's threshold, each edge.
+
+    The output stage is current-limited, so its edges are slow and the bridge (in_high for a
+    rise, in_low for a fall) sees them later. Returns (tail, rise delay, fall delay) a step.
+    """
+    time = table["time"]
+    found = []
+    for name, tail in outputs:
+        out = column(table, name)
+        half_up, high_up = pfm.crossings(time, out, vout / 2), pfm.crossings(time, out, high)
+        half_down, low_down = pfm.crossings(time, out, vout / 2, rising=False), pfm.crossings(time, out, low, rising=False)
+        for fall, _, rise, _, end in steps:
+            up = first_after(half_up, fall, rise, f"{name} rise")
+            down = first_after(half_down, rise, end, f"{name} fall")
+            found.append((tail, first_after(high_up, up - 1e-12, rise, f"{name} rise past {high} V") - up,
+                          first_after(low_down, down - 1e-12, end, f"{name} fall past {low} V") - down))
+    return found
+
+
+def edge_law(edges, floor):
+    """Bridge delay = a + b / (floor + tail) for rises and for falls, b in fC."""
+    tail, rise, fall = (np.array(values, float) for values in zip(*edges))
+    inverse = 1 / (floor + tail)
+    laws = {}
+    for name, delay in (("rise", rise), ("fall", fall)):
+        slope, offset = np.polyfit(inverse, delay, 1)
+        laws[f"bridge_{name}_ns"] = offset * 1e9
+        laws[f"bridge_{name}_fc"] = slope * 1e15
+    return laws
+
+
 def delay_law(points, floor=None, hysteresis=(0.0,)):
     """Fit delay = t0 + (qa + qb / (overdrive - h)) / (floor + tail) by least squares.
 

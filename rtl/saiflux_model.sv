@@ -9,7 +9,8 @@ module saiflux_model (
 
   // ARBITER SIGNALS
   logic in_range;      // COMP1
-  logic pfm_event;     // COMP2, high while V_OUT is low
+  logic pfm_event;     // COMP2 at the arbiter's input bridge, high while V_OUT is low
+  logic comp2_out;     // COMP2's output crossing V_OUT/2
   logic clk_ring;
   logic expired;       // boost_timer hold-off passed
   logic clk_sel, ring_fast, clk_arb;
@@ -30,6 +31,7 @@ module saiflux_model (
   real iq_vin_na, iq_vout_na, iring_fast_ua;
   real qboost_pc, iboost_ua, boost_us, hold_first_us, hold_burst_us, warm_us;
   real comp2_floor_na, comp2_t0_ns, comp2_qa_fc, comp2_qb_fc_mv, comp2_offset_mv;
+  real bridge_rise_ns, bridge_rise_fc, bridge_fall_ns, bridge_fall_fc;
   real comp2_rel_t0_ns, comp2_rel_qa_fc, comp2_rel_qb_fc_mv, comp2_hyst_mv;
   real lcm_gain, lcm_floor_na, lcm_vout_ratio, lcm_cycles, lcm_start_na, cl_pf, cs_pf;
   real vref1, vref2, range_in_v, range_out_v;
@@ -63,6 +65,10 @@ module saiflux_model (
     comp2_qa_fc        = arg("comp2_qa_fc", 5.0);
     comp2_qb_fc_mv     = arg("comp2_qb_fc_mv", 20.0);
     comp2_offset_mv    = arg("comp2_offset_mv", 0.0);
+    bridge_rise_ns     = arg("bridge_rise_ns", 5.0);
+    bridge_rise_fc     = arg("bridge_rise_fc", 2.0);
+    bridge_fall_ns     = arg("bridge_fall_ns", 5.0);
+    bridge_fall_fc     = arg("bridge_fall_fc", 2.0);
     comp2_rel_t0_ns    = arg("comp2_rel_t0_ns", 60.0);
     comp2_rel_qa_fc    = arg("comp2_rel_qa_fc", 5.0);
     comp2_rel_qb_fc_mv = arg("comp2_rel_qb_fc_mv", 20.0);
@@ -106,6 +112,14 @@ module saiflux_model (
   real t_now, t_toggle, t_arb_edge, t_last_cycle, t_boost_end, t_expire;
   logic boost, clk_seen;
   int unsigned toggles;
+
+  // COMP2 OUTPUT EDGE
+  // COMP2's output stage is current-limited, so the bridge's threshold follows its half-swing
+  // crossing by a time that falls with the tail current.
+  always @(comp2_out) begin
+    if (comp2_out) pfm_event <= #(bridge_rise_ns + bridge_rise_fc * 1e-6 / i_tail) 1'b1;
+    else pfm_event <= #(bridge_fall_ns + bridge_fall_fc * 1e-6 / i_tail) 1'b0;
+  end
 
   // COMP2 DELAY LAW
   // The time to switch at a constant overdrive is t0 + (qa + qb / overdrive) / tail, so the
@@ -191,6 +205,7 @@ module saiflux_model (
     ring_phase = 0.0;
     clk_ring = 1'b0;
     pfm_event = 1'b0;
+    comp2_out = 1'b0;
     expired = 1'b1;
     boost = 1'b0;
     toggles = 0;
@@ -252,12 +267,12 @@ module saiflux_model (
 
     // COMP2
     i_tail = comp2_floor_na * 1e-9 + i_adp + (boost ? iboost_ua * 1e-6 : 0.0);
-    if (!pfm_event) begin
+    if (!comp2_out) begin
       overdrive = vref1 - 0.4 * vout - comp2_offset_mv * 1e-3;
       if (overdrive > 0.0) progress += dt * decide_rate(comp2_t0_ns, comp2_qa_fc, comp2_qb_fc_mv, overdrive, i_tail);
       else progress = 0.0;
       if (progress >= 1.0) begin
-        pfm_event = 1'b1;
+        comp2_out = 1'b1;
         progress = 0.0;
       end
     end else begin
@@ -266,7 +281,7 @@ module saiflux_model (
         progress += dt * decide_rate(comp2_rel_t0_ns, comp2_rel_qa_fc, comp2_rel_qb_fc_mv, overdrive, i_tail);
       else progress = 0.0;
       if (progress >= 1.0) begin
-        pfm_event = 1'b0;
+        comp2_out = 1'b0;
         progress = 0.0;
       end
     end

@@ -200,3 +200,20 @@ def test_garbled_wave_fails():
     with pytest.raises(wave.WaveError):
         wave.read(CASES / "garbled_wave.txt")
 
+
+
+def test_bridge_edges_follow_a_slow_output():
+    time = np.arange(0, 10e-6, 0.1e-9)
+    tap = np.where(time < 1e-6, 0.41, np.where(time < 5e-6, 0.39, 0.41))
+    # output ramps at 10 mV/ns up (0.5 to 0.65 V in 15 ns) and 5 mV/ns down (0.5 to 0.35 V in 30 ns)
+    out = np.clip(np.where(time < 5.2e-6, (time - 1.2e-6) * 1e7, 1.0 - (time - 5.4e-6) * 5e6), 0, 1.0)
+    table = {"time": time, "v(tap)": tap, "v(out1)": out}
+    edges = fit.bridge_edges(table, 1.0, [(1e-6, 10e-3, 5e-6, 10e-3, 9e-6)], [("v(out1)", 0.0)], 0.35, 0.65)
+    assert edges[0][1] == pytest.approx(15e-9, abs=0.3e-9)
+    assert edges[0][2] == pytest.approx(30e-9, abs=0.3e-9)
+    law = fit.edge_law([(0.0, 19e-9, 37e-9), (1e-6, 10.9e-9, 12.7e-9)], floor=1e-6 / 9)
+    assert law["bridge_rise_fc"] == pytest.approx(1.0, rel=0.01)
+    assert law["bridge_fall_ns"] == pytest.approx(10.0, rel=0.01)
+    table["v(out1)"] = np.zeros_like(time)
+    with pytest.raises(fit.FitError):
+        fit.bridge_edges(table, 1.0, [(1e-6, 10e-3, 5e-6, 10e-3, 9e-6)], [("v(out1)", 0.0)], 0.35, 0.65)

@@ -55,7 +55,7 @@ module model_run;
       dt = sample_ns * 1e-9;
       $fwrite(out, "%.9e %.6e %.6e %.6e %.6e %.6e %.6e\n", $realtime * 1e-9, vout, vin,
               (xdut.q_vin - q_vin_last) / dt, (xdut.q_vout_load - q_load_last) / dt,
-              xdut.pfm_event ? vout : 0.0, xdut.clk ? vin : 0.0);
+              xdut.comp2_out ? vout : 0.0, xdut.clk ? vin : 0.0);
       q_vin_last = xdut.q_vin;
       q_load_last = xdut.q_vout_load;
     end
