@@ -767,9 +767,11 @@ Every parameter below is a plusarg, and the defaults are a tt fit.
 - **Clock path.** The stage clock follows clk_arb (or clk_ring while COMP1 reports out of range)
   after t_shift, and the switches follow it after t_drive.
 - **COMP2.** The decision integrates dt / t_d until it reaches 1, with
-  t_d = t_0 + (q_a + q_b / V_od) / I_tail, V_od = V_REF1 - 0.4 V_OUT and
+  t_d = t_0 + (q_a + q_b / V_od) / I_tail, V_od = V_REF1 - 0.4 V_OUT - V_off (the trip's offset) and
   I_tail = I_floor + I_ADP + I_boost. The release has the same form with its own constants and
   V_od = 0.4 V_OUT - V_REF1 - V_hys.
+  COMP2's output stage is current-limited, so the arbiter's bridge sees each edge
+  t_b + q_e / I_tail after the output crosses V_OUT/2, with constants for rise and fall.
 - **Monitor.** The source I_src charges X on C_S (50 pF). Each g1 shares X with the empty C_L
   (2.5 pF), and the integrator then scales I_src by 1 + (V_REF2 - X) / (V_REF2 N_int), with
   N_int the measured lag less C_S/C_L cycles. While X is more than 65 mV low the slew path sets
@@ -800,7 +802,9 @@ power          level_up, clock_select, nonoverlap,   C_fly from the settled char
                                                      decap and one 200 pF unit on a slow triangle
 comp2          three extracted sense cores           t_0, q_a, q_b and I_floor by least squares over
                                                      tails of 0, 0.15 and 1 uA and overdrives of 5, 10
-                                                     and 30 mV, the release law over 6, 12 and 30 mV
+                                                     and 30 mV, the release law over 6, 12 and 30 mV,
+                                                     the bridge edges from the output's crossings of
+                                                     V_OUT/2 and the bridge's thresholds
 boost          boost_timer                           I_boost, t_boost, both hold-offs, t_warm and
                                                      q_boost from two lone toggles and a burst
 monitor        extracted sense core at 100 kHz and   g and I_ADP,floor from the I_ADP at which each run
@@ -850,8 +854,11 @@ Design failures met
 - **The model read 3.1 points high at tt.** In the transistors a COMP2 event reaches the stage
   clock 33 to 49 ns later, and the fast ring draws 2.6 uA from VIN meanwhile, while the model
   toggled at once. With 25 and 15 ns of level shift and drive in a scratch run of the model the
-  difference fell to 2.7 points. The power deck now measures both delays, from a bridge-like
-  3 ns edge through the arbiter's lv buffer, and the bench passes them to the model.
+  difference fell to 2.7 points. The power deck then measured both delays, from a bridge-like
+  3 ns edge through the arbiter's lv buffer, at only 2.7 and 17 ns (tt), and with them the model
+  read 2.98 points high. Most of the lag lies before the bridge, because COMP2's
+  current-limited output takes tens of ns from V_OUT/2 to the bridge's 0.65 V. The comp2 deck
+  now fits that edge against the tail, and the model delays pfm_event by it.
 - **COMP2's trip lies low at ff_hot.** With a smallest overdrive of 3 mV the floor-only
   comparator never decided at ff_hot, because its trip sits about 4 mV low there. The deck's
   smallest overdrive is now 5 mV, and the decision law fits the trip's offset from 0.4 V on a
