@@ -116,9 +116,12 @@ module saiflux_model (
   // COMP2 OUTPUT EDGE
   // COMP2's output stage is current-limited, so the bridge's threshold follows its half-swing
   // crossing by a time that falls with the tail current.
+  // The fitted line may cross zero at large tails, so the delay is held at zero or more.
+  real edge_ns;
   always @(comp2_out) begin
-    if (comp2_out) pfm_event <= #(bridge_rise_ns + bridge_rise_fc * 1e-6 / i_tail) 1'b1;
-    else pfm_event <= #(bridge_fall_ns + bridge_fall_fc * 1e-6 / i_tail) 1'b0;
+    edge_ns = comp2_out ? bridge_rise_ns + bridge_rise_fc * 1e-6 / i_tail : bridge_fall_ns + bridge_fall_fc * 1e-6 / i_tail;
+    if (edge_ns < 0.0) edge_ns = 0.0;
+    pfm_event <= #(edge_ns) comp2_out;
   end
 
   // COMP2 DELAY LAW
