@@ -825,13 +825,44 @@ The bench then runs the model at 10 and 1 uA and VIN 3.0 V, and the transistor e
 bench (benches/whole.py with benches/efficiency.sp) at 10 uA and VIN 3.0 V in the background.
 It prints every fitted parameter, the delays it fitted from, both efficiencies, their
 difference and the input current of each split into a standing part (from the stretches 1 us
-or more after a toggle) and a charge a toggle. The block decks take about 2.3 CPU minutes and
-the transistor run 4.4 to 4.6, so the bench's wall time is about 4.6 minutes.
+or more after a toggle) and a charge a toggle. In the runs below the block decks took 2.0 CPU
+minutes, the two model runs 1.1 to 1.2 CPU seconds together and the transistor run 3.8 to
+3.9 CPU minutes, and the bench's wall time was 3.9 to 4.0 minutes (up to 5.5 minutes at
+ff_hot). Its ``minutes`` key is 12.
 
 Agreement
 ~~~~~~~~~
 
-AGREEMENT_TABLE
+Efficiency at 10 uA and VIN 3.0 V, model against transistors (schematic blocks, extracted
+sense core), each from one ``signoff sim signoff/saiflux.toml model --corner X`` run. The input
+current is split into its standing part and its charge a toggle as described above.
+
+=======  ==========  =======  ===========  ==========  ===========  ==========  ==========
+Corner   Commit      Model    Transistors  Difference  Model 1 uA   Standing,   Charge a
+                                                                    model /     toggle,
+                                                                    transistors model /
+                                                                                transistors
+=======  ==========  =======  ===========  ==========  ===========  ==========  ==========
+tt       d02b132     61.71 %  59.0 %       +2.72 pts   50.6 %       335 / 463   19.69 /
+                                                                    nA          19.64 pC
+ss_cold  58bc1e8     63.69 %  61.3 %       +2.39 pts   52.84 %      365 / 496   20.85 /
+                                                                    nA          20.63 pC
+FF_HOT_ROW
+=======  ==========  =======  ===========  ==========  ===========  ==========  ==========
+
+The tt run was made before the bridge delay's clamp at zero went in (commit 58bc1e8), which
+its fitted constants do not reach at 10 uA. Its working tree differed from d02b132 only in
+this file.
+
+At every corner the model's charge a toggle lies within 0.2 pC of the transistors', and its
+standing input current is 130 nA lower. Most of that lies in the tenths of a microsecond around
+each toggle, where the transistors' COMP2 stays high longer (0.30 us an event at tt and 0.42 us
+at ff_hot, against 0.20 and 0.25 us in the model) and the fast ring draws 2.0 to 3.1 uA from
+VIN meanwhile. The release in the converter is slower than the comp2 deck's steps predict,
+which matches the limit at n2 found for the toggles row at ff_hot (Merging the monitor, the
+layout and the control path).
+The event reaches the stage clock 33 to 49 ns after COMP2's output crosses V_OUT/2 in the
+transistors and about 15 ns later in the model. The rest of that lag was not found.
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~

@@ -148,8 +148,10 @@ bench lists every block it simulates in `cell` (sense_core as its extracted netl
 each deck of benches/model from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with VIN set to 3.0 V,
 fits the model's parameters from those transients, runs the model at 10 and 1 uA, and runs the
 transistor efficiency bench at 10 uA itself, in the background. No figure is carried from
-another run, and a failed simulation or fit ends the bench with a non-zero exit. The model, its
-equations and its fits are described in doc/design_notes.rst (Real-number model).
+another run, and a failed simulation or fit ends the bench with a non-zero exit. One run takes
+about 2 CPU minutes of block decks, 4 to 5 of transistor efficiency and about a second of model,
+and 4 to 5.5 minutes of wall time. The model, its equations, its fits and its agreement at each
+corner are described in doc/design_notes.rst (Real-number model).
 
 ### Simulation cost
 
