@@ -847,22 +847,33 @@ tt       d02b132     61.71 %  59.0 %       +2.72 pts   50.6 %       335 / 463   
                                                                     nA          19.64 pC
 ss_cold  58bc1e8     63.69 %  61.3 %       +2.39 pts   52.84 %      365 / 496   20.85 /
                                                                     nA          20.63 pC
-FF_HOT_ROW
+ff_hot   58bc1e8     58.79 %  55.16 %      +3.63 pts   46.4 %       306 / 380   18.74 /
+                                                                    nA          19.09 pC
 =======  ==========  =======  ===========  ==========  ===========  ==========  ==========
 
 The tt run was made before the bridge delay's clamp at zero went in (commit 58bc1e8), which
-its fitted constants do not reach at 10 uA. Its working tree differed from d02b132 only in
-this file.
+its fitted constants do not reach at 10 uA. The working trees of the tt and ff_hot runs
+differed from their commits in the README and this file only.
 
-At every corner the model's charge a toggle lies within 0.2 pC of the transistors', and its
-standing input current is 130 nA lower. Most of that lies in the tenths of a microsecond around
-each toggle, where the transistors' COMP2 stays high longer (0.30 us an event at tt and 0.42 us
-at ff_hot, against 0.20 and 0.25 us in the model) and the fast ring draws 2.0 to 3.1 uA from
-VIN meanwhile. The release in the converter is slower than the comp2 deck's steps predict,
+ff_hot misses the specification's 3 points. Three recorded attempts there:
+
+- commit 365da2f (decision law without an offset, rms error 35 %): +3.75 points,
+- commit 8ad351c (offset fitted, 4.5 mV at the grid's end, rms error 3.5 %): +3.60 points,
+- commit 58bc1e8 (clock path through the lv buffer and COMP2's bridge edge added): +3.63 points.
+
+The model's charge a toggle lies within 0.22 pC of the transistors' at tt and ss_cold and
+0.35 pC under it at ff_hot, and its standing input current is 74 to 131 nA lower. Most of that
+lies in the tenths of a microsecond around each toggle, where the transistors' COMP2 stays high
+longer (0.28 us an event at tt and 0.41 us at ff_hot, against 0.22 and 0.23 us in the model)
+and the fast ring draws 2.0 to 3.1 uA from VIN meanwhile. The release in the converter is slower than the comp2 deck's steps predict,
 which matches the limit at n2 found for the toggles row at ff_hot (Merging the monitor, the
 layout and the control path).
-The event reaches the stage clock 33 to 49 ns after COMP2's output crosses V_OUT/2 in the
-transistors and about 15 ns later in the model. The rest of that lag was not found.
+The event reaches the stage clock 33 to 54 ns after COMP2's output crosses V_OUT/2 in the
+transistors and within 20 ns in the model (its table's sample). The rest of that lag was not
+found. At ff_hot the extra ring time alone is about 0.18 us times 3.1 uA, 0.56 pC a period
+or 2.7 % of the input charge, about 1.5 of the 3.6 points. A release law taken from the
+converter's own sequence (a tap that rises with the packet while the boost starts) is the next
+step, and was not built.
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~

@@ -154,11 +154,14 @@ module saiflux_model (
   endtask
 
   // BOOST TIMER
-  // Every clk_arb edge restarts the boost and drops expired at once. A toggle that follows
-  // another within the boost, once the burst detector has warmed, gets the short hold-off.
+  // Every clk_arb edge restarts the boost and drops expired at once. A toggle that comes while
+  // the boost has run for t_warm or longer, so the burst detector has warmed, gets the short
+  // hold-off.
+  real t_boost_start;
   always @(clk_arb) begin
     t_now = $realtime * 1e-9;
-    t_expire = t_now + 1e-6 * ((boost && t_now - t_arb_edge >= warm_us * 1e-6) ? hold_burst_us : hold_first_us);
+    if (!boost) t_boost_start = t_now;
+    t_expire = t_now + 1e-6 * ((boost && t_now - t_boost_start >= warm_us * 1e-6) ? hold_burst_us : hold_first_us);
     t_boost_end = t_now + boost_us * 1e-6;
     t_arb_edge = t_now;
     boost = 1'b1;

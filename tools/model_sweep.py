@@ -86,7 +86,12 @@ SUPPLIES = [2.9, 3.0, 3.3]
 def curve_point(vvp, corner, parameters, vin, iload):
     stop = SKIP + 24 * 42e-12 / iload
     table = run(vvp, f"curve_{corner}_{vin}_{iload * 1e6:g}u", parameters, [(0, vin, iload)], stop)
-    result = pfm.efficiency(table, SKIP, 20)
+    try:
+        result = pfm.efficiency(table, SKIP, 20)
+    except pfm.MeasureError:
+        # COMP2 never released, so the loop retriggered throughout and V_OUT did not regulate
+        mean = pfm.mean(table["time"], table["vout"], SKIP, table["time"][-1])
+        return corner, vin, iload, float("nan"), mean, "miss (no whole PFM period, COMP2 held high)"
     verdict = "met"
     if not VOUT_LOW <= result["vout_mean_v"] <= VOUT_HIGH:
         verdict = "miss (mean V_OUT)"
@@ -102,7 +107,8 @@ def curve(runs, out):
     with ThreadPoolExecutor(max_workers=2) as pool:
         rows = list(pool.map(lambda job: curve_point(vvp, job[0], records[job[0]][1], job[1], job[2]), jobs))
     lines = provenance(records) + ["corner,vin_v,iload_ua,eff_pct,vout_mean_v,verdict"]
-    lines += [f"{c},{v},{i * 1e6:g},{e:.2f},{m:.4f},{verdict}" for c, v, i, e, m, verdict in rows]
+    lines += [f"{c},{v},{i * 1e6:g},{'' if np.isnan(e) else f'{e:.2f}'},{m:.4f},{verdict}"
+              for c, v, i, e, m, verdict in rows]
     (out / "model_curve.csv").write_text("\n".join(lines) + "\n")
 
     import matplotlib
@@ -156,20 +162,30 @@ def supply_schedule():
     return schedule, 1500e-6, windows
 
 
+def periods_or_window(table, start, stop):
+    """Whole PFM periods of a window, or the window itself when COMP2 stays high through it."""
+    try:
+        return (*pfm.whole_periods(table, start, stop, least=1), True)
+    except pfm.MeasureError:
+        return start, stop, False
+
+
 def step_figures(table, windows):
     time, vout = table["time"], table["vout"]
-    means, ripples = [], []
+    means, ripples, whole = [], [], True
     for start, stop, kind in windows:
         start = max(start, SKIP)
-        first, last = pfm.whole_periods(table, start, stop, least=1)
+        first, last, found = periods_or_window(table, start, stop)
+        whole &= found
         means.append(pfm.mean(time, vout, first, last))
         if kind == "heavy":
-            first, last = pfm.whole_periods(table, start + SETTLE, stop, least=1)
+            first, last, found = periods_or_window(table, start + SETTLE, stop)
+            whole &= found
             inside = (time >= first) & (time <= last)
             ripples.append(float(np.ptp(vout[inside])))
     after = time > SKIP
     return {"mean_low_v": min(means), "mean_high_v": max(means), "ripple_mv": 1e3 * max(ripples),
-            "vout_min_v": float(vout[after].min())}
+            "vout_min_v": float(vout[after].min()), "whole_periods": whole}
 
 
 def loadstep(runs, out):
@@ -197,7 +213,9 @@ def loadstep(runs, out):
             misses.append("ripple_100u")
         if figures["vout_min_v"] < VOUT_LEAST:
             misses.append("loadstep_vout_min")
-        verdict = "miss (" + " ".join(misses) + ")" if misses else "met"
+        if not figures["whole_periods"]:
+            misses.append("no whole PFM period in a window, COMP2 held high")
+        verdict = "miss (" + "; ".join(misses) + ")" if misses else "met"
         lines.append(f"{corner},{name},{figures['mean_low_v']:.4f},{figures['mean_high_v']:.4f},"
                      f"{figures['ripple_mv']:.1f},{figures['vout_min_v']:.4f},{verdict}")
     (out / "model_loadstep.csv").write_text("\n".join(lines) + "\n")
