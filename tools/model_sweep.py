@@ -63,8 +63,8 @@ def run(vvp, name, parameters, schedule, stop, sample_ns=20):
     return pfm.load(BUILD, f"{name}.txt")
 
 
-def provenance(records):
-    lines = [f"# made by tools/model_sweep.py from rtl/saiflux_model.sv ({git_commit()})"]
+def provenance(records, target):
+    lines = [f"# made by `make {target}` (tools/model_sweep.py) with rtl/saiflux_model.sv at {git_commit()}"]
     for corner, (record, _, folder) in records.items():
         lines.append(f"# {corner}: parameters of `signoff sim signoff/saiflux.toml model --corner {corner}` at commit "
                      f"{record.get('commit', 'unknown')} ({folder.relative_to(ROOT)}), transistor efficiency at 10 uA "
@@ -106,7 +106,7 @@ def curve(runs, out):
     jobs = [(corner, vin, iload) for corner in CORNERS for vin in SUPPLIES for iload in LOADS]
     with ThreadPoolExecutor(max_workers=2) as pool:
         rows = list(pool.map(lambda job: curve_point(vvp, job[0], records[job[0]][1], job[1], job[2]), jobs))
-    lines = provenance(records) + ["corner,vin_v,iload_ua,eff_pct,vout_mean_v,verdict"]
+    lines = provenance(records, "model-curve") + ["corner,vin_v,iload_ua,eff_pct,vout_mean_v,verdict"]
     lines += [f"{c},{v},{i * 1e6:g},{'' if np.isnan(e) else f'{e:.2f}'},{m:.4f},{verdict}"
               for c, v, i, e, m, verdict in rows]
     (out / "model_curve.csv").write_text("\n".join(lines) + "\n")
@@ -202,7 +202,7 @@ def loadstep(runs, out):
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(one, jobs))
-    lines = provenance(records) + ["corner,run,mean_low_v,mean_high_v,ripple_100u_mv,vout_min_v,verdict"]
+    lines = provenance(records, "model-loadstep") + ["corner,run,mean_low_v,mean_high_v,ripple_100u_mv,vout_min_v,verdict"]
     for corner, name, figures, _ in results:
         misses = []
         if figures["mean_low_v"] < VOUT_LOW:
