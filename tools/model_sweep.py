@@ -73,8 +73,12 @@ def provenance(records, target):
 
 
 def git_commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "unknown"
+    """The commit, marked dirty only where the model, its benches or this tool differ from it."""
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        return "unknown"
+    changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "rtl", "benches", "measure", "tools"], cwd=ROOT)
+    return done.stdout.strip() + ("-dirty" if changed.returncode else "")
 
 
 # EFFICIENCY CURVE
