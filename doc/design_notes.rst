@@ -875,6 +875,27 @@ or 2.7 % of the input charge, about 1.5 of the 3.6 points. A release law taken f
 converter's own sequence (a tap that rises with the packet while the boost starts) is the next
 step, and was not built.
 
+Long runs
+~~~~~~~~~
+
+``make model-curve`` and ``make model-loadstep`` rerun the model (commit 911da92) from the
+parameter records of the three bench runs in the table above, and write doc/model_curve.csv
+and .png and doc/model_loadstep.csv and .png. All figures there come from the model. The curve
+covers 15 loads from 0.5 to 100 uA at VIN 2.9, 3.0 and 3.3 V, with each corner's transistor
+point at 10 uA marked. Its only miss is 47.46 % at 1 uA, 3.0 V and ff_hot, under the
+specification's 50 % stretch row. The load-step table (five 1 to 100 uA steps at 2.9 and
+3.3 V, and a VIN step from 2.9 to 3.3 V and back at 100 uA) meets every load-step limit at
+every corner: window means 0.994 to 1.025 V, ripple at 100 uA 37 to 126 mV and lowest V_OUT
+0.939 to 0.983 V. The two targets took 39 and 24 s of wall time on two workers.
+
+The curve's model starts its monitor at C_L V_REF2 a cycle of the starting load, while the
+bench's model starts it where the transistor benches do. benches/common/monitor_dc.spice draws
+C_L V_REF2 a toggle (1.8 % of the load), twice the monitor's settled current, because C_L is
+charged once a cycle. The transistor efficiency window of 20 periods is shorter than the
+monitor's lag of 40 to 60 cycles, so the transistor figure at 10 uA carries about twice the
+settled I_ADP. The curve's 10 uA points lie 1.2 to 1.6 points above the bench's model figures
+for that reason. The monitor start of the transistor benches was left unchanged.
+
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
 
@@ -901,6 +922,10 @@ Design failures met
   read 2.98 points high. Most of the lag lies before the bridge, because COMP2's
   current-limited output takes tens of ns from V_OUT/2 to the bridge's 0.65 V. The comp2 deck
   now fits that edge against the tail, and the model delays pfm_event by it.
+- **The model lost regulation at 100 uA.** Its burst detector counted t_warm from the last
+  toggle rather than from the boost's start, so a burst never got the short hold-off, the
+  retrigger stayed at the first hold-off's rate and V_OUT settled at 0.95 V (tt, 2.9 V). The
+  detector now warms from the boost's start, as the circuit's does.
 - **COMP2's trip lies low at ff_hot.** With a smallest overdrive of 3 mV the floor-only
   comparator never decided at ff_hot, because its trip sits about 4 mV low there. The deck's
   smallest overdrive is now 5 mV, and the decision law fits the trip's offset from 0.4 V on a
