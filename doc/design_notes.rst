@@ -893,7 +893,7 @@ bench's model starts it where the transistor benches do. benches/common/monitor_
 C_L V_REF2 a toggle (1.8 % of the load), twice the monitor's settled current, because C_L is
 charged once a cycle. The transistor efficiency window of 20 periods is shorter than the
 monitor's lag of 40 to 60 cycles, so the transistor figure at 10 uA carries about twice the
-settled I_ADP. The curve's 10 uA points lie 1.2 to 1.6 points above the bench's model figures
+settled I_ADP. The curve's 10 uA points lie 1.2 to 1.8 points above the bench's model figures
 for that reason. The monitor start of the transistor benches was left unchanged.
 
 Design failures met
