@@ -12,7 +12,8 @@ SENSE_CORE_GDS := build/gds/sense_core.gds
 
 include rtl/cosim.mk
 
-.PHONY: all sim loadstep startup noload test measure-test signoff layout layout-plot blocks crossings noise logic flow clean
+.PHONY: all sim loadstep startup noload test measure-test signoff layout layout-plot blocks crossings noise logic flow clean \
+        model-curve model-loadstep
 
 all: cosim
 
@@ -75,6 +76,28 @@ noise:
 	    if grep -i error build/blocksim/$$(basename $$deck .sp).$$corner/run.log; then exit 1; fi; \
 	  done; \
 	done
+
+# MODEL
+# Both targets rerun the real-number model from the parameters that the model bench fitted at
+# tt, ss_cold and ff_hot, and write a table and a plot into doc/. Each corner's record is kept in
+# build/model_runs/CORNER, since every `signoff sim` run clears the bench's other corners, and
+# a missing record is made by running the bench at that corner.
+MODEL_RUNS := build/model_runs
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_RECORDS := $(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner)/model_parameters.txt)
+
+$(MODEL_RUNS)/%/model_parameters.txt: | cosim $(SENSE_CORE_GDS)
+	$(SIGNOFF) sim $(CONFIG) model --corner $*
+	mkdir -p $(@D)
+	cp build/signoff/saiflux.sim.model/spec/model/$*/model_run.txt \
+	   build/signoff/saiflux.sim.model/spec/model/$*/model_parameters.txt \
+	   build/signoff/saiflux.sim.model/spec/model/$*/command.log $(@D)/
+
+model-curve: $(MODEL_RECORDS)
+	$(PYTHON) tools/model_sweep.py curve $(MODEL_RUNS) doc
+
+model-loadstep: $(MODEL_RECORDS)
+	$(PYTHON) tools/model_sweep.py loadstep $(MODEL_RUNS) doc
 
 clean:
 	rm -rf build spec

@@ -986,3 +986,204 @@ Dynamic current is scaled to 1.0 V in proportion to the supply and leakage is ta
 half is the clock tree and 40 % the registers. At 100 uA this is about 5 % of the load, which no
 transistor run contains, and it falls roughly in proportion to the toggle rate at lighter loads.
 The ring is in fact fast in PFM only while COMP2 reports V_OUT low, so the figure is high.
+
+Real-number model
+-----------------
+
+rtl/saiflux_model.sv models the converter in real numbers around rtl/clock_arbiter.sv, which it
+instantiates unchanged, so every toggle, retrigger and fall-back is the product's logic. It runs
+in Icarus Verilog (``iverilog -g2012``) with a fixed step (5 ns while the strings settle, 20 ns
+otherwise, cut short to land on every timer and stage edge). A 10 ms run at 10 uA takes about
+9 s of CPU. benches/model/run.sv drives it from a schedule of VIN and load and writes a wave
+table in the columns of the transistor benches, so measure/pfm.py takes its efficiency exactly
+as it takes the transistors' (V_OUT times the load current over VIN times the input current,
+over whole PFM periods between COMP2 events).
+
+Equations
+~~~~~~~~~
+
+Every parameter below is a plusarg, and the defaults are a tt fit.
+
+- **Stages.** Each stage is one unit voltage v, since its six units swing together. In phase 1
+  two strings of three units and three switches join VIN and V_OUT, and v settles towards
+  (VIN - V_OUT)/3. In phase 2 three strings of two units and two switches join V_OUT and VSS,
+  and v settles towards V_OUT/2. Both settle with R_sw C_fly, and each step uses the exact
+  exponential. Phase 1 delivers 2 C_fly dv to V_OUT and draws the same from VIN, and phase 2
+  delivers 3 C_fly dv. A settled toggle of both stages therefore moves
+  (25/6) C_fly (0.4 VIN - V_OUT), and a phase shorter than R_sw C_fly moves less, which gives
+  the slow- and fast-switching limits of the output resistance.
+- **Charge a toggle.** Each stage edge draws (C_gate + C_bottom) VIN from VIN, the gate side
+  (level shift, clock select, nonoverlap and drivers) and the bottom plates with everything else
+  that the stages take beyond 2/5 of their output.
+- **Output.** C_out dV_OUT/dt = i_stages - I_L - I_Q,OUT - k_ADP I_ADP - q_boost / t_boost, the
+  last term only while the boost runs. VIN carries I_Q,IN, and I_ring,fast while the ring runs fast.
+- **Clock path.** The stage clock follows clk_arb (or clk_ring while COMP1 reports out of range)
+  after t_shift, and the switches follow it after t_drive.
+- **COMP2.** The decision integrates dt / t_d until it reaches 1, with
+  t_d = t_0 + (q_a + q_b / V_od) / I_tail, V_od = V_REF1 - 0.4 V_OUT - V_off (the trip's offset) and
+  I_tail = I_floor + I_ADP + I_boost. The release has the same form with its own constants and
+  V_od = 0.4 V_OUT - V_REF1 - V_hys.
+  COMP2's output stage is current-limited, so the arbiter's bridge sees each edge
+  t_b + q_e / I_tail after the output crosses V_OUT/2, with constants for rise and fall.
+- **Monitor.** The source I_src charges X on C_S (50 pF). Each g1 shares X with the empty C_L
+  (2.5 pF), and the integrator then scales I_src by 1 + (V_REF2 - X) / (V_REF2 N_int), with
+  N_int the measured lag less C_S/C_L cycles. While X is more than 65 mV low the slew path sets
+  I_src to C_L V_REF2 at the present rate. I_ADP = g I_src + I_ADP,floor.
+- **boost_timer.** Every clk_arb edge starts a boost of I_boost for t_boost and drops expired
+  for t_hold,first, or t_hold,burst when the previous boost has run longer than t_warm.
+- **COMP1 and ring.** in_range rises above 0.90 V and falls below 0.88 V. The ring runs at
+  f_fast while COMP1 reports out of range or ring_fast is high, and at 8 kHz otherwise.
+
+A bench that forces ``pfm_event`` or ``in_range`` overrides the model's own assignment, so a
+stuck COMP2 or COMP1 acts on the arbiter, the ring and the clock select as in the circuit.
+
+Fitting
+~~~~~~~
+
+The ``model`` bench (benches/model.py) runs these decks of benches/model at the corner through
+signoff's header and netlist, with VIN at 3.0 V and V_OUT at 1.0 V, and fits with
+measure/model.py. Every deck is a transient.
+
+=============  ====================================  =================================================
+Deck           Blocks                                Parameters
+=============  ====================================  =================================================
+power          level_up, clock_select, nonoverlap,   C_fly from the settled charge a toggle into a held
+               four gate drivers, both stages        V_OUT, R_sw = tau / C_fly with tau from the 10 to
+                                                     63 % points of the charge after each edge,
+                                                     C_bottom and C_gate from the stage and gate-side
+                                                     VIN charge, t_shift and t_drive. C_out from the
+                                                     decap and one 200 pF unit on a slow triangle
+comp2          three extracted sense cores           t_0, q_a, q_b and I_floor by least squares over
+                                                     tails of 0, 0.15 and 1 uA and overdrives of 5, 10
+                                                     and 30 mV, the release law over 6, 12 and 30 mV,
+                                                     the bridge edges from the output's crossings of
+                                                     V_OUT/2 and the bridge's thresholds
+boost          boost_timer                           I_boost, t_boost, both hold-offs, t_warm and
+                                                     q_boost from two lone toggles and a burst
+monitor        extracted sense core at 100 kHz and   g and I_ADP,floor from the I_ADP at which each run
+               1 MHz, 100 cycles each, started 25 %  is heading (I_ADP V_REF2 / X at the end of g1),
+               high                                  N_lcm from the decay towards it, k_ADP from the
+                                                     V_OUT current at both rates
+quiescent      the whole converter with the          I_Q,IN and I_Q,OUT with V_OUT held at 1.01 V and
+               arbiter's outputs held                the clock still, then I_ring,fast and f_fast with
+                                                     ring_fast raised
+=============  ====================================  =================================================
+
+The monitor's source in the quiescent deck is held at the efficiency bench's starting value
+(1.8 % of 10 uA), and k_ADP times that current is taken out of I_Q,OUT. The model's monitor
+starts from the same value as the transistors'. COMP1's thresholds and the slow ring rate are
+not fitted. Neither moves the efficiency at 1 or 10 uA.
+
+The bench then runs the model at 10 and 1 uA and VIN 3.0 V, and the transistor efficiency
+bench (benches/whole.py with benches/efficiency.sp) at 10 uA and VIN 3.0 V in the background.
+It prints every fitted parameter, the delays it fitted from, both efficiencies, their
+difference and the input current of each split into a standing part (from the stretches 1 us
+or more after a toggle) and a charge a toggle. In the runs below the block decks took 2.0 CPU
+minutes, the two model runs 1.1 to 1.2 CPU seconds together and the transistor run 3.8 to
+3.9 CPU minutes, and the bench's wall time was 3.9 to 4.0 minutes (up to 5.5 minutes at
+ff_hot). Its ``minutes`` key is 12.
+
+Agreement
+~~~~~~~~~
+
+Efficiency at 10 uA and VIN 3.0 V, model against transistors (schematic blocks, extracted
+sense core), each from one ``signoff sim signoff/saiflux.toml model --corner X`` run. The input
+current is split into its standing part and its charge a toggle as described above.
+
+=======  ==========  =======  ===========  ==========  ===========  ==========  ==========
+Corner   Commit      Model    Transistors  Difference  Model 1 uA   Standing,   Charge a
+                                                                    model /     toggle,
+                                                                    transistors model /
+                                                                                transistors
+=======  ==========  =======  ===========  ==========  ===========  ==========  ==========
+tt       d02b132     61.71 %  59.0 %       +2.72 pts   50.6 %       335 / 463   19.69 /
+                                                                    nA          19.64 pC
+ss_cold  58bc1e8     63.69 %  61.3 %       +2.39 pts   52.84 %      365 / 496   20.85 /
+                                                                    nA          20.63 pC
+ff_hot   58bc1e8     58.79 %  55.16 %      +3.63 pts   46.4 %       306 / 380   18.74 /
+                                                                    nA          19.09 pC
+=======  ==========  =======  ===========  ==========  ===========  ==========  ==========
+
+The tt run was made before the bridge delay's clamp at zero went in (commit 58bc1e8), which
+its fitted constants do not reach at 10 uA. The working trees of the tt and ff_hot runs
+differed from their commits in the README and this file only.
+
+ff_hot misses the specification's 3 points. Three recorded attempts there:
+
+- commit 365da2f (decision law without an offset, rms error 35 %): +3.75 points,
+- commit 8ad351c (offset fitted, 4.5 mV at the grid's end, rms error 3.5 %): +3.60 points,
+- commit 58bc1e8 (clock path through the lv buffer and COMP2's bridge edge added): +3.63 points.
+
+The model's charge a toggle lies within 0.22 pC of the transistors' at tt and ss_cold and
+0.35 pC under it at ff_hot, and its standing input current is 74 to 131 nA lower. Most of that
+lies in the tenths of a microsecond around each toggle, where the transistors' COMP2 stays high
+longer (0.28 us an event at tt and 0.41 us at ff_hot, against 0.22 and 0.23 us in the model)
+and the fast ring draws 2.0 to 3.1 uA from VIN meanwhile. The release in the converter is slower than the comp2 deck's steps predict,
+which matches the limit at n2 found for the toggles row at ff_hot (Merging the monitor, the
+layout and the control path).
+The event reaches the stage clock 33 to 54 ns after COMP2's output crosses V_OUT/2 in the
+transistors and within 20 ns in the model (its table's sample). The rest of that lag was not
+found. At ff_hot the extra ring time alone is about 0.18 us times 3.1 uA, 0.56 pC a period
+or 2.7 % of the input charge, about 1.5 of the 3.6 points. A release law taken from the
+converter's own sequence (a tap that rises with the packet while the boost starts) is the next
+step, and was not built.
+
+Long runs
+~~~~~~~~~
+
+``make model-curve`` and ``make model-loadstep`` rerun the model (commit 911da92) from the
+parameter records of the three bench runs in the table above, and write doc/model_curve.csv
+and .png and doc/model_loadstep.csv and .png. All figures there come from the model. The curve
+covers 15 loads from 0.5 to 100 uA at VIN 2.9, 3.0 and 3.3 V, with each corner's transistor
+point at 10 uA marked. Its only miss is 47.46 % at 1 uA, 3.0 V and ff_hot, under the
+specification's 50 % stretch row. The load-step table (five 1 to 100 uA steps at 2.9 and
+3.3 V, and a VIN step from 2.9 to 3.3 V and back at 100 uA) meets every load-step limit at
+every corner: window means 0.994 to 1.025 V, ripple at 100 uA 37 to 126 mV and lowest V_OUT
+0.939 to 0.983 V. The two targets took 39 and 24 s of wall time on two workers.
+
+The curve's model starts its monitor at C_L V_REF2 a cycle of the starting load, while the
+bench's model starts it where the transistor benches do. benches/common/monitor_dc.spice draws
+C_L V_REF2 a toggle (1.8 % of the load), twice the monitor's settled current, because C_L is
+charged once a cycle. The transistor efficiency window of 20 periods is shorter than the
+monitor's lag of 40 to 60 cycles, so the transistor figure at 10 uA carries about twice the
+settled I_ADP. The curve's 10 uA points lie 1.2 to 1.8 points above the bench's model figures
+for that reason. The monitor start of the transistor benches was left unchanged.
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+- **The quiescent V_OUT current read 29.7 uA.** The monitor's operating-point ties had been
+  written for the sense core alone, so in the whole converter they landed on a new, floating
+  node, and the monitor's source stood fully on into COMP2's tail. The ties now take the
+  converter's instance path.
+- **No operating point in the quiescent deck at ss_cold.** With V_OUT on a source and the
+  monitor held near zero, gmin and source stepping failed, and the transient operating point left
+  in_range low with the ring stalled at VIN and 1.25 uA drawn from VIN. The monitor is now held
+  at the efficiency bench's 10 uA start, as in that bench's own steady-state pass, which
+  converges at every corner, and its share is taken out of I_Q,OUT.
+- **I_ADP jumped to 18 uA in the model.** A first monitor took C_L V_REF2 over the time since
+  the last toggle, so two toggles 20 ns apart read as a 20 MHz clock. The monitor now keeps X on
+  C_S, as the circuit does.
+- **The model retriggered 20 ns after a COMP2 event.** A ring edge and the fall of expired fell
+  in the same solver step, and the arbiter saw the ring edge first. boost_timer now reacts to
+  clk_arb at once, and each ring edge lands 1 ps after its step.
+- **The model read 3.1 points high at tt.** In the transistors a COMP2 event reaches the stage
+  clock 33 to 49 ns later, and the fast ring draws 2.6 uA from VIN meanwhile, while the model
+  toggled at once. With 25 and 15 ns of level shift and drive in a scratch run of the model the
+  difference fell to 2.7 points. The power deck then measured both delays, from a bridge-like
+  3 ns edge through the arbiter's lv buffer, at only 2.7 and 17 ns (tt), and with them the model
+  read 2.98 points high. Most of the lag lies before the bridge, because COMP2's
+  current-limited output takes tens of ns from V_OUT/2 to the bridge's 0.65 V. The comp2 deck
+  now fits that edge against the tail, and the model delays pfm_event by it.
+- **The model lost regulation at 100 uA.** Its burst detector counted t_warm from the last
+  toggle rather than from the boost's start, so a burst never got the short hold-off, the
+  retrigger stayed at the first hold-off's rate and V_OUT settled at 0.95 V (tt, 2.9 V). The
+  detector now warms from the boost's start, as the circuit's does.
+- **COMP2's trip lies low at ff_hot.** With a smallest overdrive of 3 mV the floor-only
+  comparator never decided at ff_hot, because its trip sits about 4 mV low there. The deck's
+  smallest overdrive is now 5 mV, and the decision law fits the trip's offset from 0.4 V on a
+  grid of -2 to 4.5 mV. At ff_hot it lands on the grid's end (4.5 mV), so the law holds only
+  for overdrives above that.
+- **COMP2's own supply charge is not in the model.** In the comp2 deck the idle monitor draws
+  about 43 uA from V_OUT with its integrator unclocked, which swamps COMP2's current, so the
+  charge of a decision could not be separated and was left out.
