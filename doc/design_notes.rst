@@ -870,9 +870,8 @@ comp1_dropout            in_range forced low 5 ns after a toggle at          clk
                                                                              0.96 to 1.04 V after
 =======================  ==================================================  =====================================
 
-Results of ``LOGIC_MODEL=build/model/saiflux_model.sv python3 benches/logic.py`` (the model of
-commit fce7042 at its tt defaults, copied into build/, and the arbiter RTL as it stands since
-commit 1c25fbe):
+Results of ``python3 benches/logic.py`` on the merged tree (rtl/saiflux_model.sv at its tt
+defaults and the arbiter RTL as it stands since commit 1c25fbe), outside signoff:
 
 =======================  ==========  ==============================================================
 Case                     Result      Figures
@@ -881,19 +880,21 @@ reset test               0 unknown   924 samples of three bits, 905 of them in P
 startup                  pass        mean V_OUT 1.014 V from 150 to 200 us
 handover                 pass        hand-over 0.51 us after COMP2's release
 steady                   pass        mean V_OUT 1.015, 1.013 and 1.004 V at 1, 10 and 100 uA
-heavy_step, 2.9 V        pass        111 retriggers of 112 toggles, lowest V_OUT 0.969 V, 0.989 V mean
-heavy_step, 3.3 V        pass        no retrigger in 61 toggles, lowest V_OUT 0.976 V, 1.014 V mean
-watchdog                 fail        fall-back 2,879 us and 23 rising ring edges after the last edge
+heavy_step, 2.9 V        pass        63 retriggers of 123 toggles, lowest V_OUT 0.966 V, 1.003 V mean
+heavy_step, 3.3 V        pass        no retrigger in 61 toggles, lowest V_OUT 0.972 V, 1.014 V mean
+watchdog                 pass        fall-back 3,012 us and 24 rising ring edges after the last edge
 watchdog_paired_edges    fail        fall-back 26 rising ring edges after the pairs began (50 events)
 comp2_stuck_low          pass        V_OUT 0.878 to 1.041 V, means of 0.952 to 0.968 V, 10 resets
-comp2_stuck_high         pass        mean V_OUT 1.176 V, 563 retriggers in 200 us
+comp2_stuck_high         pass        mean V_OUT 1.181 V, 768 retriggers in 200 us
 comp1_dropout            pass        mean V_OUT 1.004 V after recovery
 =======================  ==========  ==============================================================
 
-The model of commit 7d048a4 gave the same two failures and passes, with 32 retriggers at 3.3 V
-and a lowest V_OUT of 0.899 and 0.927 V after the step. The model of commit fce7042 computes the
-monitor's starting source current as 0/0 at a dead start, so the startup case starts the source
-at 0 nA (``+lcm_start_na=0``).
+Earlier cuts of the model gave a second watchdog failure (a fall-back after 23 rising ring
+edges), because their steady PFM left the parity count at 2 when COMP2 stopped. The handover case
+first failed on the merged model, since a forced pfm_event kept its forced value after the release
+until COMP2's next edge. pfm_event is now a net driven from COMP2's delayed output, so a release
+hands it back at once. A dead start computes the monitor's starting source current as 0/0, so the
+startup case starts the source at 0 nA (``+lcm_start_na=0``).
 
 - **The watchdog takes an even number of toggles for none.** Its activity test is the parity of the
   PFM clock against its value at the last rising ring edge, so a ring cycle that holds two toggles

@@ -9,8 +9,9 @@ module saiflux_model (
 
   // ARBITER SIGNALS
   logic in_range;      // COMP1
-  logic pfm_event;     // COMP2 at the arbiter's input bridge, high while V_OUT is low
+  wire  pfm_event;     // COMP2 at the arbiter's input bridge, high while V_OUT is low
   logic comp2_out;     // COMP2's output crossing V_OUT/2
+  logic comp2_bridge;  // comp2_out after the output edge's delay
   logic clk_ring;
   logic expired;       // boost_timer hold-off passed
   logic clk_sel, ring_fast, clk_arb;
@@ -121,8 +122,12 @@ module saiflux_model (
   always @(comp2_out) begin
     edge_ns = comp2_out ? bridge_rise_ns + bridge_rise_fc * 1e-6 / i_tail : bridge_fall_ns + bridge_fall_fc * 1e-6 / i_tail;
     if (edge_ns < 0.0) edge_ns = 0.0;
-    pfm_event <= #(edge_ns) comp2_out;
+    comp2_bridge <= #(edge_ns) comp2_out;
   end
+
+  // A bench may force pfm_event as a stuck COMP2, and the release must hand it back to COMP2
+  // at once, so it is a net.
+  assign pfm_event = comp2_bridge;
 
   // COMP2 DELAY LAW
   // The time to switch at a constant overdrive is t0 + (qa + qb / overdrive) / tail, so the
@@ -210,7 +215,7 @@ module saiflux_model (
     progress = 0.0;
     ring_phase = 0.0;
     clk_ring = 1'b0;
-    pfm_event = 1'b0;
+    comp2_bridge = 1'b0;
     comp2_out = 1'b0;
     expired = 1'b1;
     boost = 1'b0;
