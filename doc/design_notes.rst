@@ -458,6 +458,12 @@ Whole converter
   At tt and VIN 3.0 V the efficiency bench gives 61.3 % at 10 uA and 65.5 % at 100 uA with a mean
   of 1.005 V at 10 uA, and the noload bench 160 nA. The boost's 1.4 to 2.9 pC a toggle from V_OUT
   and COMP1's larger stages account for the change from 64.6 % and 118 nA.
+- **The whole-converter benches started the monitor at twice its current.** The steady-state
+  pass drew C_L V_REF2 a toggle from X, while C_L is charged once a clock cycle of two toggles,
+  so the measured pass began with I_ADP, and every V_OUT copy of it, at twice the settled value.
+  The monitor settles over 40 to 60 cycles, longer than the efficiency bench's 20 periods, so its
+  figures carried the excess. The model bench's comparison showed it. The start now draws
+  C_L V_REF2 a cycle (benches/common/monitor_dc.spice).
 
 
 Merging the monitor, the layout and the control path
@@ -1071,7 +1077,7 @@ quiescent      the whole converter with the          I_Q,IN and I_Q,OUT with V_O
 =============  ====================================  =================================================
 
 The monitor's source in the quiescent deck is held at the efficiency bench's starting value
-(1.8 % of 10 uA), and k_ADP times that current is taken out of I_Q,OUT. The model's monitor
+(0.9 % of 10 uA), and k_ADP times that current is taken out of I_Q,OUT. The model's monitor
 starts from the same value as the transistors'. COMP1's thresholds and the slow ring rate are
 not fitted. Neither moves the efficiency at 1 or 10 uA.
 
@@ -1143,12 +1149,13 @@ every corner: window means 0.994 to 1.025 V, ripple at 100 uA 37 to 126 mV and l
 0.939 to 0.983 V. The two targets took 39 and 24 s of wall time on two workers.
 
 The curve's model starts its monitor at C_L V_REF2 a cycle of the starting load, while the
-bench's model starts it where the transistor benches do. benches/common/monitor_dc.spice draws
-C_L V_REF2 a toggle (1.8 % of the load), twice the monitor's settled current, because C_L is
-charged once a cycle. The transistor efficiency window of 20 periods is shorter than the
-monitor's lag of 40 to 60 cycles, so the transistor figure at 10 uA carries about twice the
-settled I_ADP. The curve's 10 uA points lie 1.2 to 1.8 points above the bench's model figures
-for that reason. The monitor start of the transistor benches was left unchanged.
+bench's model starts it where the transistor benches do. benches/common/monitor_dc.spice first
+drew C_L V_REF2 a toggle (1.8 % of the load), twice the monitor's settled current, because C_L
+is charged once a cycle. The transistor efficiency window of 20 periods is shorter than the
+monitor's lag of 40 to 60 cycles, so the transistor figure at 10 uA carried about twice the
+settled I_ADP, and the curve's 10 uA points lay 1.2 to 1.8 points above the bench's model figures
+(model targets at commit 911da92). The monitor start is now C_L V_REF2 a cycle (0.9 % of the
+load) in both, which moves the transistor efficiency, the model bench and the load step's start.
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
