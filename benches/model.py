@@ -208,6 +208,15 @@ def blocks(folder, header, cells, prefix):
         show(name, value)
     parameters.update(law)
 
+    # SLOW RING
+    # The quiescent run below is shorter than a slow ring period, so the charge of each slow edge,
+    # mostly the crowbar current of its slow stages, comes from this run.
+    table = run_deck("ring", folder, header, cells)
+    ring = fit.slow_ring(table, VIN, 20e-6)
+    for name, value in ring.items():
+        show(name, value)
+    parameters.update(ring_slow_khz=ring["ring_slow_khz"], q_ring_slow_pc=ring["q_ring_slow_pc"])
+
     # STANDING CURRENTS
     held = {"{lcm}": prefix.replace("xdut.", "xdut.xsense."), ".param vset=1.0 ": ".param vset=1.01 "}
     table = run_deck("quiescent", folder, header, cells, replace=held)

@@ -299,6 +299,28 @@ def quiescent(table, quiet, fast, held_iadp=0.0, vout_ratio=0.0):
             "ring_fast_mhz": rate * 1e-6, "ring_edges_quiet": quiet_edges}
 
 
+def slow_ring(table, vdd, start):
+    """Slow ring rate, and the VIN charge of each slow edge above the ring's current between edges.
+
+    The current between edges is taken over the middle third of every gap between two edges.
+    """
+    time = table["time"]
+    current = -column(table, "i(vring)")
+    level = column(table, "v(clk_ring)") / vdd
+    edges = np.sort(np.concatenate([pfm.crossings(time, level, 0.5), pfm.crossings(time, level, 0.5, rising=False)]))
+    edges = edges[edges > start]
+    if len(edges) < 3:
+        raise FitError(f"the slow ring gave {len(edges)} edges after {start * 1e6:g} us, 3 or more expected")
+    gaps = list(zip(edges[:-1], edges[1:]))
+    between = np.mean([pfm.mean(time, current, a + (b - a) / 3, b - (b - a) / 3) for a, b in gaps])
+    charge = pfm.integral(time, current, edges[0], edges[-1]) - between * (edges[-1] - edges[0])
+    per_edge = charge / (len(edges) - 1)
+    if per_edge <= 0:
+        raise FitError(f"the slow ring's charge an edge is {per_edge:g} C, not positive")
+    rate = (len(edges) - 1) / (edges[-1] - edges[0]) / 2
+    return {"ring_slow_khz": rate * 1e-3, "q_ring_slow_pc": per_edge * 1e12, "iring_slow_between_na": between * 1e9}
+
+
 # INPUT CURRENT SPLIT
 
 def current_split(table, skip, periods=20, settle=1e-6):

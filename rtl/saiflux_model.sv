@@ -36,7 +36,7 @@ module saiflux_model (
   real comp2_rel_t0_ns, comp2_rel_qa_fc, comp2_rel_qb_fc_mv, comp2_hyst_mv;
   real lcm_gain, lcm_floor_na, lcm_vout_ratio, lcm_cycles, lcm_start_na, cl_pf, cs_pf;
   real vref1, vref2, range_in_v, range_out_v;
-  real ring_fast_mhz, ring_slow_khz;
+  real ring_fast_mhz, ring_slow_khz, q_ring_slow_pc;
   real shift_ns, drive_ns;
   real vout_start, fine_ns, coarse_ns;
 
@@ -87,6 +87,7 @@ module saiflux_model (
     range_out_v        = arg("range_out_v", 0.88);
     ring_fast_mhz      = arg("ring_fast_mhz", 2.0);
     ring_slow_khz      = arg("ring_slow_khz", 8.0);
+    q_ring_slow_pc     = arg("q_ring_slow_pc", 10.0);
     shift_ns           = arg("shift_ns", 25.0);
     drive_ns           = arg("drive_ns", 15.0);
     vout_start         = arg("vout_start", 1.0);
@@ -305,9 +306,11 @@ module saiflux_model (
     ring_rate = (ring_fast || !in_range) ? ring_fast_mhz * 1e6 : ring_slow_khz * 1e3;
     ring_phase += 2.0 * ring_rate * dt;
     // The edge lands 1 ps after the step, so the arbiter sees every other change of the step first.
+    // A slow edge draws its own charge from VIN, mostly crowbar current in the slow stages.
     if (ring_phase >= 1.0) begin
       ring_phase -= 1.0;
       clk_ring <= #0.001 !clk_ring;
+      if (ring_fast == 1'b0 && in_range) q_vin += q_ring_slow_pc * 1e-12;
     end
   endtask
 

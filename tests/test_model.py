@@ -182,6 +182,38 @@ def pfm_table(standing=100e-9, packet=20e-12, period=4e-6, stop=120e-6):
             "iload": np.full_like(time, 10e-6), "pfm_event": event, "clk": clock}
 
 
+def ring_table(rate_khz=8.0, charge_pc=10.0, between_na=20.0, sign=1.0):
+    """A slow ring square wave whose every edge draws charge_pc in a 1 us pulse from VIN."""
+    time = np.arange(0, 420e-6, 10e-9)
+    half = 1 / (2 * rate_khz * 1e3)
+    phase = np.floor(time / half)
+    clock = np.where(phase % 2 == 1, 3.0, 0.0)
+    since = time - phase * half
+    pulse = np.where(since < 1e-6, charge_pc * 1e-12 / 1e-6, 0.0)
+    return {"time": time, "v(clk_ring)": clock, "i(vring)": -sign * (between_na * 1e-9 + pulse)}
+
+
+def test_slow_ring_recovers_rate_and_charge_an_edge():
+    found = fit.slow_ring(ring_table(), 3.0, 20e-6)
+    assert found["ring_slow_khz"] == pytest.approx(8.0, rel=1e-3)
+    assert found["q_ring_slow_pc"] == pytest.approx(10.0, rel=0.02)
+    assert found["iring_slow_between_na"] == pytest.approx(20.0, rel=0.02)
+    slower = fit.slow_ring(ring_table(rate_khz=5.0, charge_pc=4.0), 3.0, 20e-6)
+    assert slower["ring_slow_khz"] == pytest.approx(5.0, rel=1e-3)
+    assert slower["q_ring_slow_pc"] == pytest.approx(4.0, rel=0.02)
+
+
+def test_slow_ring_refuses_a_swapped_meter_and_a_stopped_ring():
+    with pytest.raises(fit.FitError):
+        fit.slow_ring(ring_table(sign=-1.0), 3.0, 20e-6)
+    stopped = ring_table()
+    stopped["v(clk_ring)"] = np.zeros_like(stopped["time"])
+    with pytest.raises(fit.FitError):
+        fit.slow_ring(stopped, 3.0, 20e-6)
+    with pytest.raises(fit.FitError):
+        fit.slow_ring({"time": stopped["time"], "v(clk_ring)": stopped["v(clk_ring)"]}, 3.0, 20e-6)
+
+
 def test_current_split_separates_standing_and_packets():
     result = fit.current_split(pfm_table(), 15e-6, 20)
     assert result["iin_standing_na"] == pytest.approx(100, rel=0.01)
