@@ -27,6 +27,6 @@ Cclk clk_ring 0 25f
 set wr_singlescale
 set wr_vecnames
 save v(clk_ring) i(vring)
-tran 5n 420u 0 20n
+tran 5n 640u 0 20n
 wrdata ring.txt v(clk_ring) i(vring)
 .endc
