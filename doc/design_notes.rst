@@ -814,6 +814,14 @@ Each fault is a patch in tests/faults that the faults check applies to a copy of
   ``signoff run signoff/saiflux.toml --only spec``, which the faults check runs with that row
   named, on this tree and on a patched copy at commit 399689c).
 
+- **stage_switch_width** (converter configuration) writes S2 of each power stage as w=6u ng=4, as
+  if w were one finger's width, which leaves a quarter of its 24 um. It is caught by the
+  stage_switch_resistance row on the model bench's fitted switch resistance, which read
+  1,053 Ohm at tt against 950.7 Ohm clean and the plan's 1 kOhm (``signoff sim`` of the model
+  bench on a patched copy of commit 0247688). One quartered switch in one of the five strings
+  of each edge moves the fitted figure by only 11 %, because the fit takes the settling of all
+  of them, so the row stands close to its figure (signoff/pending, findings).
+
 The arbiter has a patch ready as well (logic_retrigger_no_timer), which drops expired from the
 ring-edge toggles, so a ring edge during a COMP2 event toggles the stages before the hold-off
 ends. In the arbiter block bench at tt (tools/blocksim, commit 399689c) it gives 6 edges in the
@@ -1039,7 +1047,8 @@ Every parameter below is a plusarg, and the defaults are a tt fit.
 - **boost_timer.** Every clk_arb edge starts a boost of I_boost for t_boost and drops expired
   for t_hold,first, or t_hold,burst when the previous boost has run longer than t_warm.
 - **COMP1 and ring.** in_range rises above 0.90 V and falls below 0.88 V. The ring runs at
-  f_fast while COMP1 reports out of range or ring_fast is high, and at 8 kHz otherwise.
+  f_fast while COMP1 reports out of range or ring_fast is high, and at f_slow otherwise. Every
+  slow edge draws q_slow from VIN, mostly the crowbar current of the slow stages.
 
 A bench that forces ``pfm_event`` or ``in_range`` overrides the model's own assignment, so a
 stuck COMP2 or COMP1 acts on the arbiter, the ring and the clock select as in the circuit.
@@ -1074,12 +1083,15 @@ monitor        extracted sense core at 100 kHz and   g and I_ADP,floor from the 
 quiescent      the whole converter with the          I_Q,IN and I_Q,OUT with V_OUT held at 1.01 V and
                arbiter's outputs held                the clock still, then I_ring,fast and f_fast with
                                                      ring_fast raised
+ring           bias, ring_osc and level_down with    f_slow from the slow edges, q_slow from the ring
+               ring_fast low, 640 us                 supply's charge above its current between edges
 =============  ====================================  =================================================
 
 The monitor's source in the quiescent deck is held at the efficiency bench's starting value
 (0.9 % of 10 uA), and k_ADP times that current is taken out of I_Q,OUT. The model's monitor
-starts from the same value as the transistors'. COMP1's thresholds and the slow ring rate are
-not fitted. Neither moves the efficiency at 1 or 10 uA.
+starts from the same value as the transistors'. COMP1's thresholds are not fitted, and do not
+move the efficiency at 1 or 10 uA. The quiescent run lasts 20 us, less than a slow ring period,
+so the slow edges' charge comes from the ring deck.
 
 The bench then runs the model at 10 and 1 uA and VIN 3.0 V, and the transistor efficiency
 bench (benches/whole.py with benches/efficiency.sp) at 10 uA and VIN 3.0 V in the background.
@@ -1088,7 +1100,7 @@ difference and the input current of each split into a standing part (from the st
 or more after a toggle) and a charge a toggle. In the runs below the block decks took 2.0 CPU
 minutes, the two model runs 1.1 to 1.2 CPU seconds together and the transistor run 3.8 to
 3.9 CPU minutes, and the bench's wall time was 3.9 to 4.0 minutes (up to 5.5 minutes at
-ff_hot). Its ``minutes`` key is 12.
+ff_hot). With the ring deck (about 1 CPU minute) its ``minutes`` key is 20.
 
 Agreement
 ~~~~~~~~~
@@ -1134,6 +1146,26 @@ found. At ff_hot the extra ring time alone is about 0.18 us times 3.1 uA, 0.56 p
 or 2.7 % of the input charge, about 1.5 of the 3.6 points. A release law taken from the
 converter's own sequence (a tap that rises with the packet while the boost starts) is the next
 step, and was not built.
+
+Two changes then moved both sides. The transistor benches had started the monitor at twice its
+settled current (Whole converter), and with that mended the three corners read +3.73, +2.19 and
++2.29 points (commit 0247688). The quiescent run, 20 us long, also held no slow ring edge, whose
+crowbar charge the transistors pay every half period of the slow ring. The ring deck now fits
+f_slow and q_slow, and the model charges q_slow to VIN at every slow edge:
+
+=======  ==========  =======  ===========  ==========  ===========  =========  =========
+Corner   Commit      Model    Transistors  Difference  Model 1 uA   f_slow     q_slow
+=======  ==========  =======  ===========  ==========  ===========  =========  =========
+tt       36519c4     62.44 %  59.57 %      +2.87 pts   47.31 %      4.81 kHz   5.81 pC
+ss_cold  bafdbcd     63.40 %  63.15 %      +0.25 pts   49.82 %      6.73 kHz   3.45 pC
+ff_hot   36519c4     57.92 %  57.97 %      -0.04 pts   43.46 %      3.17 kHz   8.00 pC
+=======  ==========  =======  ===========  ==========  ===========  =========  =========
+
+The row is met at every corner, but at tt by 0.13 points only, and the model's standing input
+current now lies 137 nA under the transistors' at tt and 56 and 142 nA over it at ss_cold and
+ff_hot, so the split does not agree as well as the totals. Both stand as findings in
+signoff/pending. The ring deck of commit bafdbcd ran 420 us, which held too few slow edges at
+ff_hot, and runs 640 us since commit 36519c4.
 
 Long runs
 ~~~~~~~~~
