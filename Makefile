@@ -12,7 +12,7 @@ SENSE_CORE_GDS := build/gds/sense_core.gds
 
 include rtl/cosim.mk
 
-.PHONY: all sim loadstep startup noload test measure-test signoff layout layout-plot blocks crossings noise logic flow clean \
+.PHONY: all sim loadstep startup noload test measure-test signoff layout layout-plot blocks crossings noise logic flow datasheet clean \
         model-curve model-loadstep
 
 all: cosim
@@ -98,6 +98,18 @@ model-curve: $(MODEL_RECORDS)
 
 model-loadstep: $(MODEL_RECORDS)
 	$(PYTHON) tools/model_sweep.py loadstep $(MODEL_RUNS) doc
+
+# DATASHEET
+# The characteristics table and the transistor plots come from a finished sign-off run: SIGNOFF_RUN
+# is the folder that `signoff run signoff/saiflux.toml` fills, and RUN names that run in the table.
+# `make model-curve MODEL_RUNS=$(SIGNOFF_RUN)/spec/model` takes the model's records from it too.
+SIGNOFF_RUN ?= build/signoff/saiflux
+RUN ?= the sign-off run in $(SIGNOFF_RUN)
+
+datasheet:
+	$(PYTHON) tools/datasheet_table $(SIGNOFF_RUN)/spec/values.csv "$(RUN)" doc/characteristics.rst
+	$(PYTHON) tools/plot_vout doc/loadstep_tt.png $(SIGNOFF_RUN)/spec/loadstep/tt_*/
+	$(PYTHON) tools/plot_vout doc/startup.png $(SIGNOFF_RUN)/spec/startup/*/
 
 clean:
 	rm -rf build spec

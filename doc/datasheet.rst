@@ -69,6 +69,57 @@ Electrical characteristics
 
 .. include:: characteristics.rst
 
+Further characteristics
+~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from runs outside the sign-off, each named beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Conditions
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source and run
+   * - COMP2 input-referred noise, rms (estimate)
+     - floor tail (about 55 nA), 10 Hz to 1 MHz
+     - 411 uV
+     - 382 uV
+     - 473 uV
+     - .noise of the schematic COMP2 and divider, ``make noise`` at commit 7b1c2e7
+   * - COMP2 input-referred noise, rms (estimate)
+     - 1 uA of I_ADP on the floor, 10 Hz to 1 MHz
+     - 80.9 uV
+     - 74.7 uV
+     - 91.5 uV
+     - as above
+   * - COMP2 input-referred white noise density (estimate)
+     - floor tail / 1 uA of I_ADP, 100 kHz
+     - 339 / 79.5 nV/rtHz
+     - 317 / 72.6 nV/rtHz
+     - 382 / 91.1 nV/rtHz
+     - as above
+   * - COMP1 out-of-range and in-range thresholds on V_OUT
+     - slow ramp
+     - 0.876 to 0.883 V, 0.905 to 0.907 V over all seven cases
+     -
+     -
+     - range_edge block bench, schematic, tools/blocksim (design notes, Corners and crossings)
+   * - Fast ring rate
+     - ring_fast high
+     - 2.10 to 2.74 MHz over six cases, 1.34 MHz at ss and 70 C
+     -
+     -
+     - ring_osc block bench, schematic, tools/blocksim (design notes, Corners and crossings)
+
+The noise figures are estimates: ngspice has no periodic noise analysis, its devices make no
+noise in a transient, and each figure is taken at a static bias at COMP2's trip point. The
+divider's rhigh units were first checked to make thermal noise (4kTR within 0.1 %). Referred to
+V_OUT through the 2/5 tap, the floor's 0.38 to 0.47 mV rms is 0.95 to 1.18 mV, under COMP2's
+2.6 to 4.4 mV of hysteresis.
+
 Typical curves
 --------------
 

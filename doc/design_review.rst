@@ -25,8 +25,8 @@ First review
      - While COMP2 stays high the fast ring retriggers the flip-flop, each retrigger on a ring
        edge once the retrigger timer (R2-1) has expired since the last toggle. Hand-over to PFM
        waits for COMP2 to report V_OUT high.
-     - loadstep at 2.9 V (vout_mean_low), startup. The arbiter block bench shows a retrigger. The
-       self-checking logic bench is not built yet.
+     - loadstep at 2.9 V (vout_mean_low), startup. The arbiter block bench shows a retrigger, and
+       the logic bench's heavy-step cases check every retrigger's cause (logic_retrigger).
    * - DR-2
      - high
      - A 500 kHz ring carries 100 uA only at 0.62 to 0.88 V, below COMP1's release, so after a
@@ -60,8 +60,9 @@ First review
        repeats with no sign that COMP2 works.
      - Re-entry waits for COMP2 to report V_OUT high, and the watchdog counts 24 ring cycles
        without a toggle.
-     - The arbiter block bench shows the watchdog and a stuck-high COMP2 after reset. The
-       whole-circuit run with COMP2 stuck is not covered yet.
+     - The arbiter block bench shows the watchdog and a stuck-high COMP2 after reset. The logic
+       bench runs COMP2 stuck low and stuck high around the model (logic_bench). The
+       whole-circuit transistor run with COMP2 stuck is not covered yet.
    * - DR-7
      - medium
      - About 1,500 toggles at 300 time steps and 16 ms a step overrun the CI budget.
@@ -74,7 +75,7 @@ First review
      - A 50 pF cap_cmim unit breaks MIM.g, and the flying capacitors exceed MIM.gR.
      - Units of 8.33 pF as repeated instances, decap from hv NMOS only, bottom plate as explicit
        capacitors, MIM.gR excess stated in the README.
-     - power_stage schematic. The sense_core DRC is not covered yet (no layout).
+     - power_stage schematic, and the DRC of the drawn sense core (signoff/sense_core.toml).
    * - DR-9
      - low
      - Half the 3.3 V jump is 27 mV, not 20 mV, so the light-load mean at 3.3 V has less margin.
@@ -272,8 +273,8 @@ without injection, ring dummies) was worked through by hand by a reviewer who ha
      - COMP2's second stage copies the tail, so a boost costs 2 to 2.5 pC a toggle rather than
        1 pC, and the model must carry it.
      - Measured: 1.3 to 2.9 pC from V_OUT a toggle over the corners (boost_timer block bench).
-       The model is not built yet.
-     - efficiency at 10 uA, the model bench when it is built.
+       The model's boost charge a toggle is fitted from the boost_timer deck of the model bench.
+     - efficiency at 10 uA and the model bench (model_agreement).
    * - C-6
      - low
      - A 1 uA copy on pb_lv doubles its gate load and kicks every pb_lv copy at each boost edge.

@@ -222,21 +222,28 @@ module logic_bench;
     end
   endtask
 
-  // COMP2 is held low so that no PFM edge comes, and a 10 kOhm load to 1.0 V
-  // stands in for the load so that V_OUT stays clear of COMP1's threshold
-  // while the watchdog counts.
-  task automatic case_watchdog;
-    bit servo = 1'b1;
+  // Hand-over at 10 uA, then a 10 kOhm load to 1.0 V until servo is cleared.
+  bit servo = 1'b0;
+
+  task automatic resistive_load_in_pfm;
     iload = 10e-6;
     wait_handover(20us, done);
     check(done, "no hand-over at 10 uA");
     #50us;
+    servo = 1'b1;
     fork
       while (servo) begin
         iload = (vout - 1.0) / 10e3;
         #10;
       end
     join_none
+  endtask
+
+  // COMP2 is held low so that no PFM edge comes, and a 10 kOhm load to 1.0 V
+  // stands in for the load so that V_OUT stays clear of COMP1's threshold
+  // while the watchdog counts.
+  task automatic case_watchdog;
+    resistive_load_in_pfm();
     @(posedge dut.pfm_event);
     #1 force dut.pfm_event = 1'b0;
     mark = $realtime;
@@ -265,18 +272,8 @@ module logic_bench;
   // after it, so two toggles fall into every slow ring cycle. A PFM edge then
   // comes in every ring cycle and the watchdog must never fire.
   task automatic case_watchdog_paired_edges;
-    bit servo = 1'b1;
     int pulses = 0;
-    iload = 10e-6;
-    wait_handover(20us, done);
-    check(done, "no hand-over at 10 uA");
-    #50us;
-    fork
-      while (servo) begin
-        iload = (vout - 1.0) / 10e3;
-        #10;
-      end
-    join_none
+    resistive_load_in_pfm();
     force dut.pfm_event = 1'b0;
     clear_counts();
     mark = $realtime;
