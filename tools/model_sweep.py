@@ -66,8 +66,9 @@ def run(vvp, name, parameters, schedule, stop, sample_ns=20):
 def provenance(records, target):
     lines = [f"# made by `make {target}` (tools/model_sweep.py) with rtl/saiflux_model.sv at {git_commit()}"]
     for corner, (record, _, folder) in records.items():
-        lines.append(f"# {corner}: parameters of `signoff sim signoff/saiflux.toml model --corner {corner}` at commit "
-                     f"{record.get('commit', 'unknown')} ({folder.relative_to(ROOT)}), transistor efficiency at 10 uA "
+        where = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+        lines.append(f"# {corner}: parameters of the model bench at {corner} at commit "
+                     f"{record.get('commit', 'unknown')} ({where}), transistor efficiency at 10 uA "
                      f"{record['tran_eff_10u_pct']} %, model {record['eff_10u_pct']} %")
     return lines
 
