@@ -69,6 +69,12 @@ Electrical characteristics
 
 .. include:: characteristics.rst
 
+The arbiter's own supply current is not in these figures. The digital flow's power report of the
+routed arbiter gives 5.21 uA at 1.0 V with clk_ring at 2.47 MHz and COMP2 and expired at 2.3 MHz,
+as at 100 uA of load (typical library scaled from 1.2 V, logic_flow bench of the same run). It
+falls roughly with the toggle rate at lighter loads. The routed arbiter holds 118 cells in
+1,637 um2.
+
 Further characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -141,3 +147,28 @@ Integration notes
 - The sense core (COMP2 and the monitor) is drawn and its extracted netlist (capacitance only) is
   simulated in every figure that involves it. Every other block is simulated from its schematic
   with estimated wire loads.
+
+What is not verified
+--------------------
+
+- **MIM area.** The flying capacitors exceed the kit's recommended MIM total a chip (MIM.gR) by
+  a factor of 2.3. No yield figure backs that area.
+- **Logic supply current.** No transistor figure holds the arbiter's own current, because d_cosim
+  models it ideally. The flow's power report of the routed arbiter gives the estimate stated
+  above, at a stated activity and scaled from the library's 1.2 V to 1.0 V.
+- **Noise.** COMP2's noise is an estimate from .noise at a static bias. Its effect on the PFM
+  loop is not simulated.
+- **Layout.** Only the sense core is drawn and extracted. The power stages, drivers, COMP1, the
+  ring, the bias and the divider are simulated from their schematics with estimated wire loads.
+- **Start-up overshoot.** Through the start-up hand-over V_OUT rises to about 1.29 V at ff_hot,
+  1.18 V at tt and 1.14 V at ss_cold before it settles (start-up plot), because COMP2 can lock
+  reporting V_OUT low at the hand-over. No row bounds this peak yet.
+- **Open rows.** These stand in the project's pending list with their best figures: two stage
+  toggles a COMP2 event at 1 uA, ff_hot and 2.9 V (limit 1.2); one failed logic-bench case, in
+  which two toggles in every slow ring cycle make the watchdog fall back to the ring; the fast
+  ring at 1.34 MHz at ss and 70 C, under the plan's 1.5 MHz; a 0.44 V runt on expired at ss and
+  70 C when a COMP2 event meets an expiry; the model's 1 uA efficiency (stretch) at 47.3 and
+  43.5 % at tt and ff_hot. The ripple at ff_hot and 3.3 V meets its 150 mV by 1.5 mV only.
+- **Runs not made.** The whole converter in RING mode at 100 uA and the whole converter with
+  COMP2 stuck have not been run on transistors (the logic bench runs both stuck cases around the
+  model).

@@ -1170,15 +1170,19 @@ ff_hot, and runs 640 us since commit 36519c4.
 Long runs
 ~~~~~~~~~
 
-``make model-curve`` and ``make model-loadstep`` rerun the model (commit 911da92) from the
-parameter records of the three bench runs in the table above, and write doc/model_curve.csv
-and .png and doc/model_loadstep.csv and .png. All figures there come from the model. The curve
-covers 15 loads from 0.5 to 100 uA at VIN 2.9, 3.0 and 3.3 V, with each corner's transistor
-point at 10 uA marked. Its only miss is 47.46 % at 1 uA, 3.0 V and ff_hot, under the
-specification's 50 % stretch row. The load-step table (five 1 to 100 uA steps at 2.9 and
-3.3 V, and a VIN step from 2.9 to 3.3 V and back at 100 uA) meets every load-step limit at
-every corner: window means 0.994 to 1.025 V, ripple at 100 uA 37 to 126 mV and lowest V_OUT
-0.939 to 0.983 V. The two targets took 39 and 24 s of wall time on two workers.
+``make model-curve`` and ``make model-loadstep`` rerun the model from the parameter records of
+the three model bench runs of the CI run of commit 47c02c2 (``MODEL_RUNS`` set to that run's
+folder, model and tool at commit 8bb6a36), and write doc/model_curve.csv and .png and
+doc/model_loadstep.csv and .png. All figures there come from the model. The curve covers 15
+loads from 0.5 to 100 uA at VIN 2.9, 3.0 and 3.3 V, with each corner's transistor point at
+10 uA marked. It misses the specification's 50 % stretch row at 1 uA and 3.0 V at tt (47.29 %)
+and ff_hot (43.34 %). Each point is taken over 20 PFM periods, and the slow ring's edges now
+carry their charge, so the curve moves by a point or so where a slow edge falls in or out of a
+window. The load-step table (five 1 to 100 uA steps at 2.9 and 3.3 V, and a VIN step from 2.9
+to 3.3 V and back at 100 uA) meets every load-step limit at every corner: window means 0.994 to
+1.025 V, ripple at 100 uA 37 to 141 mV and lowest V_OUT 0.939 to 0.983 V. The model's 140.8 mV
+at ff_hot and 3.3 V follows the transistors' 148.5 mV there. The two targets took 34 and 27 s
+of wall time on two workers. The earlier tables, of commit 911da92, missed at ff_hot only.
 
 The curve's model starts its monitor at C_L V_REF2 a cycle of the starting load, while the
 bench's model starts it where the transistor benches do. benches/common/monitor_dc.spice first
