@@ -293,13 +293,17 @@ module logic_bench;
     servo = 1'b0;
   endtask
 
-  // COMP2 stuck low: COMP1 and the ring must keep the stages clocked and hold
-  // V_OUT between COMP1's trip and a few ring toggles above it.
-  task automatic case_comp2_stuck_low;
+  task automatic settled_pfm_at_10u;
     iload = 10e-6;
     wait_handover(20us, done);
     check(done, "no hand-over at 10 uA");
     #30us;
+  endtask
+
+  // COMP2 stuck low: COMP1 and the ring must keep the stages clocked and hold
+  // V_OUT between COMP1's trip and a few ring toggles above it.
+  task automatic case_comp2_stuck_low;
+    settled_pfm_at_10u();
     force dut.pfm_event = 1'b0;
     #100us;
     clear_counts();
@@ -319,10 +323,7 @@ module logic_bench;
   // COMP2 stuck high: the retrigger keeps toggling and pumps V_OUT towards
   // 0.4 VIN (1.2 V at 3.0 V), which is the expected behaviour.
   task automatic case_comp2_stuck_high;
-    iload = 10e-6;
-    wait_handover(20us, done);
-    check(done, "no hand-over at 10 uA");
-    #30us;
+    settled_pfm_at_10u();
     force dut.pfm_event = 1'b1;
     clear_counts();
     #150us;
