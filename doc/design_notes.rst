@@ -884,8 +884,8 @@ comp1_dropout            in_range forced low 5 ns after a toggle at          clk
                                                                              0.96 to 1.04 V after
 =======================  ==================================================  =====================================
 
-Results of ``python3 benches/logic.py`` on the merged tree (rtl/saiflux_model.sv at its tt
-defaults and the arbiter RTL as it stands since commit 1c25fbe), outside signoff:
+Results of ``python3 benches/logic.py`` on the merged tree (rtl/saiflux_model.sv at its default
+parameters and the arbiter RTL as it stands since commit 1c25fbe), outside signoff:
 
 =======================  ==========  ==============================================================
 Case                     Result      Figures

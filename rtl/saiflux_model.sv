@@ -27,7 +27,8 @@ module saiflux_model (
   assign clk_select = in_range ? clk_arb : clk_ring;
 
   // PARAMETERS
-  // Defaults are the tt fit of the model bench, and every value can be given as a plusarg.
+  // Defaults are round figures near the plan's, for runs with no fit such as the logic bench.
+  // The model bench and the make targets give every fitted value as a plusarg.
   real cfly_pf, rsw_ohm, cout_pf, cbottom_pf, cgate_pf;
   real iq_vin_na, iq_vout_na, iring_fast_ua;
   real qboost_pc, iboost_ua, boost_us, hold_first_us, hold_burst_us, warm_us;
