@@ -1017,7 +1017,8 @@ over whole PFM periods between COMP2 events).
 Equations
 ~~~~~~~~~
 
-Every parameter below is a plusarg, and the defaults are a tt fit.
+Every parameter below is a plusarg. The defaults are round figures near the plan's, for runs with
+no fit such as the logic bench.
 
 - **Stages.** Each stage is one unit voltage v, since its six units swing together. In phase 1
   two strings of three units and three switches join VIN and V_OUT, and v settles towards
