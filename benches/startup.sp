@@ -10,9 +10,9 @@ Rload vload 0 100k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event) v(xdut.clk)
+save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event) v(xdut.clk) v(ibias) v(xdut.pb_lv) v(xdut.in_range)
 tran 5n 260u 0 100n uic
-wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event) v(xdut.clk)
+wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event) v(xdut.clk) v(ibias) v(xdut.pb_lv) v(xdut.in_range)
 rusage
 .endc
 .end

@@ -113,20 +113,39 @@ def settling(table, ramp_start, tail, band=0.05, low=0.96, high=1.04):
     """Time from the ramp's start until V_OUT stays within band of its final value.
 
     The final value is the mean over the whole PFM periods of the last `tail` seconds.
-    A final value outside low to high is a failed start-up, not a settling time.
+    A final value outside low to high is a failed start-up, not a settling time. The highest
+    V_OUT of the whole run is given with it.
     """
     time, vout = table["time"], table["vout"]
     first, last = whole_periods(table, time[-1] - tail, time[-1])
     final = mean(time, vout, first, last)
     if not low <= final <= high:
         raise MeasureError(f"V_OUT ends at {final:.4f} V, outside {low} to {high} V, so the converter did not start")
+    peak = {"vout_peak_v": float(vout.max()), "vout_peak_us": float(time[np.argmax(vout)] * 1e6)}
     outside = np.nonzero(np.abs(vout - final) > band * final)[0]
     if len(outside) == 0:
-        return {"settle_us": 0.0, "vout_final_v": final}
+        return {"settle_us": 0.0, "vout_final_v": final, **peak}
     last_out = outside[-1]
     if last_out + 1 >= len(time):
         raise MeasureError("V_OUT is outside its band at the end of the run")
-    return {"settle_us": (time[last_out + 1] - ramp_start) * 1e6, "vout_final_v": final}
+    return {"settle_us": (time[last_out + 1] - ramp_start) * 1e6, "vout_final_v": final, **peak}
+
+
+def bias_excess(table, tail):
+    """Largest rise of IBIAS and of pb_lv's V_SG after the first in-range edge, over their final
+    means, in mV. An e-fold of a copy's current is about 36 to 41 mV of either, so 25 mV is about
+    a factor of 2."""
+    time = table["time"]
+    edges = crossings(time, table["in_range"] / np.maximum(table["vin"], 0.1), 0.5)
+    if len(edges) == 0:
+        raise MeasureError("in_range never rises, so the bias lines have no in-range edge")
+    first, last = whole_periods(table, time[-1] - tail, time[-1])
+    after = time >= edges[0]
+    figures = {}
+    for name, line in (("ibias", table["ibias"]), ("pb_lv_vsg", table["vout"] - table["pb_lv"])):
+        final = mean(time, line, first, last)
+        figures[f"{name}_over_mv"] = float((line[after].max() - final) * 1e3)
+    return figures
 
 
 def supply_current(table, skip, periods=3):
@@ -142,14 +161,16 @@ def supply_current(table, skip, periods=3):
 
 COLUMNS = {"time": "time", "v(vout)": "vout", "v(vin)": "vin", "i(vin_meter)": "iin", "i(vload_meter)": "iload",
            "v(xdut.pfm_event)": "pfm_event", "v(xdut.clk)": "clk"}
+BIAS_COLUMNS = {"v(ibias)": "ibias", "v(xdut.pb_lv)": "pb_lv", "v(xdut.in_range)": "in_range"}
 
 
-def load(folder, name="wave.txt"):
+def load(folder, name="wave.txt", extra=None):
     raw = wave.read(Path(folder) / name)
-    missing = [long for long in COLUMNS if long not in raw]
+    columns = {**COLUMNS, **(extra or {})}
+    missing = [long for long in columns if long not in raw]
     if missing:
         raise MeasureError(f"{Path(folder) / name} lacks the columns {', '.join(missing)}")
-    return {short: raw[long] for long, short in COLUMNS.items()}
+    return {short: raw[long] for long, short in columns.items()}
 
 
 def settings(words):
@@ -164,7 +185,8 @@ FIGURES = {
     "efficiency": lambda table, given: efficiency(table, given["skip"], int(given.get("periods", 20))),
     "loadstep": lambda table, given: loadstep(table, given["step_on"], given["step_off"], given["settle"],
                                              given.get("skip", 0.0)),
-    "startup": lambda table, given: settling(table, given["ramp_start"], given["tail"]),
+    "startup": lambda table, given: {**settling(table, given["ramp_start"], given["tail"]),
+                                     **bias_excess(table, given["tail"])},
     "noload": lambda table, given: supply_current(table, given["skip"], int(given.get("periods", 3))),
 }
 
@@ -172,7 +194,7 @@ FIGURES = {
 def main(argv):
     if len(argv) < 3 or argv[1] not in FIGURES:
         raise SystemExit(f"usage: python3 -m measure.pfm {{{'|'.join(FIGURES)}}} FOLDER [key=value ...]")
-    figures = FIGURES[argv[1]](load(argv[2]), settings(argv[3:]))
+    figures = FIGURES[argv[1]](load(argv[2], BIAS_COLUMNS if argv[1] == "startup" else None), settings(argv[3:]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

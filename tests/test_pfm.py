@@ -155,6 +155,44 @@ def test_settling_known_answer():
     assert figures["vout_final_v"] == pytest.approx(1.0, abs=5e-3)
 
 
+def test_startup_peak_found_in_an_overshoot():
+    table = startup()
+    bump = (table["time"] > 30e-6) & (table["time"] < 31e-6)
+    table["vout"] = np.where(bump, 1.25, table["vout"])
+    figures = pfm.settling(table, ramp_start=0.0, tail=40e-6)
+    assert figures["vout_peak_v"] == pytest.approx(1.25)
+    assert 30 <= figures["vout_peak_us"] <= 31
+    assert pfm.settling(startup(), ramp_start=0.0, tail=40e-6)["vout_peak_v"] < 1.03
+
+
+def with_bias(table, ibias_bump=0.0):
+    time = table["time"]
+    table["vin"] = np.full_like(time, 3.0)
+    table["in_range"] = np.where(time > 20e-6, 3.0, 0.0)
+    table["ibias"] = 0.48 + np.where((time > 25e-6) & (time < 26e-6), ibias_bump, 0.0)
+    table["pb_lv"] = table["vout"] - 0.27
+    return table
+
+
+def test_bias_excess_known_answer():
+    figures = pfm.bias_excess(with_bias(startup(), ibias_bump=0.1), tail=40e-6)
+    assert figures["ibias_over_mv"] == pytest.approx(100, abs=1)
+    assert figures["pb_lv_vsg_over_mv"] == pytest.approx(0, abs=1)
+
+
+def test_bias_excess_ignores_the_time_before_in_range():
+    table = with_bias(startup())
+    table["ibias"] = np.where(table["time"] < 15e-6, 0.9, table["ibias"])
+    assert pfm.bias_excess(table, tail=40e-6)["ibias_over_mv"] == pytest.approx(0, abs=1)
+
+
+def test_bias_excess_needs_an_in_range_edge():
+    table = with_bias(startup())
+    table["in_range"] = np.zeros_like(table["time"])
+    with pytest.raises(pfm.MeasureError):
+        pfm.bias_excess(table, tail=40e-6)
+
+
 def test_settling_fails_when_output_stays_low():
     with pytest.raises(pfm.MeasureError):
         pfm.settling(startup(final=0.8), ramp_start=0.0, tail=40e-6)
