@@ -10,10 +10,14 @@ XM2 tail gate VOUT VOUT sg13_lv_pmos w=2u l=2u  $ quarter of the source
 * outweigh the few fC a cycle that the integrator moves at 10 kHz.
 XM3 ax vcm tail VOUT sg13_hv_pmos w=20u l=1u ng=2
 XM4 av vn tail VOUT sg13_hv_pmos w=20u l=1u ng=2
-XM5 ax ax VSS VSS sg13_lv_nmos w=1u l=10u  $ W/L 1/10, the tail reaches 0.9 uA at 5 MHz
-XM6 av av VSS VSS sg13_lv_nmos w=1u l=10u
-XM7 vi ax VSS VSS sg13_lv_nmos w=1u l=10u
-XM8 pd av VSS VSS sg13_lv_nmos w=1u l=10u
+* The loads are hv. At ff_hot an lv NMOS of W/L 1/10 leaks as much as the 2 nA a side that the
+* OTA carries at 10 kHz, and the leak grows with V_DS, so XM8 (pd near V_OUT) outran XM7 (vi near
+* 0.26 V) by 0.8 nA and held vn 17 mV off. The sampled plate sb has twice C_I of parasitics, and
+* X took about three times that offset.
+XM5 ax ax VSS VSS sg13_hv_nmos w=4u l=4u  $ W/L 1, diode near 0.3 V leaves the pair 0.2 V at ss_cold and 5 MHz
+XM6 av av VSS VSS sg13_hv_nmos w=4u l=4u
+XM7 vi ax VSS VSS sg13_hv_nmos w=4u l=4u
+XM8 pd av VSS VSS sg13_hv_nmos w=4u l=4u
 XM9 pd pd VOUT VOUT sg13_lv_pmos w=2u l=4u
 XM10 vi pd VOUT VOUT sg13_lv_pmos w=2u l=4u
 
@@ -47,15 +51,19 @@ XCVS vcs VSS cap_cmim w=18u l=18u  $ 0.49 pF
 * SOURCE AND COPY
 * vi sets the current of XMN, ground-referred, and the diode XMD turns it into a V_SG from
 * V_OUT, so the source and its copy hold their current while V_OUT slews.
+* The copy's drain sits on COMP2's tail, 0.85 V at ss_cold and 5 MHz, while X sits at 0.3 V. The
+* X side therefore feeds X through the cascode XMK, whose source follows V_REF2 by about the same
+* V_SG as the tail follows V_REF1, so both sides see nearly the same V_DS.
 XMN gate vi VSS VSS sg13_hv_nmos w=2u l=1u  $ hv, leaks under the 0.5 nA it carries at 10 kHz
 XMD gate gate VOUT VOUT sg13_lv_pmos w=0.5u l=2u  $ 1/16 of the source
-XM11 x gate VOUT VOUT sg13_lv_pmos w=8u l=2u  $ W/L 4, low V_SG at 5 MHz leaves XM12 out of triode at ss_cold
+XM11 xc gate VOUT VOUT sg13_lv_pmos w=8u l=2u  $ W/L 4
 XM12 iadp gate VOUT VOUT sg13_lv_pmos w=8u l=2u  $ matched copy of XM11
+XMK x VREF2 xc VOUT sg13_lv_pmos w=5u l=1u  $ W/L 5, the two sides agree within 2.2 % from 5 nA to 4.6 uA (ss_cold, ff_hot)
 
 * FLOOR
-* Equal unit copies into X and iadp keep I_ADP at 1.2 nA or more while the source is off,
+* Equal unit copies into xc and iadp keep I_ADP at 1.2 nA or more while the source is off,
 * and cancel in the average because the loop supplies the rest of f * C_L * V_REF2 through XM11.
-XM13 x pb_lv VOUT VOUT sg13_lv_pmos w=1u l=8u
+XM13 xc pb_lv VOUT VOUT sg13_lv_pmos w=1u l=8u
 XM14 iadp pb_lv VOUT VOUT sg13_lv_pmos w=1u l=8u
 
 * SLEW
@@ -74,7 +82,7 @@ XB10 pr br VSS VSS sg13_lv_nmos w=0.5u l=15u
 XB11 pr pr VOUT VOUT sg13_lv_pmos w=1u l=4u
 XB12 bo pr VOUT VOUT sg13_lv_pmos w=1u l=4u
 XB6 bo bo VOUT VOUT sg13_hv_pmos w=0.3u l=20u
-XB7 x bo VOUT VOUT sg13_hv_pmos w=6u l=1u  $ 400 times XB6
+XB7 xc bo VOUT VOUT sg13_hv_pmos w=6u l=1u  $ 400 times XB6
 XB8 iadp bo VOUT VOUT sg13_hv_pmos w=6u l=1u  $ matched copy of XB7
 
 * SWITCHED LOAD

@@ -143,7 +143,7 @@ class Mos:
 # to the right of the monitor's, at a wider pitch. pb_lv is the one net that runs through both.
 PHASE_NETS = ["g1", "g2", "top"]
 LCM_NETS = ["sa", "VREF2", "sb", "vcs", "vcm", "vn", "vi", "ax", "av", "lcm_tail", "pd", "gate",
-            "bt", "bx", "br", "pr", "bo", "x", "pb_lv", "iadp"]
+            "bt", "bx", "br", "pr", "bo", "x", "pb_lv", "iadp", "xc"]
 COMP2_NETS = ["d1", "d2", "tail", "tap_a", "VREF1"]
 NETS = PHASE_NETS + LCM_NETS + COMP2_NETS
 PLATE_NETS = ["top", "VSS", "sa", "VOUT", "sb", "vcm", "vn", "vcs", "vi", "gate", "x"]
@@ -250,10 +250,11 @@ def draw_lcm():
     pmos.add("2", "8", mos_nets("vcs", "pb_lv", "VOUT"))
     pmos.add("0.5", "2", mos_nets("gate", "gate", "VOUT"))  # XMD
     pmos.add("4", "2", DUMMY_P)  # XM11, XM12 source and copy
-    for net_d in ("x", "iadp", "iadp", "x"):
+    for net_d in ("xc", "iadp", "iadp", "xc"):
         pmos.add("4", "2", mos_nets(net_d, "gate", "VOUT"))
     pmos.add("4", "2", DUMMY_P)
-    pmos.add("1", "8", mos_nets("x", "pb_lv", "VOUT"))  # XM13, XM14 floor
+    pmos.add("5", "1", mos_nets("x", "VREF2", "xc"))  # XMK cascode
+    pmos.add("1", "8", mos_nets("xc", "pb_lv", "VOUT"))  # XM13, XM14 floor
     pmos.add("1", "8", mos_nets("iadp", "pb_lv", "VOUT"))
     pmos.add("8", "8", mos_nets("bt", "pb_lv", "VOUT"))  # XB1 to XB12 slew boost
     for w, net_d, net_g in (("3", "br", "VREF2"), ("1", "bx", "x"), ("3", "br", "VREF2")):
@@ -261,7 +262,7 @@ def draw_lcm():
     pmos.add("1", "4", mos_nets("pr", "pr", "VOUT"))
     pmos.add("1", "4", mos_nets("bo", "pr", "VOUT"))
     pmos.add("0.3", "20", mos_nets("bo", "bo", "VOUT"), kind="pmosHV")
-    for net_d in ("x", "iadp", "iadp", "x"):
+    for net_d in ("xc", "iadp", "iadp", "xc"):
         pmos.add("3", "1", mos_nets(net_d, "bo", "VOUT"), kind="pmosHV")
 
     nmos.add("1", "0.45", mos_nets("x", "g1", "top"), kind="nmosHV")  # XS1, XS2
@@ -270,7 +271,7 @@ def draw_lcm():
                                 ("sb", "g1", "vn")):
         nmos.add("0.3", "0.45", mos_nets(net_d, net_g, net_s), kind="nmosHV")  # XS3 to XS6
     for net_d, net_g in (("ax", "ax"), ("av", "av"), ("vi", "ax"), ("pd", "av")):
-        nmos.add("1", "10", mos_nets(net_d, net_g, "VSS"))  # XM5 to XM8
+        nmos.add("4", "4", mos_nets(net_d, net_g, "VSS"), kind="nmosHV")  # XM5 to XM8
     for net_d, net_g in (("vcm", "vcm"), ("vcs", "vcs"), ("bx", "bx"), ("bo", "bx"), ("br", "br"),
                          ("pr", "br")):
         nmos.add("0.5", "15", mos_nets(net_d, net_g, "VSS"))  # XNC, XNS, XB4 to XB10
