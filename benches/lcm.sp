@@ -8,11 +8,12 @@ LCM accuracy and step response of the sense core at one clock rate
 .param dead={10n + 0.02/fclk}
 .param tedge=5n
 * The loop starts some percent away from its final current and settles in about 50 cycles up to
-* 1 MHz and 150 to 240 cycles at 5 MHz (extracted core), so both sides of the step are longer at
-* 5 MHz. The measurement refuses a run that still drifts before the step or that holds fewer than
-* five settling times after it.
-.param nsettle={fclk > 2e6 ? 700 : 300}
-.param nstep={fclk > 2e6 ? 2000 : 1200}
+* 1 MHz and in 150 to 410 cycles at 5 MHz (extracted core), slowest at ss_cold, where the source
+* and its copy run near triode. Both sides of the step are therefore longer at 5 MHz. The
+* measurement refuses a run that still drifts before the step or that holds fewer than five
+* settling times after it.
+.param nsettle={fclk > 2e6 ? 1000 : 300}
+.param nstep={fclk > 2e6 ? 2600 : 1200}
 .param tstep={nsettle/fclk}
 .param tstop={(nsettle+nstep)/fclk}
 

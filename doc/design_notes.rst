@@ -39,6 +39,29 @@ Sense path
   corner and both tails.
 - **I_ADP at 5 MHz and ss_cold was 15.9 % low.** The I_ADP copy sat near triode with COMP2's tail
   node close to V_OUT. The source and its copy went from W/L 2 to W/L 4, which gave -9.9 %.
+- **I_ADP at ff_hot and 10 kHz read 14 % high.** X settled 38 mV above V_REF2 at the end of g1
+  (lcm bench at ff_hot and 10 kHz, extracted core, before commit acd7e19: 7.71 nA against
+  6.76 nA, +14.05 %). Two effects gave the offset. At 70 C the OTA's lv NMOS loads of W/L 1/10
+  leaked as much as the 2 nA a side that the OTA carries at 10 kHz, and the leak grows with V_DS,
+  so the mirror onto pd (near V_OUT) ran 0.8 nA ahead of the one onto vi (0.26 V). That held vn
+  17 mV above vcm (DC operating point of the extracted core with vi forced). The sampled plate sb
+  also has about 21 fF of wiring and junctions against C_I's 9 fF, and it carries C_sb (vn - vcs)
+  into vn each cycle, so X takes about three times the OTA's offset. The sources and copies
+  themselves agreed within 0.3 % at that current, and vn leaked only 30 fA. The loads XM5 to XM8
+  are now hv NMOS of 4/4 um, which brings the offset at that point to 1.1 mV (0.4 to 2 mV over
+  tt, ss_cold and ff_hot from 7 nA to 4 uA). The same run then reads +3.03 % (commit acd7e19,
+  6.97 nA).
+- **I_ADP at 5 MHz and ss_cold read -11.9 % (CI).** With X at 0.3 V and COMP2's tail at 0.85 V,
+  the source saw 0.66 V across it and its copy 0.12 V, and the copy gave 11 % less current at
+  4.1 uA (DC operating point, extracted core). A wider pair does not cure it (W/L 8 and 12 gave
+  8 and 7 % less). The X side now feeds X through the cascode XMK (lv PMOS 5/1 um, gate on
+  V_REF2), whose source follows V_REF2 by about the V_SG that COMP2's tail keeps above V_REF1. Both
+  sides then agree within 2.2 % from 5 nA to 4.6 uA at ss_cold and ff_hot. In the lcm bench at
+  ss_cold and 5 MHz (extracted core, commit acd7e19) I_ADP came within +0.20 % before the step,
+  but the measurement refused the run. Both devices now run near triode there, so the loop has
+  less gain and settled in 405 cycles, which the 2,000 cycles after the step could not show five
+  times over. The 5 MHz runs now hold 1,000 cycles before the step
+  and 2,600 after it.
 - **The 10 kHz LCM bench ran far too long.** ngspice limits its step to the ``.tran`` step, so the
   bench took ``period/400``.
 - **The LCM overshoot figure moves with the time step.** To shorten CI the lcm bench was run at
