@@ -62,6 +62,28 @@ Sense path
   less gain and settled in 405 cycles, which the 2,000 cycles after the step could not show five
   times over. The 5 MHz runs now hold 1,000 cycles before the step
   and 2,600 after it.
+- **COMP2 stays at "V_OUT low" with a tail of a few microamps.** The NMOS loads of W/L 1/30 need
+  about 0.8 V at 2 uA a side, which leaves the input pair no headroom under its tail, and the
+  first stage has no gain. The COMP2 delay block bench (tools/blocksim, schematic COMP2, commit
+  ebd0fd2) decides correctly with 2.5 uA of tail at tt, ss_cold and ff_hot, and with 3.5 uA only
+  at ss_cold. With 4.5 and 6.6 uA the output stays high at all three corners, with d1 and d2
+  within 20 to 30 mV of the tail (6.6 uA: 0.96 to 0.98 V). The largest current that the monitor
+  pushes into iadp, from DC operating points of the extracted core with X forced to 0.1 V (slew
+  copy fully on) and I_B = 1.2 nA, is:
+
+  =========================================  ======  ========  ======
+  Current into iadp                          tt      ss_cold   ff_hot
+  =========================================  ======  ========  ======
+  Slew copy alone, source off                2.64    2.36      2.65 uA
+  Slew copy and the source at its 5 MHz      5.55    5.14      5.57 uA
+  =========================================  ======  ========  ======
+
+  The source alone gives 3.4 to 4.1 uA at 5 MHz, so a clamp on the slew copy cannot keep the tail
+  under 2.5 uA at that rate. The fix lies in COMP2's loads, and it is not made yet. Two hv NMOS
+  diodes of 2/1 um beside the loads let COMP2 decide at 6.6 uA at all three corners (delay 75,
+  28 and 160 ns, release 188, 361 and 188 ns at tt, ss_cold and ff_hot), but they add gate to d1
+  and d2 and slow the 1 uA delay from 119 to 128 ns at tt and from 134 to 159 ns at ff_hot.
+  Smaller diodes (1/1 and 1/2 um) still slow it and no longer decide at 6.6 uA.
 - **The 10 kHz LCM bench ran far too long.** ngspice limits its step to the ``.tran`` step, so the
   bench took ``period/400``.
 - **The LCM overshoot figure moves with the time step.** To shorten CI the lcm bench was run at

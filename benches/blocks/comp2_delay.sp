@@ -66,9 +66,10 @@ let delay_20n_us = (t_out1 - t_in1)*1e6
 let release_20n_us = (t_out1r - t_in1r)*1e6
 let delay_1u_ns = (t_out2 - t_in2)*1e9
 let release_1u_ns = (t_out2r - t_in2r)*1e9
+print delay_20n_us release_20n_us delay_1u_ns release_1u_ns
 let delay_6u6_ns = (t_out3 - t_in3)*1e9
 let release_6u6_ns = (t_out3r - t_in3r)*1e9
-print delay_20n_us release_20n_us delay_1u_ns release_1u_ns delay_6u6_ns release_6u6_ns
+print delay_6u6_ns release_6u6_ns
 meas tran vout_min_1 MIN v(out1) FROM=5u TO=19u
 meas tran vout_max_2 MAX v(out2) FROM=0.5u TO=1.9u
 meas tran vout_max_3 MAX v(out3) FROM=0.5u TO=1.9u
