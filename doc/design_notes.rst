@@ -64,18 +64,19 @@ Sense path
   and 2,600 after it.
 - **COMP2 stays at "V_OUT low" with a tail of a few microamps.** The NMOS loads of W/L 1/30 need
   about 0.8 V at 2 uA a side, which leaves the input pair no headroom under its tail, and the
-  first stage has no gain. The COMP2 delay block bench (tools/blocksim, schematic COMP2, commit
-  ebd0fd2) decides correctly with 2.5 uA of tail at tt, ss_cold and ff_hot, and with 3.5 uA only
+  first stage has no gain. In the COMP2 delay block bench (tools/blocksim, schematic COMP2 of
+  commit 383d2f1, with the third device's tail also set to 2.5, 3.5 and 4.5 uA in copies of the
+  deck) COMP2 decides correctly with 2.5 uA of tail at tt, ss_cold and ff_hot, and with 3.5 uA only
   at ss_cold. With 4.5 and 6.6 uA the output stays high at all three corners, with d1 and d2
-  within 20 to 30 mV of the tail (6.6 uA: 0.96 to 0.98 V). The largest current that the monitor
+  within 5 to 25 mV of the tail (6.6 uA: 0.96 to 0.98 V). The largest current that the monitor
   pushes into iadp, from DC operating points of the extracted core with X forced to 0.1 V (slew
   copy fully on) and I_B = 1.2 nA, is:
 
   =========================================  ======  ========  ======
-  Current into iadp                          tt      ss_cold   ff_hot
+  Current into iadp (uA)                     tt      ss_cold   ff_hot
   =========================================  ======  ========  ======
-  Slew copy alone, source off                2.64    2.36      2.65 uA
-  Slew copy and the source at its 5 MHz      5.55    5.14      5.57 uA
+  Slew copy alone, source off                2.64    2.36      2.65
+  Slew copy and the source at its 5 MHz      5.55    5.14      5.57
   =========================================  ======  ========  ======
 
   The source alone gives 3.4 to 4.1 uA at 5 MHz, so a clamp on the slew copy cannot keep the tail
