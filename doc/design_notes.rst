@@ -56,12 +56,15 @@ Sense path
   4.1 uA (DC operating point, extracted core). A wider pair does not cure it (W/L 8 and 12 gave
   8 and 7 % less). The X side now feeds X through the cascode XMK (lv PMOS 5/1 um, gate on
   V_REF2), whose source follows V_REF2 by about the V_SG that COMP2's tail keeps above V_REF1. Both
-  sides then agree within 2.2 % from 5 nA to 4.6 uA at ss_cold and ff_hot. In the lcm bench at
-  ss_cold and 5 MHz (extracted core, commit acd7e19) I_ADP came within +0.20 % before the step,
-  but the measurement refused the run. Both devices now run near triode there, so the loop has
-  less gain and settled in 405 cycles, which the 2,000 cycles after the step could not show five
-  times over. The 5 MHz runs now hold 1,000 cycles before the step
-  and 2,600 after it.
+  sides then agree within 2.2 % from 5 nA to 4.6 uA at ss_cold and ff_hot. Both devices now run
+  near triode at ss_cold and 5 MHz, so the loop has less gain there. In the lcm bench at that
+  point (extracted core, commit acd7e19) I_ADP came within +0.20 % of f C_L V_REF2, but the loop
+  settled in 405 cycles, which the 2,000 cycles after the step could not show five times over,
+  and the measurement refused the run. The 5 MHz runs now hold 1,000 cycles before the step and
+  2,600 after it, and the same point reads +0.59 %, with 0.17 % ripple, no overshoot and settling
+  in 412 cycles (commit 62e8314, the signoff deck of that corner run as a copy at that one rate).
+  At ff_hot and 5 MHz (``signoff sim`` at commit acd7e19, extracted core) it reads +0.69 %, with
+  0.37 % ripple and 0.06 % overshoot.
 - **COMP2 stays at "V_OUT low" with a tail of a few microamps.** The NMOS loads of W/L 1/30 need
   about 0.8 V at 2 uA a side, which leaves the input pair no headroom under its tail, and the
   first stage has no gain. In the COMP2 delay block bench (tools/blocksim, schematic COMP2 of
