@@ -64,7 +64,10 @@ Sense path
   2,600 after it, and the same point reads +0.59 %, with 0.17 % ripple, no overshoot and settling
   in 412 cycles (commit 62e8314, the signoff deck of that corner run as a copy at that one rate).
   At ff_hot and 5 MHz (``signoff sim`` at commit acd7e19, extracted core) it reads +0.69 %, with
-  0.37 % ripple and 0.06 % overshoot.
+  0.37 % ripple and 0.06 % overshoot. At tt it reads -0.09 % at 5 MHz (``signoff sim`` at commit
+  57088c0) and +0.91 % at 10 kHz, with 12.1 % ripple and 8.1 % overshoot (the signoff deck of
+  that run as a copy at 10 kHz). The other rates (100 kHz and 1 MHz at every corner, and 10 kHz
+  at ss_cold) were not rerun after these changes.
 - **COMP2 stays at "V_OUT low" with a tail of a few microamps.** The NMOS loads of W/L 1/30 need
   about 0.8 V at 2 uA a side, which leaves the input pair no headroom under its tail, and the
   first stage has no gain. In the COMP2 delay block bench (tools/blocksim, schematic COMP2 of
