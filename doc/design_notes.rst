@@ -39,6 +39,58 @@ Sense path
   corner and both tails.
 - **I_ADP at 5 MHz and ss_cold was 15.9 % low.** The I_ADP copy sat near triode with COMP2's tail
   node close to V_OUT. The source and its copy went from W/L 2 to W/L 4, which gave -9.9 %.
+- **I_ADP at ff_hot and 10 kHz read 14 % high.** X settled 38 mV above V_REF2 at the end of g1
+  (lcm bench at ff_hot and 10 kHz, extracted core, before commit acd7e19: 7.71 nA against
+  6.76 nA, +14.05 %). Two effects gave the offset. At 70 C the OTA's lv NMOS loads of W/L 1/10
+  leaked as much as the 2 nA a side that the OTA carries at 10 kHz, and the leak grows with V_DS,
+  so the mirror onto pd (near V_OUT) ran 0.8 nA ahead of the one onto vi (0.26 V). That held vn
+  17 mV above vcm (DC operating point of the extracted core with vi forced). The sampled plate sb
+  also has about 21 fF of wiring and junctions against C_I's 9 fF, and it carries C_sb (vn - vcs)
+  into vn each cycle, so X takes about three times the OTA's offset. The sources and copies
+  themselves agreed within 0.3 % at that current, and vn leaked only 30 fA. The loads XM5 to XM8
+  are now hv NMOS of 4/4 um, which brings the offset at that point to 1.1 mV (0.4 to 2 mV over
+  tt, ss_cold and ff_hot from 7 nA to 4 uA). The same run then reads +3.03 % (commit acd7e19,
+  6.97 nA).
+- **I_ADP at 5 MHz and ss_cold read -11.9 % (CI).** With X at 0.3 V and COMP2's tail at 0.85 V,
+  the source saw 0.66 V across it and its copy 0.12 V, and the copy gave 11 % less current at
+  4.1 uA (DC operating point, extracted core). A wider pair does not cure it (W/L 8 and 12 gave
+  8 and 7 % less). The X side now feeds X through the cascode XMK (lv PMOS 5/1 um, gate on
+  V_REF2), whose source follows V_REF2 by about the V_SG that COMP2's tail keeps above V_REF1. Both
+  sides then agree within 2.2 % from 5 nA to 4.6 uA at ss_cold and ff_hot. Both devices now run
+  near triode at ss_cold and 5 MHz, so the loop has less gain there. In the lcm bench at that
+  point (extracted core, commit acd7e19) I_ADP came within +0.20 % of f C_L V_REF2, but the loop
+  settled in 405 cycles, which the 2,000 cycles after the step could not show five times over,
+  and the measurement refused the run. The 5 MHz runs now hold 1,000 cycles before the step and
+  2,600 after it, and the same point reads +0.59 %, with 0.17 % ripple, no overshoot and settling
+  in 412 cycles (commit 62e8314, the signoff deck of that corner run as a copy at that one rate).
+  At ff_hot and 5 MHz (``signoff sim`` at commit acd7e19, extracted core) it reads +0.69 %, with
+  0.37 % ripple and 0.06 % overshoot. At tt it reads -0.09 % at 5 MHz (``signoff sim`` at commit
+  57088c0) and +0.91 % at 10 kHz, with 12.1 % ripple and 8.1 % overshoot (the signoff deck of
+  that run as a copy at 10 kHz). The other rates (100 kHz and 1 MHz at every corner, and 10 kHz
+  at ss_cold) were not rerun after these changes.
+- **COMP2 stays at "V_OUT low" with a tail of a few microamps.** The NMOS loads of W/L 1/30 need
+  about 0.8 V at 2 uA a side, which leaves the input pair no headroom under its tail, and the
+  first stage has no gain. In the COMP2 delay block bench (tools/blocksim, schematic COMP2 of
+  commit 383d2f1, with the third device's tail also set to 2.5, 3.5 and 4.5 uA in copies of the
+  deck) COMP2 decides correctly with 2.5 uA of tail at tt, ss_cold and ff_hot, and with 3.5 uA only
+  at ss_cold. With 4.5 and 6.6 uA the output stays high at all three corners, with d1 and d2
+  within 5 to 25 mV of the tail (6.6 uA: 0.96 to 0.98 V). The largest current that the monitor
+  pushes into iadp, from DC operating points of the extracted core with X forced to 0.1 V (slew
+  copy fully on) and I_B = 1.2 nA, is:
+
+  =========================================  ======  ========  ======
+  Current into iadp (uA)                     tt      ss_cold   ff_hot
+  =========================================  ======  ========  ======
+  Slew copy alone, source off                2.64    2.36      2.65
+  Slew copy and the source at its 5 MHz      5.55    5.14      5.57
+  =========================================  ======  ========  ======
+
+  The source alone gives 3.4 to 4.1 uA at 5 MHz, so a clamp on the slew copy cannot keep the tail
+  under 2.5 uA at that rate. The fix lies in COMP2's loads, and it is not made yet. Two hv NMOS
+  diodes of 2/1 um beside the loads let COMP2 decide at 6.6 uA at all three corners (delay 75,
+  28 and 160 ns, release 188, 361 and 188 ns at tt, ss_cold and ff_hot), but they add gate to d1
+  and d2 and slow the 1 uA delay from 119 to 128 ns at tt and from 134 to 159 ns at ff_hot.
+  Smaller diodes (1/1 and 1/2 um) still slow it and no longer decide at 6.6 uA.
 - **The 10 kHz LCM bench ran far too long.** ngspice limits its step to the ``.tran`` step, so the
   bench took ``period/400``.
 - **The LCM overshoot figure moves with the time step.** To shorten CI the lcm bench was run at
