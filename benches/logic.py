@@ -23,8 +23,14 @@ CASES = [
     ("watchdog", []),
     ("watchdog_paired_edges", []),
     ("comp2_stuck_low", []),
-    ("comp2_stuck_high", []),
+    ("comp2_stuck_high", ["+vin=3.3"]),
     ("comp1_dropout", []),
+    ("watchdog_ratio", ["+ratio=1"]),
+    ("watchdog_ratio", ["+ratio=2"]),
+    ("watchdog_ratio", ["+ratio=3"]),
+    ("watchdog_ratio", ["+ratio=1.5"]),
+    ("watchdog_ratio", ["+ratio=2.37"]),
+    ("over_mode_changes", []),
 ]
 RESET_KEYS = ("reset_samples", "reset_pfm_samples", "reset_mode_changes", "reset_unknown_outputs")
 

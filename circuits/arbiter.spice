@@ -1,4 +1,4 @@
-.subckt arbiter VOUT VSS clk_ring_lv in_range_lv pfm_event clk_arb ring_fast clk_sel expired
+.subckt arbiter VOUT VSS clk_ring_lv in_range_lv pfm_event clk_arb ring_fast clk_sel expired over
 
 * BRIDGES AND LOGIC
 .model arbiter_in adc_bridge(in_low=0.35 in_high=0.65 rise_delay=1n fall_delay=1n)
@@ -6,8 +6,8 @@
 .model arbiter_logic d_cosim simulation="$ROOT/build/cosim/clock_arbiter.so"
 
 * Verilator keeps one vector a side, most significant bit first.
-Ain [in_range_lv pfm_event clk_ring_lv expired] [d_in_range d_pfm_event d_clk_ring d_expired] arbiter_in
-Alogic [d_in_range d_pfm_event d_clk_ring d_expired] [d_clk_sel d_ring_fast d_clk_arb] arbiter_logic
+Ain [in_range_lv pfm_event clk_ring_lv expired over] [d_in_range d_pfm_event d_clk_ring d_expired d_over] arbiter_in
+Alogic [d_in_range d_pfm_event d_clk_ring d_expired d_over] [d_clk_sel d_ring_fast d_clk_arb] arbiter_logic
 Aout [d_clk_sel d_ring_fast d_clk_arb] [a_clk_sel a_ring_fast a_clk_arb] arbiter_out
 
 * OUTPUT BUFFERS

@@ -14,13 +14,14 @@ module saiflux_model (
   logic comp2_bridge;  // comp2_out after the output edge's delay
   logic clk_ring;
   logic expired;       // boost_timer hold-off passed
+  logic over;          // guard, V_OUT above its trip
   logic clk_sel, ring_fast, clk_arb;
   logic clk_select;    // clock_select's choice
   logic clk;           // stage clock after the level shift and clock_select
   logic clk_stage;     // the switches, after nonoverlap and the drivers
 
   clock_arbiter arbiter (
-      .in ({in_range, pfm_event, clk_ring, expired}),
+      .in ({in_range, pfm_event, clk_ring, expired, over}),
       .out({clk_sel, ring_fast, clk_arb})
   );
 
@@ -32,6 +33,8 @@ module saiflux_model (
   real cfly_pf, rsw_ohm, cout_pf, cbottom_pf, cgate_pf;
   real iq_vin_na, iq_vout_na, iring_fast_ua;
   real qboost_pc, iboost_ua, boost_us, hold_first_us, hold_burst_us, warm_us;
+  real extend_boost, extend_us;
+  real guard_trip_v, guard_delay_us;
   real comp2_floor_na, comp2_t0_ns, comp2_qa_fc, comp2_qb_fc_mv, comp2_offset_mv;
   real bridge_rise_ns, bridge_rise_fc, bridge_fall_ns, bridge_fall_fc;
   real comp2_rel_t0_ns, comp2_rel_qa_fc, comp2_rel_qb_fc_mv, comp2_hyst_mv;
@@ -62,6 +65,10 @@ module saiflux_model (
     hold_first_us      = arg("hold_first_us", 0.45);
     hold_burst_us      = arg("hold_burst_us", 0.26);
     warm_us            = arg("warm_us", 0.3);
+    extend_boost       = arg("extend_boost", 0.0);
+    extend_us          = arg("extend_us", 1.5);
+    guard_trip_v       = arg("guard_trip_v", 1.03);
+    guard_delay_us     = arg("guard_delay_us", 0.1);
     comp2_floor_na     = arg("comp2_floor_na", 50.0);
     comp2_t0_ns        = arg("comp2_t0_ns", 60.0);
     comp2_qa_fc        = arg("comp2_qa_fc", 5.0);
@@ -113,7 +120,7 @@ module saiflux_model (
   real progress;               // COMP2 decision, 1 when it switches
   real ring_phase;
   real t_now, t_toggle, t_arb_edge, t_last_cycle, t_boost_end, t_expire;
-  logic boost, clk_seen;
+  logic boost, burst, clk_seen;
   int unsigned toggles;
 
   // COMP2 OUTPUT EDGE
@@ -175,6 +182,39 @@ module saiflux_model (
     expired = 1'b0;
   end
 
+  // BOOST EXTENSION
+  // With extend_boost set, a boost that ends while COMP2 still reports V_OUT low is held as a
+  // burst until COMP2's next rising edge or extend_us after the last toggle. The edge only clears
+  // the burst, and the solver ends the boost, so a toggle at that edge keeps it running unbroken.
+  // A boost may latch a burst only if it was started at or after the last burst's end.
+  real t_burst_cleared;
+  always @(posedge pfm_event)
+    if (burst) begin
+      burst = 1'b0;
+      t_burst_cleared = $realtime * 1e-9;
+    end
+
+  // GUARD
+  // The guard runs only while ring_fast is high and reads low while off. Its output follows the
+  // comparison after guard_delay_us, and a change that reverses within that time is dropped.
+  logic guard_above;
+  int unsigned guard_generation;
+
+  task automatic guard_decide(input int unsigned generation, input logic level);
+    fork
+      begin
+        #(guard_delay_us * 1e3);
+        if (generation == guard_generation && ring_fast === 1'b1) over = level;
+      end
+    join_none
+  endtask
+
+  always @(ring_fast or guard_above) begin
+    guard_generation++;
+    if (ring_fast !== 1'b1) over = 1'b0;
+    else if ((guard_above === 1'b1) !== (over === 1'b1)) guard_decide(guard_generation, guard_above === 1'b1);
+  end
+
   // MONITOR
   // Each g1 shares X with the empty C_L, and the integrator then moves the source by its share of
   // the error in X, so the source settles where C_L V_REF2 a cycle leaves. The slew path takes
@@ -221,6 +261,11 @@ module saiflux_model (
     comp2_out = 1'b0;
     expired = 1'b1;
     boost = 1'b0;
+    burst = 1'b0;
+    t_burst_cleared = -1.0;
+    over = 1'b0;
+    guard_above = 1'b0;
+    guard_generation = 0;
     toggles = 0;
     t_toggle = -1.0;
     t_arb_edge = -1.0;
@@ -242,6 +287,8 @@ module saiflux_model (
     t_now = $realtime * 1e-9;
     dt = (t_now - t_toggle < 12.0 * rsw_ohm * cfly_pf * 1e-12 ? fine_ns : coarse_ns) * 1e-9;
     if (boost && t_boost_end - t_now > 1e-12 && t_boost_end - t_now < dt) dt = t_boost_end - t_now;
+    if (burst && t_arb_edge + extend_us * 1e-6 - t_now > 1e-12 && t_arb_edge + extend_us * 1e-6 - t_now < dt)
+      dt = t_arb_edge + extend_us * 1e-6 - t_now;
     if (!expired && t_expire - t_now > 1e-12 && t_expire - t_now < dt) dt = t_expire - t_now;
     // land 2 ps after a stage edge, once its update has taken place
     if (t_stage_edge + 2e-12 - t_now > 1e-12 && t_stage_edge + 2e-12 - t_now < dt) dt = t_stage_edge + 2e-12 - t_now;
@@ -275,7 +322,16 @@ module saiflux_model (
     end
 
     // boost_timer
-    if (boost && t_now >= t_boost_end - 1e-12) boost = 1'b0;
+    if (burst && t_now >= t_arb_edge + extend_us * 1e-6 - 1e-12) begin
+      burst = 1'b0;
+      t_burst_cleared = t_now;
+    end
+    if (boost && !burst && t_now >= t_boost_end - 1e-12) begin
+      if (extend_boost > 0.5 && pfm_event === 1'b1 && t_burst_cleared < t_arb_edge + 1e-12
+          && t_now < t_arb_edge + extend_us * 1e-6 - 1e-12)
+        burst = 1'b1;
+      else boost = 1'b0;
+    end
     if (!expired && t_now >= t_expire - 1e-12) expired = 1'b1;
 
     // COMP2
@@ -298,6 +354,9 @@ module saiflux_model (
         progress = 0.0;
       end
     end
+
+    // guard comparison
+    guard_above = vout > guard_trip_v;
 
     // COMP1
     if (vout > range_in_v) in_range = 1'b1;

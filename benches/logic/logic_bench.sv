@@ -34,7 +34,11 @@ module logic_bench;
   real vout_min = 10.0, vout_max = -10.0;
   bit watching = 1'b0;
 
+  realtime last_over_rise = -1.0, last_over_fall = -1.0, last_ring_any_edge = -1.0;
   always @(posedge dut.pfm_event) last_event_rise = $realtime;
+  always @(posedge dut.over) last_over_rise = $realtime;
+  always @(negedge dut.over) last_over_fall = $realtime;
+  always @(dut.clk_ring) last_ring_any_edge = $realtime;
   always @(posedge dut.expired) last_expired_rise = $realtime;
   always @(dut.clk_ring) if (dut.expired === 1'b1) last_ring_edge = $realtime;
   always @(posedge dut.clk_ring) ring_rises++;
@@ -91,6 +95,70 @@ module logic_bench;
   always @(dut.clk_arb)
     if ($realtime > 2.0) fork
       judge_arb_edge($realtime, dut.pfm_event);
+    join_none
+
+  // GUARD
+  // over held high since before an instant blocks every toggle at that
+  // instant. A change of over at the same instant as a clock edge is a race
+  // that either outcome satisfies, so it is not judged. The ring passes the
+  // arbiter unchanged during reset and up to the first falling ring edge
+  // after it (ring_engaged below), so those edges are not judged either.
+  bit ring_engaged = 1'b0;
+  always @(negedge dut.in_range) ring_engaged = 1'b0;
+  always @(negedge dut.clk_ring) if (dut.in_range === 1'b1) #0.001 ring_engaged = 1'b1;
+
+  function automatic bit over_held(input realtime at);
+    return dut.over === 1'b1 && last_over_rise < at;
+  endfunction
+
+  int over_blocked_edges = 0;
+  always @(dut.clk_arb)
+    if ($realtime > 2.0 && dut.in_range === 1'b1 && ring_engaged && over_held($realtime)) begin
+      over_blocked_edges++;
+      check(1'b0, "clk_arb moved while over was high");
+    end
+
+  // A mode change must not move clk_arb by itself. An edge at the same
+  // instant is allowed only as the toggle that the mode before the change
+  // makes at that ring edge: any ring edge in RING, and in PFM a ring edge
+  // with COMP2 and expired high.
+  realtime last_arb_edge = -1.0;
+  always @(dut.clk_arb) last_arb_edge = $realtime;
+
+  task automatic judge_select_change(input realtime at, input bit to_pfm, input logic comp2,
+                                     input logic hold_off_passed, input bit held);
+    #0.001;
+    if (last_arb_edge == at) begin
+      check(last_ring_any_edge == at, "clk_arb moved with the select and no ring edge");
+      check(!held, "clk_arb moved with the select while over was high");
+      if (!to_pfm)
+        check(comp2 === 1'b1 && hold_off_passed === 1'b1,
+              "clk_arb moved at a fall-back with no recovery toggle due");
+    end
+  endtask
+
+  always @(dut.clk_sel)
+    if ($realtime > 2.0 && dut.in_range === 1'b1) fork
+      judge_select_change($realtime, dut.clk_sel === 1'b1, dut.pfm_event, dut.expired, over_held($realtime));
+    join_none
+
+  // In RING the stages follow the ring from the first falling ring edge after
+  // COMP1's release, and every ring edge toggles them unless over is high.
+  // Edges at a mode change are judged above.
+  int ring_edges_missed = 0;
+
+  task automatic judge_ring_edge(input realtime at, input bit held);
+    #0.001;
+    if (last_select_change != at && dut.clk_sel === 1'b0 && !held && last_over_fall != at
+        && last_arb_edge != at) begin
+      ring_edges_missed++;
+      check(1'b0, "a ring edge in RING did not toggle the stages with over low");
+    end
+  endtask
+
+  always @(dut.clk_ring)
+    if ($realtime > 2.0 && dut.in_range === 1'b1 && ring_engaged && dut.clk_sel === 1'b0) fork
+      judge_ring_edge($realtime, over_held($realtime));
     join_none
 
   always @(vout) if (watching) begin
@@ -165,11 +233,16 @@ module logic_bench;
 
   // COMP2 is held high from the model's reset, so the arbiter must stay in
   // RING until it is released and then hand over within a few ring cycles.
+  // The ring toggles the stages only while the guard reads V_OUT below its
+  // trip, which the ring-edge monitor judges edge by edge.
   task automatic case_handover;
     force dut.pfm_event = 1'b1;
+    watching = 1'b1;
     #20us;
+    $display("handover: %0d stage edges in 20 us of RING, V_OUT up to %0.4f V", stage_edges, vout_max);
     check(handovers == 0 && dut.clk_sel === 1'b0, "handed over while COMP2 reported V_OUT low");
-    check(stage_edges > 10, "the ring did not clock the stages in RING");
+    check(stage_edges > 0, "the ring did not clock the stages in RING");
+    check(vout_max < 1.10, $sformatf("V_OUT reached %0.3f V in RING", vout_max));
     release dut.pfm_event;
     mark = $realtime;
     wait_handover(20us, done);
@@ -320,20 +393,122 @@ module logic_bench;
     release dut.pfm_event;
   endtask
 
-  // COMP2 stuck high: the retrigger keeps toggling and pumps V_OUT towards
-  // 0.4 VIN (1.2 V at 3.0 V), which is the expected behaviour.
+  // COMP2 stuck high: the guard holds V_OUT near its trip. Toggles come only
+  // while over is low, and during a long hold the watchdog may take the
+  // arbiter back to RING, where the guard goes on gating the ring.
   task automatic case_comp2_stuck_high;
     settled_pfm_at_10u();
     force dut.pfm_event = 1'b1;
     clear_counts();
-    #150us;
-    vout_mean(50us, mean);
-    $display("comp2_stuck_high vout_mean_v = %0.4f, toggles = %0d, retriggers = %0d", mean, arb_edges,
-             retriggers);
-    check(mean > 1.1 && mean < 1.25, $sformatf("V_OUT mean %0.3f V, not pumped towards 0.4 VIN", mean));
-    check(retriggers > 100, "the retrigger stopped");
-    check(fallbacks == 0 && range_falls == 0, "left PFM with COMP2 stuck high");
+    watching = 1'b1;
+    for (int window = 0; window < 4; window++) begin
+      stage_edges = 0;
+      vout_mean(50us, mean);
+      $display("comp2_stuck_high window %0d: vout_mean_v = %0.4f, stage toggles = %0d", window, mean,
+               stage_edges);
+      check(stage_edges > 0, "no stage toggle in a 50 us window");
+      check(mean > 0.96 && mean < 1.10, $sformatf("V_OUT mean %0.3f V", mean));
+    end
+    $display("comp2_stuck_high vout from %0.4f to %0.4f V, %0d retriggers, %0d fall-backs, %0d COMP1 resets",
+             vout_min, vout_max, retriggers, fallbacks, range_falls);
+    check(vout_max < 1.10, $sformatf("V_OUT reached %0.3f V", vout_max));
+    check(range_falls == 0, "COMP1 reset the arbiter with COMP2 stuck high");
     release dut.pfm_event;
+  endtask
+
+  // RING AGAINST TOGGLE RATE
+  // The bench drives the ring itself at a fixed period, so that COMP2 events
+  // come at exactly +ratio times the ring rate, and sweeps their phase in
+  // eighths of their own period. Each phase runs 30 ring cycles, and the
+  // watchdog must never fire.
+  task automatic case_watchdog_ratio;
+    real ratio = 1.0;
+    realtime ring_period = 24us;
+    realtime spacing, start;
+    int events;
+    void'($value$plusargs("ratio=%f", ratio));
+    resistive_load_in_pfm();
+    force dut.pfm_event = 1'b0;
+    force dut.clk_ring = 1'b0;
+    #(ring_period / 2);
+    fork
+      forever begin
+        #(ring_period / 2) force dut.clk_ring = 1'b1;
+        #(ring_period / 2) force dut.clk_ring = 1'b0;
+      end
+    join_none
+    spacing = ring_period / ratio;
+    clear_counts();
+    for (int phase = 0; phase < 8; phase++) begin
+      events = 0;
+      @(posedge dut.clk_ring);
+      start = $realtime;
+      #(spacing * phase / 8.0);
+      while ($realtime - start < 30 * ring_period) begin
+        force dut.pfm_event = 1'b1;
+        #100 force dut.pfm_event = 1'b0;
+        events++;
+        #(spacing - 100);
+      end
+      $display("watchdog_ratio %0.2f phase %0d/8: %0d COMP2 events, %0d fall-backs so far", ratio, phase, events,
+               fallbacks);
+    end
+    check(fallbacks == 0, $sformatf("fell back to RING %0d times with COMP2 events at %0.2f times the ring rate",
+                                    fallbacks, ratio));
+    check(range_falls == 0, "COMP1 reset the arbiter");
+    disable fork;
+    release dut.clk_ring;
+    release dut.pfm_event;
+    servo = 1'b0;
+  endtask
+
+  // GUARD AT MODE CHANGES
+  // COMP2 is forced high and over is forced high, so no toggle comes and the
+  // watchdog returns to RING. over then toggles every 61 ns from a phase that
+  // moves by 1/16 of the fast ring's half period each round, across the
+  // fall-back's falling ring edge. COMP2 is then forced low after a rising
+  // ring edge, and over toggles again across the hand-over, from a phase that
+  // moves by 1/16 of a whole fast ring period. The monitors judge every edge.
+  task automatic case_over_mode_changes;
+    realtime half_period = 250.0;
+    settled_pfm_at_10u();
+    iload = 1e-6;
+    #30us;
+    clear_counts();
+    watching = 1'b1;
+    for (int phase = 0; phase < 16; phase++) begin
+      force dut.over = 1'b1;
+      #20 force dut.pfm_event = 1'b1;
+      done = 1'b0;
+      fork
+        begin
+          @(posedge dut.arbiter.timeout);
+          done = 1'b1;
+        end
+        #50us;
+      join_any
+      disable fork;
+      check(done, "the watchdog did not fire within 50 us of a held-off COMP2 event");
+      #(half_period * phase / 16.0 + 0.3);
+      repeat (50) #61 force dut.over = !dut.over;
+      check(dut.clk_sel === 1'b0, "no fall-back with every toggle held off");
+
+      force dut.over = 1'b1;
+      @(posedge dut.clk_ring);
+      #10 force dut.pfm_event = 1'b0;
+      #(2.0 * half_period * phase / 16.0 + 0.3);
+      repeat (50) #61 force dut.over = !dut.over;
+      check(dut.clk_sel === 1'b1, "no hand-over after COMP2 was forced low");
+
+      force dut.over = 1'b0;
+      release dut.over;
+      release dut.pfm_event;
+      #30us;
+    end
+    $display("over_mode_changes: %0d hand-overs, %0d fall-backs, %0d toggles in PFM, V_OUT %0.4f to %0.4f V",
+             handovers, fallbacks, arb_edges, vout_min, vout_max);
+    check(handovers == 16 && fallbacks == 16, "a round did not change mode twice");
+    check(range_falls == 0, "COMP1 reset the arbiter");
   endtask
 
   // COMP1 drops out a few ns after a stage toggle, while the strings settle.
@@ -378,6 +553,8 @@ module logic_bench;
     else if (case_name == "comp2_stuck_low") case_comp2_stuck_low();
     else if (case_name == "comp2_stuck_high") case_comp2_stuck_high();
     else if (case_name == "comp1_dropout") case_comp1_dropout();
+    else if (case_name == "watchdog_ratio") case_watchdog_ratio();
+    else if (case_name == "over_mode_changes") case_over_mode_changes();
     else begin
       $display("error: unknown case %s", case_name);
       $fatal(1);

@@ -8,9 +8,10 @@ module reset_test;
   logic pfm_event = 1'b0;
   logic clk_ring = 1'b0;
   logic expired = 1'b0;
+  logic over = 1'b0;
   logic [2:0] out;
 
-  clock_arbiter dut (.in({in_range, pfm_event, clk_ring, expired}), .out(out));
+  clock_arbiter dut (.in({in_range, pfm_event, clk_ring, expired, over}), .out(out));
 
   // CLOCKS
   // The three periods share no factor, so their edges meet in every order.
