@@ -18,8 +18,13 @@ Xsense VOUT VSS VREF1 VREF2 tap_a pb_lv g1 g2 iadp iadp pfm_event sense_core
 * TAIL BOOST AND RETRIGGER HOLD-OFF
 Xboost VOUT VSS IBIAS clk_arb iadp expired boost_timer
 
+* OVER-VOLTAGE GUARD
+* over holds every toggle while V_OUT is above about 1.028 V, whatever COMP2 reports; the guard
+* draws current only while ring_fast is high.
+Xguard VOUT VSS VREF1 tap_a ring_fast over guard
+
 * CLOCK ARBITER
-Xarbiter VOUT VSS clk_ring_lv in_range_lv pfm_event clk_arb ring_fast clk_sel expired arbiter
+Xarbiter VOUT VSS clk_ring_lv in_range_lv pfm_event clk_arb ring_fast clk_sel expired over arbiter
 Xup_clock VIN VOUT VSS clk_arb clk_arb_hv level_up
 Xup_fast VIN VOUT VSS ring_fast ring_fast_hv level_up
 Xselect VIN VSS in_range clk_ring clk_arb_hv clk clock_select
@@ -54,4 +59,5 @@ Cw_tap_b tap_b VSS 20f
 Cw_pb_hv pb_hv VSS 30f
 Cw_pb_lv pb_lv VSS 30f
 Cw_expired expired VSS 10f
+Cw_over over VSS 10f
 .ends saiflux
