@@ -1,5 +1,5 @@
 * boost_timer: COMP2 tail boost and retrigger hold-off, both restarted by every edge of clk_arb
-.subckt boost_timer VOUT VSS IBIAS clk tail expired
+.subckt boost_timer VOUT VSS IBIAS clk tail expired pfm_event
 
 * CLOCK COMPLEMENT
 XPI clk_b clk VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
@@ -20,12 +20,12 @@ XPO tail pl so VOUT sg13_lv_pmos w=20u l=1u ng=2       $ 40 times the line, abou
 
 * BOOST TIMER
 * Ramp 1 runs while clk is high and ramp 2 while it is low, each reset while the other runs.
-* The boost lasts until the running ramp crosses the NOR threshold. The keeper takes the ramp
-* to V_OUT once boost starts to fall, so the NOR snaps. Without it the slow crossing, fed back
-* through the output switch and the local line, stopped ngspice with timestep too small
-* (loadstep, ff_hot, 2.9 V, 203 us).
+* The normal boost (timed) lasts until the running ramp crosses the NOR threshold. The keeper
+* takes the ramp to V_OUT once timed starts to fall, so the NOR snaps. Without it the slow
+* crossing, fed back through the output switch and the local line, stopped ngspice with
+* timestep too small (loadstep, ff_hot, 2.9 V, 203 us).
 XPB cb pl VOUT VOUT sg13_lv_pmos w=1.25u l=1u          $ about 60 nA
-XKB cb boost VOUT VOUT sg13_lv_pmos w=0.15u l=8u       $ keeper
+XKB cb timed VOUT VOUT sg13_lv_pmos w=0.15u l=8u       $ keeper
 XSB1 rb1 clk_b cb VOUT sg13_lv_pmos w=0.3u l=0.13u
 XNB1 rb1 clk_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XSB2 rb2 clk cb VOUT sg13_lv_pmos w=0.3u l=0.13u
@@ -33,9 +33,57 @@ XNB2 rb2 clk VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCB1 rb1 VSS cap_cmim w=10u l=10u                     $ 150 fF, about 1 us
 XCB2 rb2 VSS cap_cmim w=10u l=10u
 XPB1 mb rb1 VOUT VOUT sg13_lv_pmos w=0.15u l=0.5u
-XPB2 boost rb2 mb VOUT sg13_lv_pmos w=0.15u l=0.5u
-XNB3 boost rb1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XNB4 boost rb2 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XPB2 timed rb2 mb VOUT sg13_lv_pmos w=0.15u l=0.5u
+XNB3 timed rb1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XNB4 timed rb2 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XPTI timed_b timed VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XNTI timed_b timed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* COMP2 INPUT
+* The pull-up is a copy of the line, so COMP2's slow output edge draws at most about 24 nA
+* through this stage, and the input is two minimum gates on a 25 fF net.
+XPF pf pl VOUT VOUT sg13_lv_pmos w=0.5u l=1u           $ about 24 nA, the crowbar limit
+XSF pfm_b pfm_event pf VOUT sg13_lv_pmos w=0.3u l=0.13u  $ minimum, light on pfm_event
+XNF pfm_b pfm_event VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ minimum, light on pfm_event
+
+* EXTENSION WINDOW
+* A third ramp starts when timed falls and closes the window about 0.7 us later, 1.5 us
+* after the toggle. Its keeper makes open snap, for the reason given at the boost timer. The
+* ramp crosses slowly, so its inverter is long to keep the crowbar charge small.
+XEP ce pl VOUT VOUT sg13_lv_pmos w=0.5u l=1u           $ about 24 nA
+XEK ce open VOUT VOUT sg13_lv_pmos w=0.15u l=8u        $ keeper, as XKB
+XES re timed ce VOUT sg13_lv_pmos w=0.3u l=0.13u
+XEN re timed VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XEC re VSS cap_cmim w=3.6u l=3.6u                     $ 19 fF with the gates, about 0.7 us
+XEPI open re VOUT VOUT sg13_lv_pmos w=0.3u l=4u        $ XPT1's ratio at a quarter of its current
+XENI open re VSS VSS sg13_lv_nmos w=0.15u l=8u
+
+* BURST LATCH
+* Gates from here on are minimum size (lv, l=0.13u), which leaks less at ff_hot than longer
+* channels. The NANDs take 0.3 um NMOS, as the expired gate.
+* burst follows pfm_event while timed is high and holds it while the window is open, so the
+* boost outlasts timed only when COMP2 still reports V_OUT low at timed's end. Both stages are
+* clocked inverters, so the skew between timed and timed_b leaves burst floating for a gate
+* delay instead of glitching it. The NAND clears burst whenever the window is closed, which
+* also gives the latch a single operating point at rest.
+XPL1 l1 pfm_b VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XPL2 burst timed_b l1 VOUT sg13_lv_pmos w=0.3u l=0.13u
+XNL2 burst timed l2 VSS sg13_lv_nmos w=0.15u l=0.13u
+XNL1 l2 pfm_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPK1 k1 burst_b VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XPK2 burst timed k1 VOUT sg13_lv_pmos w=0.3u l=0.13u
+XNK2 burst timed_b k2 VSS sg13_lv_nmos w=0.15u l=0.13u
+XNK1 k2 burst_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPC1 burst_b burst VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XPC2 burst_b open VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XNC1 burst_b burst mc VSS sg13_lv_nmos w=0.3u l=0.13u
+XNC2 mc open VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* BOOST
+XPG1 boost timed_b VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XPG2 boost burst_b VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XNG1 boost timed_b mg VSS sg13_lv_nmos w=0.3u l=0.13u
+XNG2 mg burst_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPN boost_b boost VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
 XNN boost_b boost VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
@@ -69,8 +117,30 @@ XPT1 low1 rh1 VOUT VOUT sg13_lv_pmos w=0.6u l=2u
 XNT1 low1 rh1 VSS VSS sg13_lv_nmos w=0.15u l=2u
 XPT2 low2 rh2 VOUT VOUT sg13_lv_pmos w=0.6u l=2u
 XNT2 low2 rh2 VSS VSS sg13_lv_nmos w=0.15u l=2u
-XPE1 expired low1 VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
-XPE2 expired low2 VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
-XNE1 expired low1 me VSS sg13_lv_nmos w=0.3u l=0.13u
-XNE2 me low2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* EXPIRED LATCHES
+* Each phase has its own latch, set by its ramp's inverter and held clear while clk is in the
+* other phase, so expired is cleared only by the next toggle and cannot end short when a toggle
+* meets a crossing. A set and a clear within a gate delay of each other can still leave a
+* runt.
+XPD1 d1a clk_b VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XPD2 done1 low1 d1a VOUT sg13_lv_pmos w=0.3u l=0.13u
+XPD3 done1 done1_b d1a VOUT sg13_lv_pmos w=0.3u l=0.13u
+XND1 done1 clk_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XND2 done1 low1 d1b VSS sg13_lv_nmos w=0.15u l=0.13u
+XND3 d1b done1_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPD4 done1_b done1 VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XND4 done1_b done1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPD5 d2a clk VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XPD6 done2 low2 d2a VOUT sg13_lv_pmos w=0.3u l=0.13u
+XPD7 done2 done2_b d2a VOUT sg13_lv_pmos w=0.3u l=0.13u
+XND5 done2 clk VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XND6 done2 low2 d2b VSS sg13_lv_nmos w=0.15u l=0.13u
+XND7 d2b done2_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPD8 done2_b done2 VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XND8 done2_b done2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPE1 expired done1_b VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XPE2 expired done2_b VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XNE1 expired done1_b me VSS sg13_lv_nmos w=0.3u l=0.13u
+XNE2 me done2_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends boost_timer

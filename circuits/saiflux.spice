@@ -16,7 +16,7 @@ Xdown_range VOUT VSS in_range in_range_lv level_down
 Xsense VOUT VSS VREF1 VREF2 tap_a pb_lv g1 g2 iadp iadp pfm_event sense_core
 
 * TAIL BOOST AND RETRIGGER HOLD-OFF
-Xboost VOUT VSS IBIAS clk_arb iadp expired boost_timer
+Xboost VOUT VSS IBIAS clk_arb iadp expired pfm_event boost_timer
 
 * CLOCK ARBITER
 Xarbiter VOUT VSS clk_ring_lv in_range_lv pfm_event clk_arb ring_fast clk_sel expired arbiter

@@ -20,7 +20,11 @@ VCLK clk_src 0 pwl(0 0 5u 0 5.003u {vout} 15u {vout} 15.003u 0
 RCLK clk_src clk 1k
 CCLK clk 0 5f
 
-XDUT vout 0 ibias clk tail expired boost_timer
+* COMP2
+* COMP2 stays low, so the boost is never extended and the fit sees the normal boost.
+VPFM pfm_event 0 0
+
+XDUT vout 0 ibias clk tail expired pfm_event boost_timer
 CEXP expired 0 10f  $ wire
 
 .control
