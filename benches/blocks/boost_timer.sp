@@ -122,7 +122,7 @@ while k le 16
   let edges[k-1] = t_k
   let k = k + 1
 end
-let expired_min_high_v = vcore
+let expired_min_high_v = 2*vcore
 let expired_min_high_ns = 1e6
 let runts = 0
 let highs = 0
