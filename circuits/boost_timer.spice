@@ -39,13 +39,6 @@ XNB4 timed rb2 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XPTI timed_b timed VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
 XNTI timed_b timed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* COMP2 INPUT
-* The pull-up is a copy of the line, so COMP2's slow output edge draws at most about 24 nA
-* through this stage, and the input is two minimum gates on a 25 fF net.
-XPF pf pl VOUT VOUT sg13_lv_pmos w=0.5u l=1u           $ about 24 nA, the crowbar limit
-XSF pfm_b pfm_event pf VOUT sg13_lv_pmos w=0.3u l=0.13u  $ minimum, light on pfm_event
-XNF pfm_b pfm_event VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ minimum, light on pfm_event
-
 * EXTENSION WINDOW
 * A third ramp starts when timed falls and closes the window about 0.7 us later, 1.5 us
 * after the toggle. Its keeper makes open snap, for the reason given at the boost timer. The
@@ -59,33 +52,40 @@ XEPI open re VOUT VOUT sg13_lv_pmos w=0.3u l=4u        $ XPT1's ratio at a quart
 XENI open re VSS VSS sg13_lv_nmos w=0.15u l=8u
 
 * BURST LATCH
-* Gates from here on are minimum size (lv, l=0.13u), which leaks less at ff_hot than longer
-* channels. The NANDs take 0.3 um NMOS, as the expired gate.
-* burst follows pfm_event while timed is high and holds it while the window is open, so the
-* boost outlasts timed only when COMP2 still reports V_OUT low at timed's end. Both stages are
-* clocked inverters, so the skew between timed and timed_b leaves burst floating for a gate
-* delay instead of glitching it. The NAND clears burst whenever the window is closed, which
-* also gives the latch a single operating point at rest.
-XPL1 l1 pfm_b VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
-XPL2 burst timed_b l1 VOUT sg13_lv_pmos w=0.3u l=0.13u
-XNL2 burst timed l2 VSS sg13_lv_nmos w=0.15u l=0.13u
-XNL1 l2 pfm_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPK1 k1 burst_b VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
-XPK2 burst timed k1 VOUT sg13_lv_pmos w=0.3u l=0.13u
-XNK2 burst timed_b k2 VSS sg13_lv_nmos w=0.15u l=0.13u
-XNK1 k2 burst_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPC1 burst_b burst VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
-XPC2 burst_b open VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
-XNC1 burst_b burst mc VSS sg13_lv_nmos w=0.3u l=0.13u
-XNC2 mc open VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* x follows pfm_event inverted while timed is high and holds while the window is open, so the
+* boost outlasts timed only when COMP2 still reports V_OUT low at timed's end. The input is a
+* clocked inverter whose pull-up is a copy of the line: COMP2's slow output edge then sees two
+* minimum gates, draws at most about 24 nA through it, and is not seen at all while timed is
+* low. An input that was always on, at light load where COMP2's output rises at a fraction of a
+* mV/ns, stopped the load step with timestep too small (ff_hot, 2.9 V, 76.8 us). The clocked
+* stages leave x floating for the skew between timed and timed_b instead of glitching it. The
+* NOR clears burst whenever the window is closed, which also gives the latch a single
+* operating point at rest. Gates from here on are minimum size (lv, l=0.13u), which leaks less
+* at ff_hot than longer channels, with 0.3 um NMOS in the NORs' outputs' stacks as in the
+* expired gate.
+XPF pf pl VOUT VOUT sg13_lv_pmos w=0.5u l=1u           $ about 24 nA, the crowbar limit
+XSF px pfm_event pf VOUT sg13_lv_pmos w=0.3u l=0.13u   $ minimum, light on pfm_event
+XPL2 x timed_b px VOUT sg13_lv_pmos w=0.3u l=0.13u
+XNL2 x timed nx VSS sg13_lv_nmos w=0.15u l=0.13u
+XNF nx pfm_event VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ minimum, light on pfm_event
+XPK1 k1 burst VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XPK2 x timed k1 VOUT sg13_lv_pmos w=0.3u l=0.13u
+XNK2 x timed_b k2 VSS sg13_lv_nmos w=0.15u l=0.13u
+XNK1 k2 burst VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPCI closed open VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XNCI closed open VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPC1 mc x VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XPC2 burst closed mc VOUT sg13_lv_pmos w=0.3u l=0.13u
+XNC1 burst x VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC2 burst closed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * BOOST
-XPG1 boost timed_b VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
-XPG2 boost burst_b VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
-XNG1 boost timed_b mg VSS sg13_lv_nmos w=0.3u l=0.13u
-XNG2 mg burst_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPN boost_b boost VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
-XNN boost_b boost VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPG1 mg timed VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XPG2 boost_b burst mg VOUT sg13_lv_pmos w=0.3u l=0.13u
+XNG1 boost_b timed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNG2 boost_b burst VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPN boost boost_b VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
+XNN boost boost_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * BURST DETECTOR
 * warm rises about 0.3 us after the boost has started and falls with it, so it is high only
