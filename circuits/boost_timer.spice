@@ -42,9 +42,10 @@ XNTI timed_b timed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * EXTENSION WINDOW
 * A third ramp starts when timed falls and closes the window about 0.7 us later, 1.5 us
 * after the toggle. Its keeper makes open snap, for the reason given at the boost timer. The
-* ramp crosses slowly, so its inverter is long to keep the crowbar charge small.
+* ramp crosses slowly, so its inverter's pull-up is a copy of the line, which limits the
+* crowbar current to about 24 nA.
 XEP ce pl VOUT VOUT sg13_lv_pmos w=0.5u l=1u           $ about 24 nA
-XEK ce open VOUT VOUT sg13_lv_pmos w=0.15u l=8u        $ keeper, as XKB
+XEK ce open VOUT VOUT sg13_lv_pmos w=0.3u l=1u         $ keeper
 XES re timed ce VOUT sg13_lv_pmos w=0.3u l=0.13u
 XEN re timed VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XEC re VSS cap_cmim w=3.6u l=3.6u                     $ 19 fF with the gates, about 0.7 us
@@ -72,8 +73,8 @@ XPK1 k1 burst VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
 XPK2 x timed k1 VOUT sg13_lv_pmos w=0.3u l=0.13u
 XNK2 x timed_b k2 VSS sg13_lv_nmos w=0.15u l=0.13u
 XNK1 k2 burst VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPCI closed open VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
-XNCI closed open VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPCI closed open VOUT VOUT sg13_lv_pmos w=0.3u l=2u    $ long, open falls slowly
+XNCI closed open VSS VSS sg13_lv_nmos w=0.15u l=4u
 XPC1 mc x VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
 XPC2 burst closed mc VOUT sg13_lv_pmos w=0.3u l=0.13u
 XNC1 burst x VSS VSS sg13_lv_nmos w=0.15u l=0.13u
