@@ -52,6 +52,7 @@ meas tran t_exp_fall when v(expired)=$&vh fall=1 from=$&t_edge
 meas tran t_exp_rise when v(expired)=$&vh rise=1 from=$&t_edge
 meas tran t_boost_fall when v(xdut.boost)=$&vh fall=1 from=$&t_edge
 meas tran i_boost max i(vtail) from=$&t_edge to=$&t_boost_fall
+meas tran i_boost_mean avg i(vtail) from=$&t_edge to=$&t_boost_fall
 meas tran q_tail integ i(vtail) from=19u to=39u
 meas tran q_vout integ i(vout) from=19u to=39u
 meas tran i_quiet avg i(vout) from=35u to=39u
@@ -62,6 +63,7 @@ meas tran pl_max max v(xdut.pl) from=19u to=62u
 let holdoff_ns = (t_exp_rise - t_edge)*1e9
 let boost_us = (t_boost_fall - t_edge)*1e6
 let boost_ua = i_boost*1e6
+let boost_mean_ua = i_boost_mean*1e6
 let tail_pc = q_tail*1e12
 let vout_pc_per_toggle = -(q_vout - i_quiet*20u)*1e12
 let quiet_na = -i_quiet*1e9
@@ -164,6 +166,7 @@ echo measures_found = $&ok
 echo holdoff_ns = $&holdoff_ns
 echo boost_us = $&boost_us
 echo boost_ua = $&boost_ua
+echo boost_mean_ua = $&boost_mean_ua
 echo tail_pc = $&tail_pc
 echo vout_pc_per_toggle = $&vout_pc_per_toggle
 echo quiet_na = $&quiet_na
