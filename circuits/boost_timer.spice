@@ -42,8 +42,8 @@ XNTI timed_b timed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * EXTENSION WINDOW
 * A third ramp starts when timed falls and closes the window about 0.7 us later, 1.5 us
 * after the toggle. Its keeper makes open snap, for the reason given at the boost timer. The
-* ramp crosses slowly, so its inverter's pull-up is a copy of the line, which limits the
-* crowbar current to about 24 nA.
+* ramp and open both cross slowly, so their inverters are long to keep the crowbar charge
+* small (about 0.5 uA for 0.3 us at ff_hot with XPT1's sizes).
 XEP ce pl VOUT VOUT sg13_lv_pmos w=0.5u l=1u           $ about 24 nA
 XEK ce open VOUT VOUT sg13_lv_pmos w=0.3u l=1u         $ keeper
 XES re timed ce VOUT sg13_lv_pmos w=0.3u l=0.13u
@@ -53,17 +53,13 @@ XEPI open re VOUT VOUT sg13_lv_pmos w=0.3u l=4u        $ XPT1's ratio at a quart
 XENI open re VSS VSS sg13_lv_nmos w=0.15u l=8u
 
 * BURST LATCH
-* x follows pfm_event inverted while timed is high and holds while the window is open, so the
-* boost outlasts timed only when COMP2 still reports V_OUT low at timed's end. The input is a
-* clocked inverter whose pull-up is a copy of the line: COMP2's slow output edge then sees two
-* minimum gates, draws at most about 24 nA through it, and is not seen at all while timed is
-* low. An input that was always on, at light load where COMP2's output rises at a fraction of a
-* mV/ns, stopped the load step with timestep too small (ff_hot, 2.9 V, 76.8 us). The clocked
-* stages leave x floating for the skew between timed and timed_b instead of glitching it. The
-* NOR clears burst whenever the window is closed, which also gives the latch a single
-* operating point at rest. Gates from here on are minimum size (lv, l=0.13u), which leaks less
-* at ff_hot than longer channels, with 0.3 um NMOS in the NORs' outputs' stacks as in the
-* expired gate.
+* x follows pfm_event, inverted, while timed is high and holds while the window is open, so the
+* boost outlasts timed only when COMP2 still reports V_OUT low at timed's end. The input stage
+* is clocked by timed, because an input that was always on stopped the load step with timestep
+* too small on COMP2's slow light-load edge (ff_hot, 2.9 V). Both clocked stages leave x
+* floating for the skew between timed and timed_b rather than glitching it. The NOR clears
+* burst whenever the window is closed, which also gives the latch one operating point at rest.
+* Gates are minimum size (lv, l=0.13u), which leaks less at ff_hot than longer channels.
 XPF pf pl VOUT VOUT sg13_lv_pmos w=0.5u l=1u           $ about 24 nA, the crowbar limit
 XSF px pfm_event pf VOUT sg13_lv_pmos w=0.3u l=0.13u   $ minimum, light on pfm_event
 XPL2 x timed_b px VOUT sg13_lv_pmos w=0.3u l=0.13u
@@ -123,7 +119,7 @@ XNT2 low2 rh2 VSS VSS sg13_lv_nmos w=0.15u l=2u
 * Each phase has its own latch, set by its ramp's inverter and held clear while clk is in the
 * other phase, so expired is cleared only by the next toggle and cannot end short when a toggle
 * meets a crossing. A set and a clear within a gate delay of each other can still leave a
-* runt.
+* runt. Gates are minimum size, and the NAND keeps its 0.3 um NMOS.
 XPD1 d1a clk_b VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
 XPD2 done1 low1 d1a VOUT sg13_lv_pmos w=0.3u l=0.13u
 XPD3 done1 done1_b d1a VOUT sg13_lv_pmos w=0.3u l=0.13u

@@ -682,6 +682,131 @@ ring_switch deck at ff_hot from 16 to 9.
   ss_cold, and the no-load input current at tt is 194.3 nA against 177.7 nA, the ring's slow mode
   costing about 17 nA more, inside the 300 nA row.
 
+Expired latch and burst extension
+---------------------------------
+
+boost_timer now latches expired, and it can hold the boost past its normal end within a burst.
+Unless another run is named, every figure here comes from tools/blocksim runs of
+benches/blocks/boost_timer.sp at commit a4f213c (schematic boost_timer). The figures before the
+change come from the same bench at commit 0e63a7f.
+
+Expired latch
+~~~~~~~~~~~~~
+
+- expired was a NAND of the two hold-off ramps' inverters, so a toggle that reset a ramp while
+  it crossed its inverter cut expired short. At ss_hot the bench's 300 ns burst met ramp 2 at
+  its threshold and expired showed a 0.44 V runt, which could also reach the arbiter when a
+  COMP2 event met an expiry.
+- Each ramp now sets a latch of its own (done1 and done2), which is held clear while clk is in
+  the other phase. The clear dominates the set, so expired still falls within a few ns of every
+  toggle, and once set it is held by the latch's feedback, so it cannot end before the next
+  toggle. The NAND takes the latches' outputs.
+- The risk that is left is a set and a clear within a gate delay of each other. A ramp that
+  crosses its inverter just before a toggle can still leave a runt, and the arbiter's expired
+  flip-flop can still meet it. The window is now the loop delay of two minimum gates instead of
+  the tens of nanoseconds that a ramp spends crossing its inverter (by hand, not simulated).
+
+The bench reads expired in each of its 15 intervals between toggles. A peak between 10 and 90 %
+of V_OUT counts as a runt.
+
+==============================  ======  =======  ======  ======  ==========  ===========  ==========
+Case                            tt      ss_cold  ff_hot  ss_hot  ff_hot_low  ss_cold_bcs  ff_hot_wcs
+==============================  ======  =======  ======  ======  ==========  ===========  ==========
+Intervals with an expiry        12      12       10      12      10          12           8
+Runts                           0       0        0       0       0           0            0
+Lowest high level (V)           1.009   0.970    1.043   0.970   1.043       0.969        1.048
+Shortest high time (ns)         17.2    41.9     13.5    11.9    13.5        92.2         849
+First hold-off (ns)             422     406      468     431     468         356          534
+Hold-off within the burst (ns)  237     222      270     242     270         189          611
+==============================  ======  =======  ======  ======  ==========  ===========  ==========
+
+The shortest high times are expiries that a bench toggle met 12 to 17 ns later (the 300 ns
+bursts at tt and ss_hot, the two-toggle event at ff_hot), and each is a full-swing pulse. At
+ss_hot the second hold-off of the first burst is now 289 ns, against 302 ns before. ff_hot_low equals ff_hot,
+since the bench has no VIN.
+
+Burst extension
+~~~~~~~~~~~~~~~
+
+After the 1 to 100 uA step at ff_hot and 3.3 V the loop relaxes for about 22 us. Bursts of three
+or four toggles are followed by gaps of about 3 us, in which V_OUT falls from 1.045 to 0.905 V
+before COMP2 fires, because the boost ends 0.9 us after the last toggle while I_ADP is still
+low. The ripple there was 148.5 mV (CI run of commit 47c02c2).
+
+- The normal boost (timed) is the NOR of the two boost ramps, as before. A latch (burst) follows
+  pfm_event while timed is high and holds its value when timed ends, and the boost is
+  timed OR burst. The boost therefore continues only when COMP2 still reports V_OUT low at
+  timed's end.
+- A third ramp (re, 24 nA into about 19 fF and its inverter's gates) starts when timed ends. It
+  closes the window about 0.7 us later, 1.5 us after the toggle, and the window's end clears
+  burst. COMP2's next rising edge toggles the arbiter, which restarts timed, so the extension
+  ends there.
+- pfm_event enters through a clocked inverter that is on only while timed is high. Its pull-up
+  is a copy of the line, so COMP2's output sees two minimum gates (about 1 fF by hand, against
+  its 25 fF of wire) and at most about 24 nA of crowbar current.
+- The model's boost deck holds pfm_event low, so the model bench fits the normal boost. The
+  model has no extension.
+
+==============================================  =========  =========  =========
+Figure                                          tt         ss_cold    ff_hot
+==============================================  =========  =========  =========
+Boost after a lone toggle, before (us)          0.817      0.875      0.743
+Boost after a lone toggle (us)                  0.823      0.889      0.749
+Mean boost current (uA)                         0.86       0.97       0.71
+Light-load event, boost past timed (ns)         5.0        11.6       4.6
+Two-toggle event, boost past timed (ns)         5.0        11.6       4.7
+Extension to COMP2's next edge (us)             0.296      0.240      0.344
+Extension when COMP2 stays low (us)             0.669      0.628      0.729
+Boost when COMP2 stays low, from toggle (us)    1.569      1.564      1.600
+Charge of that extension from V_OUT (pC)        0.80       0.77       0.91
+Charge a toggle from V_OUT, before (pC)         1.42       1.25       2.18
+Charge a toggle from V_OUT (pC)                 1.55       1.33       2.47
+Standing current from V_OUT, before (nA)        31.4       31.9       42.8
+Standing current from V_OUT (nA)                32.0       32.0       51.5
+==============================================  =========  =========  =========
+
+The light-load events release COMP2 before timed ends, so the boost ends with timed, a few gate
+delays later than before. The boost kept its level through the whole extension to COMP2's next
+edge. The extension's charge is the boost current alone, and in the converter COMP2's second
+stage copies the tail, so it costs more there.
+
+The change adds 0.13, 0.08 and 0.29 pC a toggle from V_OUT (tt, ss_cold, ff_hot) and 0.6,
+0.1 and 8.7 nA of standing current. The parts were not separated. At ff_hot the first version
+drew about 0.5 uA while the window ramp crossed a short inverter, and the long inverter and a
+stronger keeper at the window's end took 0.11 pC a toggle of that back. The standing current at
+ff_hot is most likely the leakage of the 35 or so new minimum devices.
+
+- **An always-on COMP2 input stopped the load step.** The first version took pfm_event through
+  an inverter with a current-limited pull-up that was always on. The load step at ff_hot and
+  2.9 V (``signoff sim``, commit 3df9d4a) stopped with timestep too small at 76.8 us, where
+  COMP2's output rose at about 0.3 mV/ns through 0.22 V, the input's threshold, at light load.
+  A rerun with the cell's nodes written out showed nothing else moving. The input is now
+  clocked by timed, so that edge is not seen while the boost is off.
+- **The sampling edge stopped the load step at 3.3 V.** With the clocked input (commit 9f59a8e)
+  the 3.3 V run stopped at 302.96 us, while COMP2 rose again as timed ended (302.958 and
+  302.966 us in the rerun below). The same deck with the boost_timer of commit b9438b3 (window
+  keeper 0.3/1 um, long window inverter) ran through to 306 us in a scratch rerun, but a slow
+  COMP2 edge at the latch's closing edge can still meet it.
+- **The extension does not act in the case it was built for.** The scratch rerun shows the
+  burst that ends the first relaxation cycle:
+
+  =====================================  ==========
+  Event (ff_hot, 3.3 V, scratch rerun)   Time (us)
+  =====================================  ==========
+  Last toggle of the burst               303.837
+  COMP2 releases                         303.855
+  timed ends, pfm_event low              304.603
+  V_OUT crosses 1.0 V                    about 304.5
+  COMP2 fires, V_OUT about 0.90 V        305.724
+  =====================================  ==========
+
+  Every rising edge of COMP2 toggles the arbiter, and every expiry while COMP2 is high
+  retriggers, so COMP2 can be high at timed's end only when a new event meets it (302.958 and
+  302.966 us in the same run), and that event restarts the boost anyway. The gap after a burst
+  starts with COMP2 released. The cure needs a condition that holds after the burst's last
+  toggle, for example the number of toggles in the burst, which must still leave the two-toggle
+  light-load events at ff_hot and 2.9 V alone. It was not built.
+
 Corners and crossings
 ---------------------
 
@@ -701,21 +826,11 @@ block changed or a run had stopped before; the others did not move:
   -0.6 ns, because its input and output thresholds differ; it is not a failure.
 - **arbiter.** The same sequence at every case (14 ring edges, hand-over after 2, one edge for a
   single event, six retriggers, watchdog and re-entry).
-- **boost_timer.** Boost 0.75 to 1.08 uA for 0.72 to 0.92 us, first hold-off 361 to 539 ns, 0.57 to
-  0.86 pC of tail charge, 29 to 43 nA standing. At ss_hot the burst hold-off reads 0.66 ns, against
-  199 to 621 ns elsewhere. A rerun with the ramps written out shows why. The bench drives the
-  burst edges 300 ns apart, and at ss and 70 C the second hold-off of the burst (from the
-  second edge) lasts 302 ns, because the burst detector's warm line crosses its inverter only
-  about 0.4 us after the first edge and adds its current for the last part of that ramp only.
-  The third edge therefore arrives as ramp 2 crosses its inverter, and expired shows a runt of
-  about 0.44 V that the measurement reads as the hold-off. The hold-off that follows, with warm
-  high throughout, is about 250 ns. In the converter a hold-off is normally ended by its own
-  expiry, but a COMP2 event that coincides with an expiry gives the same runt at the arbiter's
-  expired input. The case stays listed. A larger burst copy (XPX 1.8 um) ends the second
-  hold-off in 272 ns at ss and 70 C and passes there, and a rerun of all seven cases showed
-  the race move to ff at 70 C instead (ramp 2 within a few millivolts of its threshold at
-  the edge, no runt). It was not kept, because it also shortens the hold-off within a burst
-  to 168 ns at ss_cold with bcs passives, near COMP2's boosted release of 131 to 150 ns.
+- **boost_timer.** Before the expired latch, boost 0.75 to 1.08 uA for 0.72 to 0.92 us, first
+  hold-off 361 to 539 ns, 0.57 to 0.86 pC of tail charge, 29 to 43 nA standing, and at ss_hot a
+  runt of about 0.44 V on expired in the 300 ns burst, where the third edge met ramp 2 at its
+  threshold. With the latch and the burst extension the runt is gone at all seven cases (Expired
+  latch and burst extension, below).
 - **range_edge.** COMP1 trips at 0.876 to 0.883 V going out and 0.905 to 0.907 V coming back, in
   0.57 to 0.78 us and 0.81 to 1.07 us, at all seven cases. With the old ring ff_hot and ff_hot at
   2.9 V stopped (node ibias), and ff_hot with wcs passives stopped after the out-of-range edge.
