@@ -747,6 +747,12 @@ low. The ripple there was 148.5 mV (CI run of commit 47c02c2).
 - The model's boost deck holds pfm_event low, so the model bench fits the normal boost. The
   model has no extension.
 
+The model bench at tt (``signoff sim signoff/saiflux.toml model --corner tt`` at commit f70df99,
+schematic blocks and extracted sense core) fits I_boost 0.858 uA, t_boost 0.800 us, hold-offs of
+0.427 and 0.239 us, t_warm 0.441 us and q_boost 1.517 pC, with 32.0 nA of standing current in
+the boost deck. It gives 62.24 % for the model and 59.41 % for the transistors at 10 uA and
+VIN 3.0 V (+2.84 points), 47.73 % for the model at 1 uA, and a switch resistance of 950.7 Ohm.
+
 ==============================================  =========  =========  =========
 Figure                                          tt         ss_cold    ff_hot
 ==============================================  =========  =========  =========
@@ -787,6 +793,28 @@ ff_hot is most likely the leakage of the 35 or so new minimum devices.
   302.966 us in the rerun below). The same deck with the boost_timer of commit b9438b3 (window
   keeper 0.3/1 um, long window inverter) ran through to 306 us in a scratch rerun, but a slow
   COMP2 edge at the latch's closing edge can still meet it.
+- **The expired latch stops the load step at 2.9 V.** The 2.9 V run of commit 9f59a8e stopped at
+  335.94 us, 0.26 us into a long burst's last hold-off. A scratch rerun of that deck with the
+  boost_timer of commit b9438b3 stopped earlier, at 305.67 us (trouble named at
+  xdut.xdown_ring.inb). Its written nodes show ramp 2 at 0.44 V, low2 falling through 0.5 V at
+  about 40 mV/ns and done2 regenerating from 0.03 to 0.33 V in the last 2.3 ns, with nothing
+  else of the cell moving. Three cures were tried in scratch copies and none was kept:
+
+  ==========================================  ==============================================
+  Change to both expired latches              Result
+  ==========================================  ==============================================
+  slow input at the rail in the NMOS stacks   load step stopped at 304.64 us, same place
+  the same and 2 fF cap_cmim on each inner    load step ran past 305.7 us, but the block
+  node                                        bench's operating point failed at ss_cold
+                                              (expired stuck low, 49 nA standing)
+  2 fF on the NMOS inner nodes only           block bench's operating point failed at
+                                              ss_cold
+  a keeper on the hold-off ramps              hold-off within the burst 165 ns at
+                                              ss_cold_bcs, a 1.7 ns high pulse at ss_hot
+  ==========================================  ==============================================
+
+  The load step at ff_hot therefore does not run through with this cell, and no load-step
+  figure was taken from it.
 - **The extension does not act in the case it was built for.** The scratch rerun shows the
   burst that ends the first relaxation cycle:
 
