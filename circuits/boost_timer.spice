@@ -43,7 +43,7 @@ XNTI timed_b timed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * A third ramp starts when timed falls and closes the window about 0.7 us later, 1.5 us
 * after the toggle. Its keeper makes open snap, for the reason given at the boost timer. The
 * ramp and open both cross slowly, so their inverters are long to keep the crowbar charge
-* small (about 0.5 uA for 0.3 us at ff_hot with XPT1's sizes).
+* small.
 XEP ce pl VOUT VOUT sg13_lv_pmos w=0.5u l=1u           $ about 24 nA
 XEK ce open VOUT VOUT sg13_lv_pmos w=0.3u l=1u         $ keeper
 XES re timed ce VOUT sg13_lv_pmos w=0.3u l=0.13u

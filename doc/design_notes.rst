@@ -722,8 +722,8 @@ Hold-off within the burst (ns)  237     222      270     242     270         189
 
 The shortest high times are expiries that a bench toggle met 12 to 17 ns later (the 300 ns
 bursts at tt and ss_hot, the two-toggle event at ff_hot), and each is a full-swing pulse. At
-ss_hot the second hold-off of the first burst is now 289 ns, against 302 ns before. ff_hot_low equals ff_hot,
-since the bench has no VIN.
+ss_hot the second hold-off of the first burst is now 289 ns, against 302 ns before.
+ff_hot_low equals ff_hot, since the bench has no VIN.
 
 Burst extension
 ~~~~~~~~~~~~~~~
@@ -777,9 +777,10 @@ edge. The extension's charge is the boost current alone, and in the converter CO
 stage copies the tail, so it costs more there.
 
 The change adds 0.13, 0.08 and 0.29 pC a toggle from V_OUT (tt, ss_cold, ff_hot) and 0.6,
-0.1 and 8.7 nA of standing current. The parts were not separated. At ff_hot the first version
-drew about 0.5 uA while the window ramp crossed a short inverter, and the long inverter and a
-stronger keeper at the window's end took 0.11 pC a toggle of that back. The standing current at
+0.1 and 8.7 nA of standing current. The parts were not separated. At ff_hot an earlier version (commit
+9f59a8e) drew about 0.5 uA from V_OUT for about 0.3 us while open fell slowly through the
+inverter after it, and a long inverter there and a stronger window keeper took 0.11 pC a toggle
+back (2.58 to 2.47 pC). The standing current at
 ff_hot is most likely the leakage of the 35 or so new minimum devices.
 
 - **An always-on COMP2 input stopped the load step.** The first version took pfm_event through
@@ -798,7 +799,7 @@ ff_hot is most likely the leakage of the 35 or so new minimum devices.
   boost_timer of commit b9438b3 stopped earlier, at 305.67 us (trouble named at
   xdut.xdown_ring.inb). Its written nodes show ramp 2 at 0.44 V, low2 falling through 0.5 V at
   about 40 mV/ns and done2 regenerating from 0.03 to 0.33 V in the last 2.3 ns, with nothing
-  else of the cell moving. Three cures were tried in scratch copies and none was kept:
+  else of the cell moving. Four changes were tried in scratch copies and none was kept:
 
   ==========================================  ==============================================
   Change to both expired latches              Result
@@ -809,22 +810,23 @@ ff_hot is most likely the leakage of the 35 or so new minimum devices.
                                               (expired stuck low, 49 nA standing)
   2 fF on the NMOS inner nodes only           block bench's operating point failed at
                                               ss_cold
-  a keeper on the hold-off ramps              hold-off within the burst 165 ns at
-                                              ss_cold_bcs, a 1.7 ns high pulse at ss_hot
+  a keeper on the hold-off ramps              block bench only: hold-off within the burst
+                                              165 ns at ss_cold_bcs, expired high for 1.7 ns
+                                              at ss_hot
   ==========================================  ==============================================
 
   The load step at ff_hot therefore does not run through with this cell, and no load-step
   figure was taken from it.
-- **The extension does not act in the case it was built for.** The scratch rerun shows the
-  burst that ends the first relaxation cycle:
+- **The extension does not act in the case it was built for.** The scratch rerun at 3.3 V
+  (above) shows the burst that ends the first relaxation cycle:
 
   =====================================  ==========
   Event (ff_hot, 3.3 V, scratch rerun)   Time (us)
   =====================================  ==========
   Last toggle of the burst               303.837
   COMP2 releases                         303.855
-  timed ends, pfm_event low              304.603
   V_OUT crosses 1.0 V                    about 304.5
+  timed ends, pfm_event low              304.603
   COMP2 fires, V_OUT about 0.90 V        305.724
   =====================================  ==========
 
