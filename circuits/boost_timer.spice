@@ -48,7 +48,7 @@ XEP ce pl VOUT VOUT sg13_lv_pmos w=0.5u l=1u           $ about 24 nA
 XEK ce open VOUT VOUT sg13_lv_pmos w=0.3u l=1u         $ keeper
 XES re timed ce VOUT sg13_lv_pmos w=0.3u l=0.13u
 XEN re timed VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XEC re VSS cap_cmim w=3.6u l=3.6u                     $ 19 fF with the gates, about 0.7 us
+XEC re VSS cap_cmim w=3.6u l=3.6u                     $ 19 fF, about 0.7 us with the inverter's gates
 XEPI open re VOUT VOUT sg13_lv_pmos w=0.3u l=4u        $ XPT1's ratio at a quarter of its current
 XENI open re VSS VSS sg13_lv_nmos w=0.15u l=8u
 

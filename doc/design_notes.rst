@@ -860,7 +860,7 @@ block changed or a run had stopped before; the others did not move:
   hold-off 361 to 539 ns, 0.57 to 0.86 pC of tail charge, 29 to 43 nA standing, and at ss_hot a
   runt of about 0.44 V on expired in the 300 ns burst, where the third edge met ramp 2 at its
   threshold. With the latch and the burst extension the runt is gone at all seven cases (Expired
-  latch and burst extension, below).
+  latch and burst extension, above).
 - **range_edge.** COMP1 trips at 0.876 to 0.883 V going out and 0.905 to 0.907 V coming back, in
   0.57 to 0.78 us and 0.81 to 1.07 us, at all seven cases. With the old ring ff_hot and ff_hot at
   2.9 V stopped (node ibias), and ff_hot with wcs passives stopped after the out-of-range edge.
