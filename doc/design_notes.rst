@@ -799,15 +799,17 @@ ff_hot is most likely the leakage of the 35 or so new minimum devices.
   boost_timer of commit b9438b3 stopped earlier, at 305.67 us (trouble named at
   xdut.xdown_ring.inb). Its written nodes show ramp 2 at 0.44 V, low2 falling through 0.5 V at
   about 40 mV/ns and done2 regenerating from 0.03 to 0.33 V in the last 2.3 ns, with nothing
-  else of the cell moving. Four changes were tried in scratch copies and none was kept:
+  else of the cell moving. Five changes were tried in scratch copies and none was kept:
 
   ==========================================  ==============================================
   Change to both expired latches              Result
   ==========================================  ==============================================
   slow input at the rail in the NMOS stacks   load step stopped at 304.64 us, same place
-  the same and 2 fF cap_cmim on each inner    load step ran past 305.7 us, but the block
-  node                                        bench's operating point failed at ss_cold
-                                              (expired stuck low, 49 nA standing)
+  the same and 2 fF cap_cmim on each inner    load step stopped at 320.55 us with done1
+  node                                        regenerating, and the block bench's operating
+                                              point failed at ss_cold (expired stuck low,
+                                              49 nA standing)
+  2 fF cap_cmim on done1 and done2            load step stopped at 331.62 us
   2 fF on the NMOS inner nodes only           block bench's operating point failed at
                                               ss_cold
   a keeper on the hold-off ramps              block bench only: hold-off within the burst
