@@ -194,7 +194,7 @@ FIGURES = {
 def main(argv):
     if len(argv) < 3 or argv[1] not in FIGURES:
         raise SystemExit(f"usage: python3 -m measure.pfm {{{'|'.join(FIGURES)}}} FOLDER [key=value ...]")
-    figures = FIGURES[argv[1]](load(argv[2], BIAS_COLUMNS if argv[1] == "startup" else None), settings(argv[3:]))
+    figures = FIGURES[argv[1]](load(argv[2], extra=BIAS_COLUMNS if argv[1] == "startup" else None), settings(argv[3:]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -193,6 +193,19 @@ def test_bias_excess_needs_an_in_range_edge():
         pfm.bias_excess(table, tail=40e-6)
 
 
+def test_startup_command_reads_the_bias_columns(tmp_path, capsys):
+    table = with_bias(startup())
+    names = {"time": "time", "vout": "v(vout)", "vin": "v(vin)", "iin": "i(vin_meter)", "iload": "i(vload_meter)",
+             "pfm_event": "v(xdut.pfm_event)", "clk": "v(xdut.clk)", "ibias": "v(ibias)", "pb_lv": "v(xdut.pb_lv)",
+             "in_range": "v(xdut.in_range)"}
+    table["clk"] = np.zeros_like(table["time"])
+    rows = np.column_stack([table[short] for short in names])
+    np.savetxt(tmp_path / "wave.txt", rows, header=" ".join(names.values()), comments=" ")
+    pfm.main(["pfm", "startup", str(tmp_path), "ramp_start=0", "tail=40e-6"])
+    printed = capsys.readouterr().out
+    assert "vout_peak_v = " in printed and "ibias_over_mv = " in printed
+
+
 def test_settling_fails_when_output_stays_low():
     with pytest.raises(pfm.MeasureError):
         pfm.settling(startup(final=0.8), ramp_start=0.0, tail=40e-6)
