@@ -1,7 +1,5 @@
-* guard: over is high while tap_a is above VREF1 by the pair's built-in offset, V_OUT above about 1.028 V
-* ring_go is ring_fast with over taken out, for the ring's fast-mode input: while over is high the
-* ring runs slow, so that no ring edge reaches the stages before COMP1's in-range edge either.
-.subckt guard VOUT VSS VREF1 tap_a ring_fast over ring_go
+* guard: over is high while tap_a is above VREF1 by the pair's built-in offset, V_OUT above about 1.035 V
+.subckt guard VOUT VSS VREF1 tap_a ring_fast over
 
 * ENABLE
 * Every current of the block flows only while ring_fast is high. ready_b follows ring_fast about
@@ -50,11 +48,4 @@ XP4 o3 o2 VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
 XN4 o3 o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XP5 over o3 VOUT VOUT sg13_lv_pmos w=0.6u l=0.13u
 XN5 over o3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* RING ENABLE
-* ring_go = NOR(over, enable_b), minimum devices; it switches only at over's and ring_fast's edges.
-XPG1 go_m over VOUT VOUT sg13_lv_pmos w=0.6u l=0.13u
-XPG2 ring_go enable_b go_m VOUT sg13_lv_pmos w=0.6u l=0.13u
-XNG1 ring_go over VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XNG2 ring_go enable_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends guard

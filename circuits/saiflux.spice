@@ -19,16 +19,14 @@ Xsense VOUT VSS VREF1 VREF2 tap_a pb_lv g1 g2 iadp iadp pfm_event sense_core
 Xboost VOUT VSS IBIAS clk_arb iadp expired boost_timer
 
 * OVER-VOLTAGE GUARD
-* over holds every toggle while V_OUT is above about 1.028 V, whatever COMP2 reports, and ring_go
-* slows the ring meanwhile, which also holds the ring's edges before COMP1's in-range edge, when
-* clock_select passes the ring straight to the stages. The guard draws current only while
-* ring_fast is high.
-Xguard VOUT VSS VREF1 tap_a ring_fast over ring_go guard
+* over holds every toggle while V_OUT is above about 1.028 V, whatever COMP2 reports; the guard
+* draws current only while ring_fast is high.
+Xguard VOUT VSS VREF1 tap_a ring_fast over guard
 
 * CLOCK ARBITER
 Xarbiter VOUT VSS clk_ring_lv in_range_lv pfm_event clk_arb ring_fast clk_sel expired over arbiter
 Xup_clock VIN VOUT VSS clk_arb clk_arb_hv level_up
-Xup_fast VIN VOUT VSS ring_go ring_fast_hv level_up
+Xup_fast VIN VOUT VSS ring_fast ring_fast_hv level_up
 Xselect VIN VSS in_range clk_ring clk_arb_hv clk clock_select
 
 * PHASES AND DRIVERS

@@ -14,7 +14,7 @@ VEN1 en1 0 {vcore}
 VTAP1 tap1_src 0 PWL(0 0.400 20u 0.400 520u 0.430 540u 0.430 1040u 0.400)
 RTAP1 tap1_src tap1 10k
 CTAP1 tap1 0 10p
-X1 VOUT 0 VREF1 tap1 en1 over1 go1 guard
+X1 VOUT 0 VREF1 tap1 en1 over1 guard
 C1 over1 0 10f
 
 * TOGGLE STEP AND WAKE-UP
@@ -25,12 +25,11 @@ VEN2 en2 0 PWL(0 0 20u 0 20.003u {vcore} 40u {vcore} 40.003u 0 50u 0 50.003u {vc
 VTAP2 tap2_src 0 PWL(0 0.404 30u 0.404 30.1u 0.426 45u 0.426 45.1u 0.422 60u 0.422)
 RTAP2 tap2_src tap2 10k
 CTAP2 tap2 0 1p
-X2 VOUT 0 VREF1 tap2 en2 over2 go2 guard
-CG2 go2 0 5f
+X2 VOUT 0 VREF1 tap2 en2 over2 guard
 C2 over2 0 10f
 
 .control
-save v(over1) v(over2) v(go2) v(tap1) v(tap2) v(en2) v(VREF1) i(VVOUT) v(x2.d2) v(x2.o2)
+save v(over1) v(over2) v(tap1) v(tap2) v(en2) v(VREF1) i(VVOUT) v(x2.d2) v(x2.o2)
 tran 5n 1040u
 meas tran tap_trip_up FIND v(tap1) WHEN v(over1)=0.5 RISE=1
 meas tran tap_trip_down FIND v(tap1) WHEN v(over1)=0.5 FALL=1
@@ -50,10 +49,6 @@ meas tran i_on AVG i(VVOUT) FROM=25u TO=29u
 meas tran i_off AVG i(VVOUT) FROM=45u TO=49u
 let on_na = -i_on*1e9
 let off_na = -i_off*1e9
-* ring_go: high while awake with over low (25 us), low with over high (35 us) and asleep (45 us)
-meas tran go_awake_v FIND v(go2) AT=25u
-meas tran go_over_v FIND v(go2) AT=35u
-meas tran go_asleep_v FIND v(go2) AT=45u
-print go_awake_v go_over_v go_asleep_v kick_mv trip_mv vout_trip_v hysteresis_mv decision_ns wake_glitch_v wake_ns on_na off_na
+print kick_mv trip_mv vout_trip_v hysteresis_mv decision_ns wake_glitch_v wake_ns on_na off_na
 .endc
 .end
