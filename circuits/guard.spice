@@ -31,6 +31,13 @@ XP2c d2 tap_a tail VOUT sg13_lv_pmos w=2u l=1u
 XP2d d2 tap_a tail VOUT sg13_lv_pmos w=2u l=1u
 XP2e d2 tap_a tail VOUT sg13_lv_pmos w=1u l=1u
 
+* SLEEP CLAMPS
+* While asleep the tail, d2 and the hysteresis node are held at VSS, so no node of the pair is
+* left to drift on leakage (a start-up at ss_cold stopped at 211 us with these nodes floating).
+XNT tail enable_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XND d2 enable_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNY hys enable_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
 * LOADS
 XN1 d1 d1 VSS VSS sg13_lv_nmos w=2u l=4u  $ 8 um2 for matching
 XN2 d2 d1 VSS VSS sg13_lv_nmos w=2u l=4u
