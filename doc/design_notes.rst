@@ -894,6 +894,110 @@ ff_hot is most likely the leakage of the 35 or so new minimum devices.
   toggle, for example the number of toggles in the burst, which must still leave the two-toggle
   light-load events at ff_hot and 2.9 V alone. It was not built.
 
+Control margins
+---------------
+
+The start-up lock, the watchdog's idle reading and the margins of the control loop were worked on
+together. What went into the converter: the guard (circuits/guard.spice), which holds every
+toggle that the arbiter times while V_OUT is above about 1.028 V, and an arbiter whose stage clock
+is always the toggle parity, whose watchdog counts every toggle, and which takes the guard's
+``over`` as a hold (rtl/clock_arbiter.sv). What was built and not kept: a pre-charge stop taken from
+in_range, a ring slowed by ``over``, and the expired latch with the burst extension (the section
+above). What was not attempted: COMP2's release (toggles_per_event), a COMP2 that decides at the
+monitor's largest tail, and bias lines held within a factor of 2 of their settled currents through
+the start-up. Those stay in signoff/pending.
+
+- **The start-up lock comes from the bias lines.** A scratch copy of the start-up deck at tt with
+  IBIAS, pb_lv, pb_hv, in_range and ring_fast written out (ngspice on commit 0e63a7f, 130 us)
+  shows COMP1's in-range edge at 73.4 us and the hand-over at 73.9 us, after which COMP2 stayed
+  high until about 97 us and V_OUT peaked at 1.178 V at 95 us. IBIAS stood at 0.58 to 0.62 V
+  through the hand-over against 0.478 V settled, and pb_lv's V_SG was 120 mV above its settled
+  value, so every pb_lv copy ran tens of times high. The boost's local line pl followed
+  (V_OUT - pl 0.53 V against 0.34 V settled), so COMP2's tail carried many times its boost. The
+  pre-charge stops on a pb_hv copy, and pb_hv lags IBIAS behind its 1 pF to VIN, so the pre-charge
+  runs on after the lines carry their current. pb_lv's 200 fF to V_OUT is not the main cause:
+  pb_lv followed IBIAS. The start-up bench now prints ibias_over_mv and pb_lv_vsg_over_mv, the
+  highest IBIAS and pb_lv V_SG after the first in-range edge against their means over the last
+  40 us.
+- **A pre-charge stopped by in_range ran away.** A 16 times IBIAS copy switched in by in_range,
+  in place of the pb_hv copy, was tried in circuits/bias.spice and run in the startup_path block
+  bench (tools/blocksim, tt). IBIAS ran away to 141 uA from VIN and in_range chattered, since
+  the copy's own current moved COMP1's bias. It was reverted. This is the first attempt at the
+  bias lines; none was kept.
+- **The guard.** A PMOS-input comparator from V_OUT, between VREF1 and tap_a, with four and a
+  half input units against three, so that it trips about 11 mV above VREF1 at the tap (V_OUT
+  about 1.028 V), and a quarter unit switched in while ``over`` is high for 2.6 to 4.4 mV of
+  hysteresis. Its tail (0.3/8 um PMOS, about 0.5 uA) and every other current flow only while
+  ring_fast is high, and ready_b, which follows ring_fast through a slow inverter, holds the gain
+  stage off for about 0.15 us after each wake, so ``over`` cannot rise as the block wakes. While
+  asleep, the tail, d2 and the hysteresis node are clamped to VSS. The guard block bench
+  (tools/blocksim, benches/blocks/guard.sp, schematic) gives:
+
+  ========================================  =======  =======  =======
+  Figure                                    tt       ss_cold  ff_hot
+  ========================================  =======  =======  =======
+  Trip, V_OUT (V)                           1.0277   1.0278   1.0277
+  Hysteresis at the tap (mV)                3.28     2.57     4.40
+  Decision after a 22 mV tap step (ns)      57       79       40
+  Wake to a decision, tap 8 mV over (ns)    147      179      132
+  Current from V_OUT while awake (nA)       547      360      791
+  Highest ``over`` while waking (mV)        0.008    0.011    0.010
+  VREF1 kick at wake, 1 MOhm and 2 pF (mV)  1.64     1.63     1.59
+  ========================================  =======  =======  =======
+
+  ring_fast is high through RING and, in PFM, while COMP2 reports V_OUT low, so at light load the
+  guard draws its current for about a microsecond an event. The clamps raised the VREF1 kick from
+  1.1 to 1.6 mV, since the tail now starts each wake from VSS.
+- **The arbiter.** ``over`` is a fifth input. A COMP2 edge, an expiry and a ring edge toggle only
+  while ``over`` is low. The stage clock is the parity of the four toggle bits from the first
+  falling ring edge after reset and through every mode change, so the guard can hold the ring's
+  edges in RING too. The watchdog counts a ring cycle as active if a COMP2 or expired toggle
+  happened in it: each toggle sets its own flag apart from a copy taken at every rising ring
+  edge, and the copy that changed is read a ring cycle later. The logic bench adds cases with COMP2
+  events at 1, 1.5, 2, 2.37 and 3 times the ring's rate at eight phases each, 30 ring cycles a
+  phase, and a case that moves ``over`` through both mode changes at 16 phases (Logic, below).
+  The arbiter block bench (tools/blocksim at tt, ss_cold and ff_hot) gives no stage edge in the
+  2.5 us that ``over`` is high and 8 edges in the 2 us before and after it.
+- **The guard in the converter.** ``signoff sim signoff/saiflux.toml startup`` at commit eb468c9
+  (schematic blocks, extracted sense core), against the CI run of commit 47c02c2 before the guard:
+
+  ==================================  ============  ============  ============
+  Figure                              tt            ss_cold       ff_hot
+  ==================================  ============  ============  ============
+  Stage toggles in the run            68            78            48
+  CPU minutes                         13.3 (30.1)   12.7 (25.6)   10.6 (27.1)
+  Settling (us)                       94.1          98.7          87.4
+  Highest V_OUT (V)                   1.094         1.081         1.152
+  at (us)                             73.7          89.2          57.5
+  IBIAS over its settled value (mV)   140           123           170
+  pb_lv V_SG over settled (mV)        134           99            165
+  ==================================  ============  ============  ============
+
+  Figures in brackets are from the CI run of commit 47c02c2, whose start-ups ran 407 to 459
+  toggles. The start-ups no longer pump V_OUT
+  towards 0.4 VIN after the hand-over. At ff_hot and 3.3 V the peak comes before COMP1 reports
+  V_OUT in range. A copy of that deck with the arbiter's nodes written out (commit 9fabbe6) shows
+  ``over`` rising at 56.83 us with V_OUT at 1.067 V, while three more ring edges (56.94, 57.13 and
+  57.35 us) reached the stages, because clock_select passes the ring straight to the stages
+  while in_range is low, and COMP1's in-range edge came at 57.2 us, about 1.3 us after V_OUT
+  crossed its 0.905 V threshold. In the same copy the first PFM event after the hand-over
+  (72.9 us) was followed by retriggers 130 and 80 ns apart, since with IBIAS 170 mV high the
+  hold-off ramps run several times fast, and the guard held the fourth toggle, at 1.076 V.
+  startup_peak therefore stays in signoff/pending at ff_hot. The bias lines are its cause after
+  COMP1's edge, and the ring's path around the arbiter before it.
+- **The first guard stopped the start-up at ss_cold.** Without the sleep clamps the start-up at
+  ss_cold stopped with timestep too small at 211.48 us, in quiet PFM with the guard asleep and
+  its tail (0.65 V), hysteresis node and o2s drifting on leakage. A rerun with ngspice's debug
+  messages reports a NaN at vref1, the first node of the deck's order that the NaN reaches, so
+  the node where it starts is not named. With the clamps all three start-ups ran through.
+- **A ring slowed by over stopped the start-up at tt.** ring_go, ring_fast with ``over`` taken
+  out, was tried as the ring's fast-mode input, so that the ring would slow while ``over`` is high
+  before COMP1's edge too. At ff_hot it removed one ring edge (peak 1.128 V at 57.3 us, commit
+  0b7aa2f), since the ring's edge under way finishes and the level shifter adds its delay, and at
+  tt the start-up stopped at 79.65 us while ``over`` was high and the gain stage's output fell
+  slowly towards its inverter's threshold, again with a NaN first reported at vref1. It was
+  reverted.
+
 Corners and crossings
 ---------------------
 
