@@ -1195,30 +1195,40 @@ watchdog_paired_edges    two 100 ns COMP2 events 20 and 40 us after every    no 
 comp2_stuck_low          COMP2 forced low at 10 uA for 300 us                stage toggles in each 50 us of the
                                                                              last 200 us, four COMP1 resets or
                                                                              more, V_OUT 0.86 to 1.10 V
-comp2_stuck_high         COMP2 forced high at 10 uA for 200 us               mean V_OUT 1.10 to 1.25 V (towards
-                                                                             0.4 VIN), retriggers go on, no reset
+comp2_stuck_high         COMP2 forced high at 10 uA and VIN 3.3 V for        toggles in every 50 us, means 0.96
+                         200 us                                              to 1.10 V, V_OUT under 1.10 V (the
+                                                                             guard), no COMP1 reset
 comp1_dropout            in_range forced low 5 ns after a toggle at          clk_sel low 1 ns later, clk_arb
                          100 uA, for 2 us                                    follows the ring, hand-over and mean
                                                                              0.96 to 1.04 V after
+watchdog_ratio           100 ns COMP2 events at 1, 1.5, 2, 2.37 and 3        no fall-back, no COMP1 reset
+                         times a 24 us ring period, 30 ring cycles at each
+                         of eight phases, 10 kOhm load
+over_mode_changes        over held high through a COMP2 event until the      a fall-back with every toggle held,
+                         watchdog fires, then toggled every 61 ns through    a hand-over after COMP2 is forced
+                         both mode changes, at 16 phases of the ring         low, 16 of each
 =======================  ==================================================  =====================================
 
-Results of ``python3 benches/logic.py`` on the merged tree (rtl/saiflux_model.sv at its default
-parameters and the arbiter RTL as it stands since commit 1c25fbe), outside signoff:
+Results of ``python3 benches/logic.py`` on the arbiter of commit 42cb59f (rtl/saiflux_model.sv at
+its default parameters, guard trip 1.03 V and 0.1 us of delay), outside signoff. The model's guard
+reads low while ring_fast is low, as the circuit's does:
 
 =======================  ==========  ==============================================================
 Case                     Result      Figures
 =======================  ==========  ==============================================================
-reset test               0 unknown   924 samples of three bits, 905 of them in PFM, 4 mode changes
+reset test               0 unknown   924 samples of three bits, 898 of them in PFM, 4 mode changes
 startup                  pass        mean V_OUT 1.014 V from 150 to 200 us
 handover                 pass        hand-over 0.51 us after COMP2's release
 steady                   pass        mean V_OUT 1.015, 1.013 and 1.004 V at 1, 10 and 100 uA
-heavy_step, 2.9 V        pass        63 retriggers of 123 toggles, lowest V_OUT 0.966 V, 1.003 V mean
+heavy_step, 2.9 V        pass        63 retriggers of 124 toggles, lowest V_OUT 0.966 V, 1.003 V mean
 heavy_step, 3.3 V        pass        no retrigger in 61 toggles, lowest V_OUT 0.972 V, 1.014 V mean
-watchdog                 pass        fall-back 3,012 us and 24 rising ring edges after the last edge
-watchdog_paired_edges    fail        fall-back 26 rising ring edges after the pairs began (50 events)
+watchdog                 pass        fall-back 3,185 us and 25 rising ring edges after the last edge
+watchdog_paired_edges    pass        no fall-back in 130 COMP2 events over 65 rising ring edges
 comp2_stuck_low          pass        V_OUT 0.878 to 1.041 V, means of 0.952 to 0.968 V, 10 resets
-comp2_stuck_high         pass        mean V_OUT 1.181 V, 768 retriggers in 200 us
+comp2_stuck_high         pass        means 1.051 to 1.052 V, V_OUT 0.997 to 1.076 V, 35 retriggers
 comp1_dropout            pass        mean V_OUT 1.004 V after recovery
+watchdog_ratio           pass        no fall-back at any ratio or phase (30 to 90 events a phase)
+over_mode_changes        pass        16 hand-overs and 16 fall-backs, V_OUT 1.011 to 1.190 V
 =======================  ==========  ==============================================================
 
 Earlier cuts of the model gave a second watchdog failure (a fall-back after 23 rising ring
@@ -1228,16 +1238,16 @@ until COMP2's next edge. pfm_event is now a net driven from COMP2's delayed outp
 hands it back at once. A dead start computes the monitor's starting source current as 0/0, so the
 startup case starts the source at 0 nA (``+lcm_start_na=0``).
 
-- **The watchdog takes an even number of toggles for none.** Its activity test is the parity of the
-  PFM clock against its value at the last rising ring edge, so a ring cycle that holds two toggles
-  counts as idle. In the watchdog case the count already stood at 2 when COMP2 stopped, and in 2 ms
-  of steady PFM at each of 1, 3, 10 and 30 uA it reached 8 to 11 (a probe of idle_cycles outside
-  the bench, model of commit 7d048a4). The paired-edges case shows the effect. With two COMP2 events in every slow ring
-  cycle the arbiter falls back to RING, which the plan (Saiflux architecture, Control) allows only
-  after 24 cycles without a PFM edge. With the plan's 67 pC a COMP2 event at 3.3 V and the slow
-  ring's 5.0 to 7.8 kHz (ring_osc block bench), two events a slow cycle come at 0.67 to 1.05 uA,
-  inside the load range. The RTL is left as it is, the two cases stay in the bench as misses, and
-  the logic_bench row stays in signoff/pending.
+- **The watchdog took an even number of toggles for none.** Its activity test was the parity of
+  the PFM clock against its value at the last rising ring edge, so a ring cycle that held two
+  toggles counted as idle. In the watchdog case the count already stood at 2 when COMP2 stopped,
+  and in 2 ms of steady PFM at each of 1, 3, 10 and 30 uA it reached 8 to 11 (a probe of
+  idle_cycles outside the bench, model of commit 7d048a4). With two COMP2 events in every slow
+  ring cycle the arbiter fell back to RING, which the plan (Saiflux architecture, Control) allows
+  only after 24 cycles without a PFM edge; with the plan's 67 pC a COMP2 event at 3.3 V and the
+  slow ring's 5.0 to 7.8 kHz (ring_osc block bench), two events a slow cycle come at 0.67 to
+  1.05 uA, inside the load range. The watchdog now reads a flag that each toggle sets (Control
+  margins, above), and watchdog_paired_edges and the five watchdog_ratio cases pass.
 - **COMP2 stuck low holds V_OUT between COMP1's trip and about 1.04 V.** COMP1 resets the arbiter
   at 0.88 V, and once COMP1 reports in range the arbiter clocks the stages with the fast ring until
   it hands over, which COMP2 (reporting V_OUT high) allows at the next ring cycle. Those two or
@@ -1264,12 +1274,13 @@ are declared asynchronous:
 =========  ======  ==========  ===========================================================
 Clock      Port    Period      Basis
 =========  ======  ==========  ===========================================================
-clk_ring   in[1]   250 ns      fast ring at most 2.74 MHz over the block-bench cases
-pfm_event  in[2]   250 ns      COMP2's delay and release at a 1 uA tail, 238 ns at least
-expired    in[0]   100 ns      half the shortest hold-off of boost_timer
+clk_ring   in[2]   250 ns      fast ring at most 2.74 MHz over the block-bench cases
+pfm_event  in[3]   250 ns      COMP2's delay and release at a 1 uA tail, 238 ns at least
+expired    in[1]   100 ns      half the shortest hold-off of boost_timer
 =========  ======  ==========  ===========================================================
 
-in_range (in[3]) is the asynchronous reset and is not timed. At its release every register's next
+The guard's ``over`` (in[0]) only enables toggles, and a change that meets an edge is taken at that
+edge or the next, so it is not timed either. in_range (in[4]) is the asynchronous reset and is not timed. At its release every register's next
 state equals its reset state (pfm_mode waits for released, and pfm_mode holds the others), so a
 recovery miss cannot change the state. The paths from the clocks to the outputs get a 5 ns
 maximum, inside the loop's 30 ns from COMP2 to a switch edge. Every delay is derated by 5 %
@@ -1287,36 +1298,38 @@ of 0.3.
   down to nets of one to six sinks. With CTS_BUF_LIST limited to buf_1 and buf_2 the estimated
   supply current fell from 6,189 to 5,214 nA and the slacks moved by under 0.1 ns.
 
-Results of ``signoff sim signoff/saiflux.toml logic_flow`` with the flow of commit 22cdc84
-(routed block, the flow script's own extraction). flow/run in a clean clone of that commit gave
-the same figures, in 90 s of wall time and 103 s of CPU.
+Results of flow/run on the arbiter of commit 42cb59f (routed block, the flow script's own
+extraction), in 104 s of wall time and 91 s of CPU. The block before the guard's input and the
+watchdog's flags (commit 22cdc84) is in brackets.
 
 ====================================  ==============
 Figure                                Value
 ====================================  ==============
-Setup slack, slow corner              4.319 ns
-Hold slack, slow corner               0.383 ns
-Setup slack, fast corner              4.718 ns
-Hold slack, fast corner               0.160 ns
+Setup slack, slow corner              4.282 ns (4.319)
+Hold slack, slow corner               0.359 ns (0.383)
+Setup slack, fast corner              4.699 ns (4.718)
+Hold slack, fast corner               0.150 ns (0.160)
 Detailed-route violations             0
-Cells (no fill)                       118
-Registers                             14
-Clock buffers and inverters           40 and 7
-Cell area                             1,637 um2
+Cells (no fill)                       162 (118)
+Registers                             22 (14)
+Clock buffers                         57 (40 and 7 inverters)
+Cell area                             2,315 um2 (1,637)
 Core and die                          90 by 90 um, 130 by 130 um
-Supply current at 1.0 V               5,214 nA
-Flow run time (make, 2 cores)         75 s wall, 85 s CPU
+Supply current at 1.0 V               7,546 nA (5,214)
+Flow run time (make, 2 cores)         104 s wall, 91 s CPU
 ====================================  ==============
 
-The setup figures are set by the 5 ns output maximum (clk_ring to clk_arb at the slow corner,
-pfm_event to ring_fast at the fast one), and the register paths have 99 ns or more. The flow's own
-final report, with both corners in one session and part of the clock nets' parasitics missing,
-gives 4.360 ns of setup and 0.157 ns of hold slack, 41 ps above and 3 ps below the figures here.
+The setup figures are set by the 5 ns output maximum. For commit 22cdc84 that was clk_ring to
+clk_arb at the slow corner and pfm_event to ring_fast at the fast one, and the register paths had
+99 ns or more; the paths of commit 42cb59f were not read one by one. The flow's own final report,
+with both corners in one session and part of the clock nets' parasitics missing, gives 4.318 ns of
+setup and 0.146 ns of hold slack for commit 42cb59f.
 The supply current comes from the typical library (1.2 V, 25 C) with clk_ring at its fast tt rate
 of 2.47 MHz throughout, pfm_event and expired at 2.3 MHz (one COMP2 event and one expiry a toggle
-at 100 uA and VIN 3.0 V) and in_range static, and OpenSTA's own propagation of activity inside.
+at 100 uA and VIN 3.0 V) and in_range and over static, and OpenSTA's own propagation of activity inside.
 Dynamic current is scaled to 1.0 V in proportion to the supply and leakage is taken at 1.2 V. About
-half is the clock tree and 40 % the registers. At 100 uA this is about 5 % of the load, which no
+half was the clock tree and 40 % the registers at commit 22cdc84. At 100 uA the 7,546 nA is about
+7.5 % of the load, which no
 transistor run contains, and it falls roughly in proportion to the toggle rate at lighter loads.
 The ring is in fact fast in PFM only while COMP2 reports V_OUT low, so the figure is high.
 
