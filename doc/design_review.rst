@@ -288,3 +288,173 @@ without injection, ring dummies) was worked through by hand by a reviewer who ha
      - Accepted. The no-load row still holds (194.3 nA at tt in the CI run of commit e806054,
        with the rail-switch ring).
      - noload at tt.
+
+Fourth review
+-------------
+
+The landed design (commit 1c25fbe) was read as netlists and waveforms of the project's own
+benches through ``signoff sim`` (extracted sense core). R4-1, the standing current, and R4-5,
+R4-6, R4-8, R4-9 and R4-11, on the figures and the cost of CI, are not yet worked on and stay in
+signoff/pending; the rows below are the control's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4-2
+     - high
+     - After the start-up's hand-over COMP2 reported V_OUT low while it was high, and the retrigger
+       pumped V_OUT towards 0.39 VIN: 1.294 V at ff_hot and 3.3 V, 1.178 V at tt, for 20 to 36 us.
+       Every pb_lv copy ran tens of times high, COMP2's tail held the slew copy and a boost
+       restarted every 0.2 us, and COMP2's first stage had no gain. No block watched V_OUT above
+       its range.
+     - The guard (a comparator from V_OUT, awake only while ring_fast is high) holds every toggle
+       that the arbiter times while V_OUT is above about 1.028 V, and the arbiter's stage clock is
+       the toggle parity through both modes so that the ring's edges are held too. The start-ups
+       ran 48 to 78 toggles against 407 to 459, settled in 87 to 99 us, and peaked at 1.094,
+       1.081 and 1.152 V (tt, ss_cold, ff_hot). At ff_hot the peak comes before COMP1's in-range
+       edge, while clock_select passes the ring around the arbiter, and after it the hold-offs run
+       fast on the high bias lines. Not fixed: IBIAS stands 123 to 170 mV over its settled value
+       after the in-range edge, so the copies are not within a factor of 2; COMP2 still stays at
+       "V_OUT low" at the monitor's largest tail (6.6 uA, comp2_delay's third device). A pre-charge
+       stop taken from in_range and a ring slowed by the guard were tried and not kept (design
+       notes, Control margins).
+     - startup (startup_peak, in signoff/pending at ff_hot; startup_settle_margin;
+       ibias_over_mv and pb_lv_vsg_over_mv printed), the guard and arbiter block benches, the
+       logic bench's comp2_stuck_high at 3.3 V and over_mode_changes, the comp2_delay block
+       bench.
+   * - R4-3
+     - high
+     - After the 1 to 100 uA step at ff_hot and 3.3 V the loop relaxed for about 22 us, V_OUT
+       falling from 1.045 to 0.905 V in each gap because the boost had ended and I_ADP was still
+       low; ripple 139 to 149.8 mV against the 150 mV row.
+     - A boost extension within a burst (a latch that holds the boost while COMP2 still reports
+       V_OUT low at its end, closed 1.5 us after the toggle or at COMP2's next edge) was built and
+       run, and not kept: COMP2 has always released by the boost's end after a burst, so it never
+       acted, and its latch stopped the load step at ff_hot (design notes, Expired latch and burst
+       extension). The guard does not touch this case.
+     - loadstep (ripple_100u and ripple_100u_margin, the latter in signoff/pending at ff_hot and
+       3.3 V).
+   * - R4-4
+     - medium
+     - expired could show a 0.44 V runt at ss and 70 C when a COMP2 event met an expiry, at a
+       clock pin of the arbiter.
+     - A latch set by each hold-off ramp and cleared by the toggle, clear-dominant, removed the
+       runt at all seven cases of the boost_timer block bench, but it stopped the load step at
+       ff_hot in each of five variants, so boost_timer is unchanged.
+     - boost_timer block bench (crossing_boost_burst_ss_hot stays in signoff/pending).
+   * - R4-7
+     - low
+     - toggles_per_event reads 2.0 at ff_hot and 2.9 V, where COMP2 releases about 0.62 us after a
+       toggle, past the 0.47 us first hold-off.
+     - Not attempted in this change; the cure still lies in COMP2's release.
+     - loadstep (toggles_per_event, in signoff/pending).
+   * - R4-10
+     - medium
+     - I_ADP read +14.05 % at ff_hot and 10 kHz and -11.9 % at ss_cold and 5 MHz, near the 15 %
+       row.
+     - At ff_hot the leakage of the lv OTA loads offset the integrator's virtual ground: hv NMOS
+       loads brought 10 kHz to +3.03 %. At ss_cold and 5 MHz the X-side copies saw another V_DS
+       than iadp's: a cascode (lv PMOS 5/1 um, gate at VREF2) gives them the copy's V_DS, +0.59 %
+       (design notes, Sense path).
+     - lcm at every rate and corner (iadp_error, iadp_error_margin at 10 %).
+   * - R4-12
+     - high
+     - The watchdog read activity from the toggle parity, so a ring cycle with two toggles counted
+       as idle, and at 100 uA, tt and 3.3 V the arbiter fell back to RING while the stages toggled
+       at 1.57 MHz.
+     - Each COMP2 and expired toggle sets a flag apart from a copy taken at every rising ring
+       edge, and the copy that changed is read a ring cycle later, so any number of toggles in a
+       ring cycle counts.
+     - logic bench: watchdog_paired_edges and watchdog_ratio at 1, 1.5, 2, 2.37 and 3 times the
+       ring's rate, 30 ring cycles at each of eight phases, no fall-back (logic_bench).
+
+Review of the guard and watchdog change
+---------------------------------------
+
+Before it was built, the change (the guard, the arbiter's hold and watchdog flags, the boost
+extension within a burst and the expired latch) was given with the specification and the
+architecture to a reviewer who had no part in it, who worked it through by reading. The reviewer
+found sound: a request and acknowledge between each toggle's flag and the ring edge that reads it,
+a guard that only blocks and never toggles, a latch cleared by the toggle, an extension that ends
+at COMP2's next edge, and the cost estimate of a guard powered only while ring_fast is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G-1
+     - high
+     - Retriggers come 0.23 to 0.47 us apart, so a guard that decides later than about 0.15 us
+       after a toggle's step lets the next one through.
+     - The guard decides 40 to 79 ns after a 22 mV step at the tap.
+     - guard block bench at tt, ss_cold and ff_hot.
+   * - G-2
+     - medium
+     - The trip must lie above COMP2's band and below the 1.04 V aim over mismatch: about 1.02 to
+       1.025 V, with a mismatch run.
+     - The trip is 1.028 V at all three corners. No mismatch run of the guard was made.
+     - guard block bench; mismatch not covered.
+   * - G-3
+     - high
+     - A ring-mode clock switched between the ring and the parity by the guard would glitch at
+       each change.
+     - The stage clock is the parity in both modes, each ring edge's bit enabled by ``over`` low
+       at that edge, and PFM's toggles continue the same parity, with no latch.
+     - logic bench (over_mode_changes), arbiter block bench.
+   * - G-4
+     - medium
+     - The guard wakes with ring_fast, so it is blind at a COMP2 edge and for its wake time after
+       it; it should stay on for about 1 us after a toggle.
+     - Not built. In the start-up at ff_hot one retrigger 130 ns after the first PFM event
+       passed before the guard woke.
+     - startup (startup_peak, pending at ff_hot).
+   * - G-5
+     - low
+     - The guard's tail switching on kicks tap_a and VREF1 through the pair's gates.
+     - 1.6 mV at VREF1 through 1 MOhm and 2 pF. tap_a carries 10 pF of divider capacitance and was
+       not measured.
+     - guard block bench (kick_mv).
+   * - G-6
+     - medium
+     - pb_lv follows IBIAS's pre-charge; its capacitor should stay at 2 pF or less, or the line
+       get a pre-charge of its own.
+     - Not built; the bias lines are unchanged.
+     - startup (pb_lv_vsg_over_mv printed).
+   * - G-7
+     - high
+     - COMP2 must decide at the monitor's largest tail (about 5.5 to 8.7 uA with the slew copy);
+       clamp only the slew copy.
+     - Not built. comp2_delay's third device stays at "V_OUT low" at 6.6 uA at all three corners;
+       the guard bounds the result.
+     - comp2_delay block bench.
+   * - G-8
+     - medium
+     - The burst latch must be set only if COMP2 still reports V_OUT low at the boost's end, and
+       close within about 1.5 us.
+     - Built so, and not kept (R4-3).
+     - boost_timer block bench on the branch that was not merged.
+   * - G-9
+     - medium
+     - The watchdog falls back while the guard holds every toggle; document it, and drive
+       non-integer ratios and a phase sweep in the bench.
+     - A fall-back while every toggle is held is intended (the ring then waits under the guard
+       too). The bench drives 1.5 and 2.37 times the ring's rate and eight phases of each ratio.
+     - logic bench (watchdog_ratio, over_mode_changes).
+   * - G-10
+     - medium
+     - The expired latch must be clear-dominant, and a set and clear within a gate delay can still
+       leave a runt.
+     - Built clear-dominant on the branch; the residual window is stated in the design notes. Not
+       kept (R4-4).
+     - boost_timer block bench on the branch that was not merged.
