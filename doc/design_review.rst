@@ -293,8 +293,9 @@ Fourth review
 -------------
 
 The landed design (commit 1c25fbe) was read as netlists and waveforms of the project's own
-benches through ``signoff sim`` (extracted sense core). R4-1, the standing current, and R4-5,
-R4-6, R4-8, R4-9 and R4-11, on the figures and the cost of CI, are not yet worked on and stay in
+benches through ``signoff sim`` (extracted sense core). R4-1 (the standing current) and R4-5,
+R4-6, R4-8, R4-9 and R4-11 (the monitor's figure, the cost of CI, the ring at 100 uA, the
+step-instant sweep and the set-up of ``make sim``) are not worked on here and are listed in
 signoff/pending; the rows below are the control's.
 
 .. list-table::
