@@ -13,7 +13,9 @@ from the ring to the PFM loop and back.
 Every toggle also starts boost_timer, which adds about 1 uA to COMP2's tail for about 0.9 us, so
 COMP2 releases quickly whatever I_ADP is, and sets the hold-off after which the arbiter may toggle
 again while COMP2 still reports V_OUT low. The monitor's loop is a switched-capacitor integrator
-whose gain a cycle does not depend on the clock rate. The sense core (COMP2 and the monitor) is
+whose gain a cycle does not depend on the clock rate. A guard comparator, awake only while the
+ring runs fast, holds every toggle that the arbiter times while V_OUT is above about 1.028 V,
+whatever COMP2 reports. The sense core (COMP2 and the monitor) is
 drawn by layout/sense_core.py, and every bench that holds it simulates its extracted netlist.
 
 The architecture follows H. Asano, T. Hirose, Y. Kojima, N. Kuroki and M. Numa, "A Wide Load Range
@@ -34,6 +36,7 @@ Management Integrated Circuit" (Kobe University), Sections 2 and 3.
                                     g1/g2 (VIN level) --> sense_core: lcm (OTA, C_L, mirror) <-- VREF2
  bias (I_B = 1.2 nA) --> comp1, ring_osc, comp2, lcm                         decap (hv NMOS) on VOUT
  clk_arb --> boost_timer --> COMP2 tail (about 1 uA for 0.9 us a toggle), expired --> arbiter
+ tap_a, VREF1, ring_fast --> guard --over--> arbiter (holds every toggle while V_OUT > 1.028 V)
 ```
 
 ## Ports of `saiflux`
@@ -228,7 +231,11 @@ took about 35 % less CPU, but was not kept (doc/design_notes.rst, Sense path).
   its extraction.
 - The cap_cmim model has no bottom-plate capacitance, so every unit carries an explicit 0.57 %
   capacitor to VSS on its quieter plate.
-- With COMP2 stuck high, the retrigger pumps V_OUT towards 0.4 VIN.
+- With COMP2 stuck high, the guard holds V_OUT near its 1.028 V trip: one toggle after the guard
+  opens lifts V_OUT by up to about 57 mV at 3.3 V. The logic bench's model reads window means of
+  1.051 to 1.052 V and a highest V_OUT of 1.076 V at 10 uA and 3.3 V (comp2_stuck_high). Before
+  COMP1 reports V_OUT in range, clock_select passes the ring to the stages around the arbiter, so
+  the guard cannot hold those edges.
 - The sense core is 409.1 by 231.2 um (94,603 um2 by signoff's figure). Its layout is built by
   `make layout` into build/gds/sense_core.gds and is not committed. `make layout-plot` renders
   doc/sense_core_layout.png. signoff/sense_core.toml runs its DRC, LVS and one row on the
