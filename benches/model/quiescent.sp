@@ -3,7 +3,7 @@ Model bench: standing currents of the converter with its clock held, then the fa
 * It comes ahead of the top cell, whose arbiter ngspice then ignores.
 * The arbiter's outputs are held at their PFM values, and ring_fast is raised at 12 us, so
 * the ring runs fast with the stages still.
-.subckt arbiter VOUT VSS clk_ring_lv in_range_lv pfm_event clk_arb ring_fast clk_sel expired
+.subckt arbiter VOUT VSS clk_ring_lv in_range_lv pfm_event clk_arb ring_fast clk_sel expired over
 Vsel a_clk_sel VSS 1.0
 Vfast a_ring_fast VSS PWL(0 0 12u 0 12.01u 1.0)
 Varb a_clk_arb VSS 0
