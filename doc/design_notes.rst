@@ -985,6 +985,21 @@ the start-up. Those stay in signoff/pending.
   hold-off ramps run several times fast, and the guard held the fourth toggle, at 1.076 V.
   startup_peak therefore stays in signoff/pending at ff_hot. The bias lines are its cause after
   COMP1's edge, and the ring's path around the arbiter before it.
+- **What the guard costs.** Asleep it draws leakage only: the no-load input current at tt reads
+  187.7 nA (noload, ``signoff sim`` at commit eb468c9) against 190.3 nA in the CI run of commit
+  47c02c2, which had neither the guard nor the monitor's new loads. Awake it draws 360 to 790 nA
+  from V_OUT, for about a microsecond an event at light load and much of the time at 100 uA. At tt
+  and 3.0 V the efficiency reads 59.94 % at 10 uA and 64.87 % at 100 uA (efficiency, same commit)
+  against 59.6 and 65.1 % before, so the 65 % stretch row at 100 uA is missed by 0.13 points. The
+  model bench's fast-ring standing current now holds the guard's, and the model reads 47.34 % at
+  1 uA (47.3 % before). The two changes were not run apart.
+- **The loops after the change.** With the guard and the arbiter (``signoff sim`` at commit
+  eb468c9, extracted core) every load-step run ran through, with window means of 0.994 to
+  1.025 V, lowest V_OUT after the step 0.893 to 0.914 V and ripple at 100 uA of 36.8 to 53.5 mV
+  except 149.6 mV at ff_hot and 3.3 V. The monitor (lcm, commit e369bae, the 5 MHz runs at tt and
+  ff_hot as copies of the signoff decks after signoff's 30-minute time-out with other benches
+  sharing the cores) gives I_ADP errors of -0.52 to +3.03 % over every rate and corner, overshoot up
+  to 15.6 % (ss_cold, 100 kHz) and ripple up to 13.9 % (ff_hot, 10 kHz).
 - **The first guard stopped the start-up at ss_cold.** Without the sleep clamps the start-up at
   ss_cold stopped with timestep too small at 211.48 us, in quiet PFM with the guard asleep and
   its tail (0.65 V), hysteresis node and o2s drifting on leakage. A rerun with ngspice's debug
