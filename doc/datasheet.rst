@@ -11,7 +11,8 @@ therefore fast at heavy load and costs nanoamps at light load.
 A start-up and fail-safe path (COMP1 and a current-starved ring oscillator, both from VIN) clocks
 the stages while V_OUT is out of range. A clock arbiter hands the stages from the ring to the PFM
 loop once V_OUT is in range and COMP2 has reported it high, and falls back to the ring when PFM
-edges stop.
+edges stop. A guard comparator, awake only while the ring runs fast, holds every toggle that the
+arbiter times while V_OUT is above about 1.028 V.
 
 The architecture follows H. Asano, T. Hirose, Y. Kojima, N. Kuroki and M. Numa, "A Wide Load Range
 Switched Capacitor DC-DC Converter with Adaptive Bias Comparator for Ultra-Low-Power Power
@@ -70,10 +71,10 @@ Electrical characteristics
 .. include:: characteristics.rst
 
 The arbiter's own supply current is not in these figures. The digital flow's power report of the
-routed arbiter gives 5.21 uA at 1.0 V with clk_ring at 2.47 MHz and COMP2 and expired at 2.3 MHz,
+routed arbiter gives 7.55 uA at 1.0 V with clk_ring at 2.47 MHz and COMP2 and expired at 2.3 MHz,
 as at 100 uA of load (typical library scaled from 1.2 V, logic_flow bench of the same run). It
-falls roughly with the toggle rate at lighter loads. The routed arbiter holds 118 cells in
-1,637 um2.
+falls roughly with the toggle rate at lighter loads. The routed arbiter holds 162 cells in
+2,315 um2.
 
 Further characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -141,8 +142,10 @@ Integration notes
 - The logic's own supply current is not in any transistor figure, because the co-simulated arbiter
   draws none in ngspice. Its estimate from the digital flow's power report is given with the
   electrical characteristics.
-- If COMP2 is stuck reporting V_OUT low, the retrigger pumps V_OUT towards 0.4 VIN (1.32 V at
-  3.3 V). If it is stuck reporting V_OUT high, PFM toggles stop and COMP1 and the ring hold V_OUT
+- If COMP2 is stuck reporting V_OUT low, the guard holds V_OUT near its 1.028 V trip, one toggle
+  above it at most (up to about 57 mV at 3.3 V); the logic bench's model reads window means of
+  1.051 to 1.052 V at 10 uA and 3.3 V. Before COMP1 reports V_OUT in range the ring reaches the
+  stages around the arbiter, so the guard cannot hold those edges. If it is stuck reporting V_OUT high, PFM toggles stop and COMP1 and the ring hold V_OUT
   between COMP1's thresholds (about 0.88 and 0.91 V).
 - The sense core (COMP2 and the monitor) is drawn and its extracted netlist (capacitance only) is
   simulated in every figure that involves it. Every other block is simulated from its schematic
@@ -160,15 +163,17 @@ What is not verified
   loop is not simulated.
 - **Layout.** Only the sense core is drawn and extracted. The power stages, drivers, COMP1, the
   ring, the bias and the divider are simulated from their schematics with estimated wire loads.
-- **Start-up overshoot.** Through the start-up hand-over V_OUT rises to about 1.29 V at ff_hot,
-  1.18 V at tt and 1.14 V at ss_cold before it settles (start-up plot), because COMP2 can lock
-  reporting V_OUT low at the hand-over. No row bounds this peak yet.
+- **Start-up overshoot.** From a discharged chip V_OUT peaks at 1.094 V at tt, 1.081 V at ss_cold
+  and 1.152 V at ff_hot (start-up plot), against the project's 1.10 V row, which stays open at
+  ff_hot: there three ring edges reach the stages after the guard trips and before COMP1's
+  in-range edge.
 - **Open rows.** These stand in the project's pending list with their best figures: two stage
-  toggles a COMP2 event at 1 uA, ff_hot and 2.9 V (limit 1.2); one failed logic-bench case, in
-  which two toggles in every slow ring cycle make the watchdog fall back to the ring; the fast
-  ring at 1.34 MHz at ss and 70 C, under the plan's 1.5 MHz; a 0.44 V runt on expired at ss and
-  70 C when a COMP2 event meets an expiry; the model's 1 uA efficiency (stretch) at 47.3 and
-  43.5 % at tt and ff_hot. The ripple at ff_hot and 3.3 V meets its 150 mV by 1.5 mV only.
+  toggles a COMP2 event at 1 uA, ff_hot and 2.9 V (limit 1.2); the start-up peak at ff_hot; the
+  ripple at 100 uA, ff_hot and 3.3 V, 149.6 mV against the 100 mV margin row and the 150 mV
+  specification row; the fast ring at 1.34 MHz at ss and 70 C, under the plan's 1.5 MHz; a 0.44 V
+  runt on expired at ss and 70 C when a COMP2 event meets an expiry; the stretch rows of 65 % at
+  100 uA and tt (64.9 %) and the model's 1 uA efficiency (47.3 and 42.4 % at tt and ff_hot).
+- **Guard mismatch.** The guard's trip was simulated at three corners without mismatch.
 - **Runs not made.** The whole converter in RING mode at 100 uA and the whole converter with
   COMP2 stuck have not been run on transistors (the logic bench runs both stuck cases around the
   model).

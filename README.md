@@ -52,60 +52,68 @@ Management Integrated Circuit" (Kobe University), Sections 2 and 3.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 47c02c2 with an empty
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ac8eaf4 with an empty
 HOME (ngspice 45 with the kit's models, Icarus Verilog 13 for the model and the logic, the
-OpenROAD flow for the arbiter). The sense core (COMP2 and the monitor) is simulated from its
-extracted layout (capacitance only) in every bench, and every other block from its schematic.
-The model rows compare the real-number model, fitted in the same bench from block runs at the
-corner, with the transistors. Each figure names its bench of signoff/saiflux.toml. Rows that are
-not met are listed in signoff/pending with their best figure. The datasheet is doc/datasheet.rst.
+OpenROAD flow for the arbiter); it exited 0 after 5,003 s on 8 cores, with sense_core at SIGNOFF
+PASS and saiflux at SIGNOFF OPEN, every failure on the pending list. Only SIGNOFF PASS is signed
+off. The sense core (COMP2 and the monitor) is simulated from its extracted layout (capacitance
+only) in every bench, and every other block from its schematic. The model rows compare the
+real-number model, fitted in the same bench from block runs at the corner, with the transistors.
+Each figure names its bench of signoff/saiflux.toml. Rows that are not met are listed in
+signoff/pending with their best figure. The datasheet is doc/datasheet.rst.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Mean V_OUT at 10 uA, VIN 3.0 V (efficiency) | 0.96 to 1.04 V | 1.005 V | 1.008 V | 1.011 V |
-| Efficiency at 10 uA, VIN 3.0 V (efficiency) | at least 50 % | 59.6 % | 63.1 % | 58.0 % |
-| Efficiency at 100 uA, VIN 3.0 V (efficiency) | at least 50 % (65 % at tt, stretch) | 65.1 % | 66.7 % | 63.0 % |
-| Lowest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at least 0.96 V | 1.001 / 1.006 V | 1.001 / 1.010 V | 0.998 / 0.994 V |
-| Highest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at most 1.04 V | 1.007 / 1.020 V | 1.011 / 1.025 V | 1.011 / 1.013 V |
-| Ripple at 100 uA, VIN 2.9 / 3.3 V (loadstep) | at most 150 mV | 41.1 / 50.1 mV | 45.2 / 53.1 mV | 34.5 / 148.5 mV |
-| Lowest V_OUT after the step, project row (loadstep) | at least 0.88 V | 0.915 / 0.909 V | 0.911 / 0.904 V | 0.909 / 0.894 V |
+| Mean V_OUT at 10 uA, VIN 3.0 V (efficiency) | 0.96 to 1.04 V (margin row 0.973 to 1.027 V) | 1.005 V | 1.008 V | 1.010 V |
+| Efficiency at 10 uA, VIN 3.0 V (efficiency) | at least 50 % | 59.9 % | 63.0 % | 58.4 % |
+| Efficiency at 100 uA, VIN 3.0 V (efficiency) | at least 50 % (65 % at tt, stretch) | 64.9 % | 66.4 % | 62.7 % |
+| Lowest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at least 0.96 V (margin row 0.973 V) | 1.000 / 1.006 V | 1.002 / 1.009 V | 0.998 / 0.994 V |
+| Highest window mean, load step, VIN 2.9 / 3.3 V (loadstep) | at most 1.04 V (margin row 1.027 V) | 1.007 / 1.020 V | 1.010 / 1.025 V | 1.011 / 1.013 V |
+| Ripple at 100 uA, VIN 2.9 / 3.3 V (loadstep) | at most 150 mV (margin row 100 mV) | 45.5 / 50.4 mV | 42.7 / 53.5 mV | 36.8 / 149.6 mV |
+| Lowest V_OUT after the step, project row (loadstep) | at least 0.88 V | 0.913 / 0.914 V | 0.910 / 0.902 V | 0.913 / 0.893 V |
 | Toggles a COMP2 event at 1 uA, project row (loadstep) | at most 1.2 | 1.0 / 1.0 | 1.0 / 1.0 | 2.0 / 1.0 |
-| Settling after the VIN ramp, 10 uA (startup) | at most 200 us | 107.9 us | 118.5 us | 100.4 us |
-| No-load input current, VIN 3.0 V (noload) | at most 300 nA | 190.3 nA | | |
+| Settling after the VIN ramp, 10 uA (startup) | at most 200 us (margin row 133 us) | 94.1 us | 98.7 us | 87.4 us |
+| Highest V_OUT of the start-up, project row (startup) | at most 1.10 V | 1.094 V | 1.081 V | 1.152 V |
+| No-load input current, VIN 3.0 V (noload) | at most 300 nA | 187.7 nA | | |
 | Ring slow to fast, project row (ring_switch) | at most 0.3 us | 0.209 us | 0.102 us | 0.252 us |
-| COMP2 offset sigma, 30 samples (comp2_offset) | at most 4 mV | 2.27 mV | | |
-| I_ADP error, 10 kHz to 5 MHz (lcm) | within 15 % | -4.6 to +5.3 % | -11.9 to +2.5 % | -1.0 to +14.1 % |
-| Cycle-averaged I_ADP overshoot after a 10 mV V_REF2 step (lcm) | at most 20 % | 0.08 to 8.2 % | 0.08 to 15.7 % | 0.09 to 8.0 % |
-| I_ADP ripple within a cycle, project row (lcm) | at most 30 % | 0.3 to 12.3 % | 0.2 to 10.9 % | 0.4 to 14.2 % |
-| Model less transistor efficiency at 10 uA, VIN 3.0 V (model) | within 3 points | +2.87 | +0.69 | -0.04 |
-| Model efficiency at 1 uA, VIN 3.0 V (model) | at least 50 % (stretch) | 47.3 % | 50.1 % | 43.5 % |
+| COMP2 offset sigma, 30 samples (comp2_offset) | at most 4 mV | 2.19 mV | | |
+| I_ADP error, 10 kHz to 5 MHz (lcm) | within 15 % (margin row 10 %) | -0.1 to +1.2 % | -0.5 to +0.9 % | +0.6 to +3.0 % |
+| Cycle-averaged I_ADP overshoot after a 10 mV V_REF2 step (lcm) | at most 20 % | 0.03 to 8.1 % | 0.0005 to 15.6 % | 0.07 to 6.9 % |
+| I_ADP ripple within a cycle, project row (lcm) | at most 30 % | 0.3 to 12.1 % | 0.2 to 10.7 % | 0.4 to 13.9 % |
+| Model less transistor efficiency at 10 uA, VIN 3.0 V (model) | within 3 points | +2.48 | +0.35 | +0.56 |
+| Model efficiency at 1 uA, VIN 3.0 V (model) | at least 50 % (stretch) | 47.3 % | 50.2 % | 42.4 % |
 | Fitted stage switch resistance, project row (model) | at most 1 kOhm | 950.7 Ohm | 971.5 Ohm | 988.5 Ohm |
-| Failed checks of the logic bench (logic) | 0 | 1 | | |
+| Failed checks of the logic bench (logic) | 0 | 0 | | |
 | Failed checks of its heavy-step cases, project row (logic) | 0 | 0 | | |
 | Unknown outputs after reset (logic) | 0 | 0 | | |
-| Arbiter setup / hold slack, slow library corner, 5 % derate (logic_flow) | at least 0 ns | 4.319 / 0.383 ns | | |
-| Arbiter setup / hold slack, fast library corner, 5 % derate (logic_flow) | at least 0 ns | 4.718 / 0.160 ns | | |
+| Arbiter setup / hold slack, slow library corner, 5 % derate (logic_flow) | at least 0 ns | 4.282 / 0.359 ns | | |
+| Arbiter setup / hold slack, fast library corner, 5 % derate (logic_flow) | at least 0 ns | 4.699 / 0.150 ns | | |
 | Arbiter detailed-route violations (logic_flow) | 0 | 0 | | |
 
 No run stopped. The corners are tt (3.0 V, 27 C), ss_cold (2.9 V, 0 C, passives wcs) and ff_hot
 (3.3 V, 70 C, passives bcs). The logic rows sit at tt, since the logic bench and the flow bear
 no analog corner. The load step's first light-load window starts 20 us after the bench's
-hand-over from the ring. Three rows miss: the toggles row at ff_hot and 2.9 V, where COMP2
-releases after the first hold-off, the logic bench's paired-edges watchdog case, which shows that
-the arbiter's watchdog takes two toggles in a ring cycle for none, and the model's 1 uA stretch
-row at tt and ff_hot. The ripple at ff_hot and 3.3 V meets its row by 1.5 mV only. It rose from
-139.0 mV once the whole-converter benches started the monitor at its settled current rather than
-twice it (signoff/pending). The monitor's overshoot figure moves by several points with the
-bench's time step (doc/design_notes.rst, Sense path), and the figures above are those of its
-`period/400` step.
+hand-over from the ring. Three rows miss, all at ff_hot: the toggles row at 2.9 V, where COMP2
+releases after the first hold-off; the ripple margin row at 3.3 V, where the loop relaxes after
+the step (149.6 mV, which also meets the 150 mV specification row by 0.4 mV only); and the
+start-up peak, where three ring edges reach the stages before COMP1's in-range edge, around the
+arbiter and so around the guard. The two stretch rows (65 % at 100 uA and tt, the model's 50 % at
+1 uA) miss as printed. The monitor's overshoot figure moves by several points with the bench's
+time step (doc/design_notes.rst, Sense path), and the figures above are those of its `period/400`
+step.
 
 Efficiency is V_OUT times the load current over VIN times its current. The references and I_B
 come from outside the IP and are not in it. The logic's own supply current is not in any
 transistor run either, because d_cosim models the arbiter ideally. The flow's power report of the
 routed arbiter (logic_flow bench of the same CI run, typical library scaled to 1.0 V, clk_ring
-at 2.47 MHz and COMP2 and expired at 2.3 MHz, as at 100 uA) gives 5.21 uA, about 5 % of a 100 uA
-load, falling roughly with the toggle rate at lighter loads (doc/design_notes.rst, Logic). It is in
-none of the efficiency or no-load figures above.
+at 2.47 MHz and COMP2 and expired at 2.3 MHz, as at 100 uA) gives 7.55 uA, about 7.5 % of a
+100 uA load, falling roughly with the toggle rate at lighter loads (doc/design_notes.rst, Logic).
+It is in none of the efficiency or no-load figures above.
+
+The guard draws 360 to 790 nA from V_OUT while awake (guard block bench, schematic) and leakage
+only while asleep. Its cost was not run apart from the monitor's change of the same run: the
+no-load current reads 187.7 nA at tt against 190.3 nA before both, and the efficiency at 100 uA
+and tt 64.9 % against 65.1 % (doc/design_notes.rst, Control margins).
 
 ## Tools
 
@@ -189,36 +197,35 @@ corner are described in doc/design_notes.rst (Real-number model).
 
 ### Simulation cost
 
-The whole-converter benches take 570 to 1,140 ngspice time points a stage toggle (efficiency 690 to
-1,140, load step 740 to 920, start-up 570 to 580) and 2,230 at no load, where the slow ring's edges
-dominate. The load step runs 65 to 166 toggles, the start-up 407 to 459. The CPU time of one run,
-from the CI run of commit 47c02c2 (ngspice's own figure for the whole-converter benches, the
-bench's own figures for the model and the flow). The lcm, comp2_offset and ring_switch benches
-print no CPU figure, and their rows repeat the CI run of commit e806054 (wall time of one run with
-eight runs sharing eight cores), since those benches did not change:
+The CPU time of one run, from the CI run of commit ac8eaf4 (ngspice's own figure for the
+whole-converter benches, the bench's own figures for the model and the flow, and the wall time
+of one run, with eight runs sharing eight cores, for the lcm, comp2_offset and ring_switch benches,
+which print no CPU figure):
 
 | Bench | Runs | CPU minutes a run |
 |---|---|---|
-| efficiency | 6 | 3.3 to 6.0 |
-| loadstep | 6 | 6.4 to 13.9 |
-| startup | 3 | 27.1 at ff_hot, 25.6 at ss_cold, 30.1 at tt |
-| noload | 1 | 3.6 |
-| model | 3 | 7.3 to 8.1 (2.5 to 2.8 of block decks, 4.8 to 5.6 of transistor efficiency, about 1 s of model) |
-| logic | 1 | under 0.5 (Icarus) |
-| logic_flow | 1 | 1.2 (92 s of wall time) |
+| efficiency | 6 | 5.2 to 9.2 |
+| loadstep | 6 | 9.7 to 20.3 |
+| startup | 3 | 8.5 at ff_hot, 11.1 at ss_cold, 11.1 at tt |
+| noload | 1 | 5.3 |
+| model | 3 | 8.2 to 9.0 (2.7 to 2.8 of block decks, 5.4 to 6.2 of transistor efficiency, about 1.5 s of model) |
+| logic | 1 | under 1 (Icarus, 18 cases) |
+| logic_flow | 1 | 1.6 (107 s of wall time) |
 | ring_switch | 3 | under 1 |
-| comp2_offset | 30 | about 1 |
-| lcm | 12 | 9 to 10 (1,500 clock cycles a run), 14 to 17 at 5 MHz (2,700 cycles) |
+| comp2_offset | 30 | under 1 |
+| lcm | 12 | 12 to 13 (1,500 clock cycles a run), 26 to 28 at 5 MHz (3,600 cycles) |
 
-The planted faults rerun their rows: the model bench three times (about 23 CPU minutes), the
-ring_switch bench three times and the logic bench once, 420 s of wall time in all. With the
-sense core's configuration (156 s of spec) the runs add up to about 390 CPU minutes. The whole
-`.ci/run` took 3,914 s (65 minutes) of wall time on 8 cores, with no other simulation on the
-machine, still over the 30 minutes that CI aims at, and it would need about 200 minutes on two
-cores, over the 120-minute limit (signoff/pending, ci_time). The start-ups (83 CPU minutes
-together) and the twelve monitor runs (about 130) are the bulk, and the last monitor run, at
-5 MHz and ff_hot, sets the end of the converter's spec check. A monitor bench at `period/200`
-took about 35 % less CPU, but was not kept (doc/design_notes.rst, Sense path).
+The start-ups ran 48 to 78 toggles, against 407 to 459 before the guard, and fell from 26 to 30
+CPU minutes each to 8.5 to 11. The planted faults rerun their rows: the model bench three times,
+the ring_switch bench three times and the logic bench once, 618 s of wall time in all. The sense
+core's configuration took 197 s of spec. The runs add up to about 460 CPU minutes, measured in CI
+with eight runs sharing eight cores, where each takes longer than alone (a load step of 6 to 14
+CPU minutes alone read 10 to 20 here). The whole `.ci/run` took 5,003 s (83 minutes) of wall time
+on 8 cores: the converter's spec check took 4,169 s, and its last runs were the monitor's at
+5 MHz, started late and taking 26 to 28 minutes each. That is over the 30 minutes that CI aims at,
+and on two cores it would need over 200 minutes, over the 120-minute limit (signoff/pending,
+ci_time). A monitor bench at `period/200` took about 35 % less CPU, but was not kept
+(doc/design_notes.rst, Sense path).
 
 ## Notes for integration
 
@@ -236,7 +243,7 @@ took about 35 % less CPU, but was not kept (doc/design_notes.rst, Sense path).
   1.051 to 1.052 V and a highest V_OUT of 1.076 V at 10 uA and 3.3 V (comp2_stuck_high). Before
   COMP1 reports V_OUT in range, clock_select passes the ring to the stages around the arbiter, so
   the guard cannot hold those edges.
-- The sense core is 409.1 by 231.2 um (94,603 um2 by signoff's figure). Its layout is built by
+- The sense core is 409.1 by 232.2 um (95,012 um2 by signoff's figure). Its layout is built by
   `make layout` into build/gds/sense_core.gds and is not committed. `make layout-plot` renders
   doc/sense_core_layout.png. signoff/sense_core.toml runs its DRC, LVS and one row on the
   extracted cell alone (COMP2's offset sigma).
