@@ -219,8 +219,8 @@ The start-ups ran 48 to 78 toggles, against 407 to 459 before the guard, and fel
 CPU minutes each to 8.5 to 11. The planted faults rerun their rows: the model bench three times,
 the ring_switch bench three times and the logic bench once, 618 s of wall time in all. The sense
 core's configuration took 197 s of spec. The runs add up to about 460 CPU minutes, measured in CI
-with eight runs sharing eight cores, where each takes longer than alone (a load step of 6 to 14
-CPU minutes alone read 10 to 20 here). The whole `.ci/run` took 5,003 s (83 minutes) of wall time
+with eight runs sharing eight cores, where each takes longer than alone (the load step read 6.4 to 13.9
+CPU minutes in the CI run of commit 47c02c2, before the guard, and 9.7 to 20.3 here). The whole `.ci/run` took 5,003 s (83 minutes) of wall time
 on 8 cores: the converter's spec check took 4,169 s, and its last runs were the monitor's at
 5 MHz, started late and taking 26 to 28 minutes each. That is over the 30 minutes that CI aims at,
 and on two cores it would need over 200 minutes, over the 120-minute limit (signoff/pending,
