@@ -1,4 +1,4 @@
-* guard: over is high while tap_a is above VREF1 by the pair's built-in offset, V_OUT above about 1.035 V
+* guard: over is high while tap_a is above VREF1 by the pair's built-in offset, V_OUT above about 1.028 V (guard block bench, schematic)
 .subckt guard VOUT VSS VREF1 tap_a ring_fast over
 
 * ENABLE
