@@ -2,7 +2,8 @@ Efficiency against load current from the real-number model at the three corners 
 3.0 and 3.3 V, with the transistors' efficiency at 10 uA and 3.0 V marked at each corner
 (``make model-curve`` with the model bench's parameters of the CI run of commit 47c02c2). Each
 point is taken over 20 PFM periods, so the curve moves by a point or so wherever a slow ring
-edge falls in or out of that window.
+edge falls in or out of that window. The curve holds no logic current: the model's standing
+currents are fitted to a transistor run whose arbiter is a stand-in of held sources.
 
 .. image:: model_curve.png
    :width: 600

@@ -72,9 +72,10 @@ Electrical characteristics
 
 The arbiter's own supply current is not in these figures. The digital flow's power report of the
 routed arbiter gives 7.55 uA at 1.0 V with clk_ring at 2.47 MHz and COMP2 and expired at 2.3 MHz,
-as at 100 uA of load (typical library scaled from 1.2 V, logic_flow bench of the same run). It
-falls roughly with the toggle rate at lighter loads. The routed arbiter holds 162 cells in
-2,315 um2.
+as at 100 uA of load (typical library scaled from 1.2 V, logic_flow bench of the same run). At
+the typical library it falls roughly with the toggle rate at lighter loads. The cells' leakage at
+fast and hot corners, which does not fall with load, is not in this estimate. The routed arbiter
+holds 162 cells in 2,315 um2.
 
 Further characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -145,8 +146,11 @@ Integration notes
 - If COMP2 is stuck reporting V_OUT low, the guard holds V_OUT near its 1.028 V trip, one toggle
   above it at most (up to about 57 mV at 3.3 V); the logic bench's model reads window means of
   1.051 to 1.052 V at 10 uA and 3.3 V. Before COMP1 reports V_OUT in range the ring reaches the
-  stages around the arbiter, so the guard cannot hold those edges. If it is stuck reporting V_OUT high, PFM toggles stop and COMP1 and the ring hold V_OUT
-  between COMP1's thresholds (about 0.88 and 0.91 V).
+  stages around the arbiter, so the guard cannot hold those edges. If it is stuck reporting V_OUT
+  high, PFM toggles stop and COMP1 and the ring keep V_OUT between about 0.88 and 1.04 V: after
+  each COMP1 reset the ring clocks the stages until the hand-over, and its two or three toggles lift
+  V_OUT well above COMP1's in-range threshold (logic bench case comp2_stuck_low on the arbiter of
+  commit 42cb59f, model; not run on transistors).
 - The sense core (COMP2 and the monitor) is drawn and its extracted netlist (capacitance only) is
   simulated in every figure that involves it. Every other block is simulated from its schematic
   with estimated wire loads.

@@ -1345,7 +1345,9 @@ at 100 uA and VIN 3.0 V) and in_range and over static, and OpenSTA's own propaga
 Dynamic current is scaled to 1.0 V in proportion to the supply and leakage is taken at 1.2 V. About
 half was the clock tree and 40 % the registers at commit 22cdc84. At 100 uA the 7,546 nA is about
 7.5 % of the load, which no
-transistor run contains, and it falls roughly in proportion to the toggle rate at lighter loads.
+transistor run contains. At the typical library it falls roughly in proportion to the toggle rate
+at lighter loads. The cells' leakage at fast and hot corners, which does not fall with load, is
+not in this estimate.
 The ring is in fact fast in PFM only while COMP2 reports V_OUT low, so the figure is high.
 
 Real-number model

@@ -107,8 +107,9 @@ come from outside the IP and are not in it. The logic's own supply current is no
 transistor run either, because d_cosim models the arbiter ideally. The flow's power report of the
 routed arbiter (logic_flow bench of the same CI run, typical library scaled to 1.0 V, clk_ring
 at 2.47 MHz and COMP2 and expired at 2.3 MHz, as at 100 uA) gives 7.55 uA, about 7.5 % of a
-100 uA load, falling roughly with the toggle rate at lighter loads (doc/design_notes.rst, Logic).
-It is in none of the efficiency or no-load figures above.
+100 uA load. At the typical library it falls roughly with the toggle rate at lighter loads
+(doc/design_notes.rst, Logic). The cells' leakage at fast and hot corners, which does not fall
+with load, is not in this estimate. It is in none of the efficiency or no-load figures above.
 
 The guard draws 360 to 790 nA from V_OUT while awake (guard block bench, schematic) and leakage
 only while asleep. Its cost was not run apart from the monitor's change of the same run: the
