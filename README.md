@@ -228,6 +228,14 @@ and on two cores it would need over 200 minutes, over the 120-minute limit (sign
 ci_time). A monitor bench at `period/200` took about 35 % less CPU, but was not kept
 (doc/design_notes.rst, Sense path).
 
+On another machine of eight cores (CI run of commit aba3c4f, a change to documents only) every run
+took 1.4 to 2 times as long: the load steps 19.9 to 39.6 CPU minutes, the start-ups 16.4 to 21.8,
+the monitor's runs 17 to 24 minutes of wall time and 46 to 48 at 5 MHz, about 750 minutes of runs
+in all (wall time where a bench prints no CPU figure). Its spec check took 6,881 s and the whole
+`.ci/run` 136 minutes, and the load step at ff_hot and 2.9 V passed the bench's 40-minute time-out,
+so that run failed. Alone it took 30.7 minutes and gave the Results table's figures at ff_hot and
+2.9 V again. The load step and monitor benches now have 90-minute time-outs.
+
 ## Notes for integration
 
 - The flying capacitors take 400,000 um2 of MIM in 72 cap_cmim units of 8.33 pF. That is over the
