@@ -234,7 +234,10 @@ the monitor's runs 17 to 24 minutes of wall time and 46 to 48 at 5 MHz, about 75
 in all (wall time where a bench prints no CPU figure). Its spec check took 6,881 s and the whole
 `.ci/run` 136 minutes, and the load step at ff_hot and 2.9 V passed the bench's 40-minute time-out,
 so that run failed. Alone it took 30.7 minutes and gave the Results table's figures at ff_hot and
-2.9 V again. The load step and monitor benches now have 90-minute time-outs.
+2.9 V again. The load step and monitor benches now have 90-minute time-outs. With them, .ci/run on
+a clean clone of commit c60a965 on that machine ended SIGNOFF OPEN, only pending rows failing, in
+7,364 s of `make test` (123 minutes, over the 120-minute limit); the load steps took 19.1 to 36.9
+CPU minutes, 36.7 at ff_hot and 2.9 V.
 
 ## Notes for integration
 
