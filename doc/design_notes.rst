@@ -491,6 +491,13 @@ Whole converter
   stays over the 25 minutes until that is fixed. At ss_cold it settles in 120.5 us with 285
   toggles in 15.5 CPU minutes. A first ss_cold start-up, before the boost keeper, stopped with
   timestep too small at 150 us.
+- **The load step at ff_hot and 2.9 V timed out on a slower machine.** On a machine where every
+  bench took 1.4 to 2 times as long (CI run of commit aba3c4f), that run passed the bench's
+  40-minute time-out, with eight runs sharing eight cores. It had not stopped: its deck, rerun
+  alone in ngspice, took 30.7 minutes, about 20 of them in the 40 us at 100 uA, where the stages
+  toggle every 0.26 us from 301.2 us on, and it gave the figures of the earlier runs. The load-step
+  and monitor benches now have 90-minute time-outs, and at commit c60a965 the run took 36.7 CPU
+  minutes in CI.
 - **Load-step rows, attempt by attempt.** All figures are schematic runs of the loadstep bench.
 
   - First attempt, 1 uA boost and a single 0.28 us hold-off: at tt the lowest window mean was

@@ -228,16 +228,11 @@ and on two cores it would need over 200 minutes, over the 120-minute limit (sign
 ci_time). A monitor bench at `period/200` took about 35 % less CPU, but was not kept
 (doc/design_notes.rst, Sense path).
 
-On another machine of eight cores (CI run of commit aba3c4f, a change to documents only) every run
-took 1.4 to 2 times as long: the load steps 19.9 to 39.6 CPU minutes, the start-ups 16.4 to 21.8,
-the monitor's runs 17 to 24 minutes of wall time and 46 to 48 at 5 MHz, about 750 minutes of runs
-in all (wall time where a bench prints no CPU figure). Its spec check took 6,881 s and the whole
-`.ci/run` 136 minutes, and the load step at ff_hot and 2.9 V passed the bench's 40-minute time-out,
-so that run failed. Alone it took 30.7 minutes and gave the Results table's figures at ff_hot and
-2.9 V again. The load step and monitor benches now have 90-minute time-outs. With them, .ci/run on
-a clean clone of commit c60a965 on that machine ended SIGNOFF OPEN, only pending rows failing, in
-7,364 s of `make test` (123 minutes, over the 120-minute limit); the load steps took 19.1 to 36.9
-CPU minutes, 36.7 at ff_hot and 2.9 V.
+On a second machine of eight cores, where every bench took 1.4 to 2 times as long, `.ci/run` on a
+clean clone of commit c60a965 took 7,364 s of `make test` (123 minutes, over the 120-minute limit)
+and ended SIGNOFF OPEN with only pending rows failing. There the load steps took 19.1 to 36.9 CPU
+minutes, and the load-step and monitor benches have 90-minute time-outs for that reason
+(doc/design_notes.rst, Whole converter).
 
 ## Notes for integration
 
