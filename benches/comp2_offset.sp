@@ -38,7 +38,9 @@ CEVENT pfm_event 0 10f
 save v(tap_a) v(VREF1) v(pfm_event)
 set wr_singlescale
 set wr_vecnames
-tran 20n 1040u
+* A 200 ns step puts 12 uV of ramp between points, and the comparator's own edges set the step
+* where it switches. At 20 ns the same sample read 0.001 mV apart at five times the cost.
+tran 200n 1040u
 * First crossing of each ramp. The release sits above the trip by COMP2's hysteresis, so the mean
 * carries half of it (about 1.5 mV) and only the spread across samples is the offset.
 meas tran t_rise WHEN v(pfm_event)=0.5 RISE=1 TD=20u

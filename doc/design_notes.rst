@@ -498,6 +498,17 @@ Whole converter
   toggle every 0.26 us from 301.2 us on, and it gave the figures of the earlier runs. The load-step
   and monitor benches now have 90-minute time-outs, and at commit c60a965 the run took 36.7 CPU
   minutes in CI.
+- **CI did not finish within its 120 minutes on two cores.** The sign-off holds about 700 to 800
+  CPU minutes on the slower machine (partial CI run of commit f6b5504, eight runs sharing eight
+  cores): about 300 in the twelve monitor runs, 177 in the six load steps, 82 in the six
+  efficiency runs, 58 in the three start-ups, 85 in the 60 COMP2 offset samples of both
+  configurations and about 70 in the model bench and its planted fault. The offset deck now
+  steps at 200 ns in place of 20 ns (one sample at tt: -1.3240 against -1.3232 mV, 10.4 against
+  52.9 s; the 30 samples' sigma 2.193909 against 2.193923 mV). Looser simulator tolerances in the
+  whole-converter decks, the largest cost, stopped runs with a time step too small, and monitor
+  runs up to 1 MHz with 500 cycles after the step in place of 1,200 read the overshoot up to 2.4
+  points lower; neither was kept (Appendix: simulation cost trials). The rest still needs about
+  three times the CPU that two cores give in 120 minutes (signoff/pending, ci_time).
 - **Load-step rows, attempt by attempt.** All figures are schematic runs of the loadstep bench.
 
   - First attempt, 1 uA boost and a single 0.28 us hold-off: at tt the lowest window mean was
@@ -1587,3 +1598,86 @@ Design failures met
 - **COMP2's own supply charge is not in the model.** In the comp2 deck the idle monitor draws
   about 43 uA from V_OUT with its integrator unclocked, which swamps COMP2's current, so the
   charge of a decision could not be separated and was left out.
+
+Appendix: simulation cost trials
+--------------------------------
+
+Each trial ran a copy of a deck from the partial CI run of commit f6b5504 (extracted core) in
+ngspice 45, with four to six runs sharing eight cores, so the iteration counts compare better
+than the seconds.
+
+Whole converter, 5 us at a constant 100 uA from the load step's steady state, tt, VIN 2.9 V. The
+efficiency is taken over the 15 whole toggles of the window, with the output capacitor's energy
+change counted. With the arbiter's XSPICE bridges in the circuit, ngspice cuts trtol from 7 to 1
+for the whole circuit; ``set xtrtol`` sets it.
+
+==============================  ==========  ========  ==========  ==========  ==========
+Settings                        Iterations  Accepted  Efficiency  Toggle      Lowest
+                                            points    (%)         period (ns) V_OUT (V)
+==============================  ==========  ========  ==========  ==========  ==========
+gear, reltol 1e-4 (as signed)   54,505      11,575    68.42       311.8       0.9789
+trap, reltol 1e-4               41,438      8,367     68.36       311.7       0.9791
+gear, reltol 1e-3               27,876      5,168     68.53       311.9       0.9790
+xtrtol 7, reltol 1e-4           32,141      5,872     68.51       312.0       0.9788
+xtrtol 15, reltol 1e-4          26,622      4,446     68.51       311.8       0.9792
+xtrtol 7, reltol 2e-4           26,478      4,520     68.55       312.0       0.9789
+xtrtol 7, reltol 3e-4           23,988      3,836     68.57       311.9       0.9790
+xtrtol 7, reltol 5e-4           20,896      2,994     68.67       312.6       0.9787
+xtrtol 3, reltol 1e-3           21,428      3,230     68.65       312.0       0.9788
+xtrtol 7, reltol 1e-3           16,423      1,988     69.27       312.3       0.9788
+xtrtol 7, trap, reltol 1e-3     9,151       985       68.34       319.7       0.9725
+==============================  ==========  ========  ==========  ==========  ==========
+
+Whole runs from the same copies. With xtrtol 7 and reltol 5e-4 the load step at tt and 2.9 V ran
+in 477 s against 2,299 s in CI and read 0.99987 and 1.00690 V of lowest and highest window mean
+(0.99971 and 1.00692 in CI), 44.4 mV of ripple (45.5) and 0.9118 V lowest (0.9131), and the
+efficiency at 100 uA read 64.94 % (64.87) in 238 s (963). The efficiency at 10 uA stopped with a
+time step too small at 27.8 us, and the start-up at tt at 66.25 us with each of xtrtol 7 at
+reltol 1e-4, xtrtol 3 at reltol 5e-4 and reltol 5e-4 alone, while the signed settings ran past
+80 us. In ``signoff sim`` of the load step with xtrtol 7 and reltol 5e-4 all six runs stopped,
+from 0.41 to 341 us, and with xtrtol 7 alone in the efficiency deck the three 10 uA runs stopped
+(17.5 to 66.6 us) while the 100 uA runs read 64.90, 66.39 and 62.69 % in 9.0 to 10.4 CPU
+minutes. No whole-converter deck was changed.
+
+Monitor, 100 cycles at 5 MHz, tt, against ``period/800``. ngspice caps its step at the .tran
+step, so the points a cycle follow it; reltol does not move them.
+
+===================================  ==========  ========  ================================
+Settings                             Iterations  Accepted  Largest cycle-mean difference
+                                                 points    from period/800
+===================================  ==========  ========  ================================
+period/400 (as signed)               100,686     43,729    0.007 %
+period/400, reltol 1e-3              93,377      42,504    0.005 %
+period/100                           48,948      17,392    0.169 %, growing with the cycles
+period/400, chgtol 1e-16             145,166     55,038    0.005 %
+period/50, chgtol 1e-16              91,552      27,918    0.004 %
+period/50, chgtol 1e-15              63,597      19,988    0.066 %
+period/100, chgtol 1e-15             69,232      22,933    0.078 %
+===================================  ==========  ========  ================================
+
+At 1 MHz (tt, 100 cycles) ``period/50`` with chgtol 1e-16 took 95,607 iterations, against
+184,744 at ``period/800``, and differed from it by up to 0.46 %. A tighter charge tolerance with a
+longer step saved under a tenth of the iterations at 5 MHz, and the bench keeps ``period/400``.
+
+Monitor runs up to 1 MHz with 500 cycles after the step in place of 1,200 (``signoff sim`` of the
+lcm bench at 10 kHz, 100 kHz and 1 MHz and every corner, extracted core, with 300 cycles before
+the step as signed).
+The accuracy and ripple are read before the step and did not move. The overshoot, read against
+the last quarter of the run, moved as follows, and the bench keeps 1,200 cycles.
+
+=====================  ======================  ======================
+Case                   Overshoot, 1,200 (%)    Overshoot, 500 (%)
+=====================  ======================  ======================
+tt, 10 kHz             8.11                    7.40
+tt, 100 kHz            4.33                    4.68
+tt, 1 MHz              3.93                    4.18
+ss_cold, 10 kHz        6.77                    6.77
+ss_cold, 100 kHz       15.59                   13.64
+ss_cold, 1 MHz         6.35                    5.59
+ff_hot, 10 kHz         0.64                    0.64
+ff_hot, 100 kHz        6.91                    4.51
+=====================  ======================  ======================
+
+The 1,200-cycle figures are those of the CI run of commit c60a965. The run at ff_hot and 1 MHz
+was stopped before it ended and is not in the table.
+

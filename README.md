@@ -213,7 +213,7 @@ which print no CPU figure):
 | logic | 1 | under 1 (Icarus, 18 cases) |
 | logic_flow | 1 | 1.6 (107 s of wall time) |
 | ring_switch | 3 | under 1 |
-| comp2_offset | 30 | under 1 |
+| comp2_offset | 30 | under 1 (1.4 at most with the 20 ns step of the CI run of commit f6b5504; 0.2 at tt with the 200 ns step since) |
 | lcm | 12 | 12 to 13 (1,500 clock cycles a run), 26 to 28 at 5 MHz (3,600 cycles) |
 
 The start-ups ran 48 to 78 toggles, against 407 to 459 before the guard, and fell from 26 to 30
@@ -233,6 +233,12 @@ clean clone of commit c60a965 took 7,364 s of `make test` (123 minutes, over the
 and ended SIGNOFF OPEN with only pending rows failing. There the load steps took 19.1 to 36.9 CPU
 minutes, and the load-step and monitor benches have 90-minute time-outs for that reason
 (doc/design_notes.rst, Whole converter).
+
+CI's machine has two cores, and there the run of commit f6b5504 did not finish within 120 minutes.
+The sign-off holds about 700 to 800 CPU minutes on the slower machine, and after the offset deck's
+longer step still about three times what two cores give in 120 minutes. The trials of looser
+simulator settings and shorter monitor runs, none kept, are in doc/design_notes.rst (Appendix:
+simulation cost trials), and the item stays open in signoff/pending (ci_time).
 
 ## Notes for integration
 
