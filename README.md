@@ -238,7 +238,12 @@ CI's machine has two cores, and there the run of commit f6b5504 did not finish w
 The sign-off holds about 700 to 800 CPU minutes on the slower machine, and after the offset deck's
 longer step still about three times what two cores give in 120 minutes. The trials of looser
 simulator settings and shorter monitor runs, none kept, are in doc/design_notes.rst (Appendix:
-simulation cost trials), and the item stays open in signoff/pending (ci_time).
+simulation cost trials), and the item stays open in signoff/pending (ci_time). On the slower
+machine of eight cores, `.ci/run` on a clean clone of commit 6c3ab36 took 8,103 s of `make test`
+and ended SIGNOFF OPEN with only pending rows failing: the converter's spec check took 6,921 s
+(363 minutes of the monitor runs, 173 of load steps, 84 of efficiency, 57 of start-ups, 36 of the
+model bench and 13 of offset samples, summed run by run with eight runs sharing eight cores) and
+the planted faults 1,080 s.
 
 ## Notes for integration
 
