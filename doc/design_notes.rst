@@ -500,7 +500,7 @@ Whole converter
   minutes in CI.
 - **CI did not finish within its 120 minutes on two cores.** The sign-off holds about 700 to 800
   CPU minutes on the slower machine (partial CI run of commit f6b5504, eight runs sharing eight
-  cores): about 300 in the twelve monitor runs, 177 in the six load steps, 82 in the six
+  cores): over 300 in the twelve monitor runs (one unfinished), 177 in the six load steps, 82 in the six
   efficiency runs, 58 in the three start-ups, 85 in the 60 COMP2 offset samples of both
   configurations and about 70 in the model bench and its planted fault. The offset deck now
   steps at 200 ns in place of 20 ns (one sample at tt: -1.3240 against -1.3232 mV, 10.4 against

@@ -213,7 +213,7 @@ which print no CPU figure):
 | logic | 1 | under 1 (Icarus, 18 cases) |
 | logic_flow | 1 | 1.6 (107 s of wall time) |
 | ring_switch | 3 | under 1 |
-| comp2_offset | 30 | under 1 (1.4 at most with the 20 ns step of the CI run of commit f6b5504; 0.2 at tt with the 200 ns step since) |
+| comp2_offset | 30 | under 1 (1.6 at most with the 20 ns step in the partial CI run of commit f6b5504; 0.5 at most with the 200 ns step in the CI run of commit 6c3ab36) |
 | lcm | 12 | 12 to 13 (1,500 clock cycles a run), 26 to 28 at 5 MHz (3,600 cycles) |
 
 The start-ups ran 48 to 78 toggles, against 407 to 459 before the guard, and fell from 26 to 30
