@@ -7,12 +7,12 @@ LCM accuracy and step response of the sense core at one clock rate
 .param period={1/fclk}
 .param dead={10n + 0.02/fclk}
 .param tedge=5n
-* The loop starts some percent away from its final current and settles in about 50 cycles up to
+* The loop starts within about 2.5 % of its final current and settles in about 50 cycles up to
 * 1 MHz and in 150 to 410 cycles at 5 MHz (extracted core), slowest at ss_cold, where the source
 * and its copy run near triode. Both sides of the step are therefore longer at 5 MHz. The
 * measurement refuses a run that still drifts before the step or that holds fewer than five
 * settling times after it.
-.param nsettle={fclk > 2e6 ? 1000 : 300}
+.param nsettle={fclk > 2e6 ? 500 : 200}
 .param nstep={fclk > 2e6 ? 2600 : 1200}
 .param tstep={nsettle/fclk}
 .param tstop={(nsettle+nstep)/fclk}
@@ -52,8 +52,9 @@ CEVENT pfm_event 0 10f
 
 * START AT THE OPERATING POINT
 * The operating point sees the switched load as its mean current, drawn from X by a source that turns
-* off after 1 ns, so the loop starts near its steady state at every clock rate.
-IINIT xdut.xlcm.x 0 PWL(0 {fclk*2.5p*0.3} 1n 0)
+* off after 1 ns, so the loop starts near its steady state at every clock rate. C_L follows the
+* corner's MIM capacitance per area, 1.5 fF/um2 at typical, which moves it by 10 %.
+IINIT xdut.xlcm.x 0 PWL(0 {fclk*2.5p*0.3*cap_carea/1.5e-15} 1n 0)
 * The integrator's nodes sa, sb and vn have no DC path while both phases are low. For the operating
 * point only, the plates are tied to X and vcs and vn is held at vcm + X - V_REF2, so the OTA
 * sets vi for that mean current.
@@ -61,8 +62,9 @@ BTIEN xdut.xlcm.vn 0 I=(v(xdut.xlcm.vn)-v(xdut.xlcm.vcm)-v(xdut.xlcm.x)+v(VREF2)
 BTIEA xdut.xlcm.sa xdut.xlcm.x I=(v(xdut.xlcm.sa)-v(xdut.xlcm.x))*1m*(time < 1n ? 1 : 0)
 BTIEB xdut.xlcm.sb xdut.xlcm.vcs I=(v(xdut.xlcm.sb)-v(xdut.xlcm.vcs))*1m*(time < 1n ? 1 : 0)
 * The source's V_SG guess is 0.32 V at 180 nA and 90 mV a decade at tt, as in the whole-converter
-* start, and only steers Newton.
-.param vsg_guess={0.32 + 1.7*(1.0 - vcore) + 0.09*log10(fclk*0.75p/180n)}
+* start, and only steers Newton. Without the corner's C_L in it Newton failed at ss_cold and
+* 10 kHz, and the transient fallback started I_ADP at 300 nA.
+.param vsg_guess={0.32 + 1.7*(1.0 - vcore) + 0.09*log10(fclk*0.75p*cap_carea/1.5e-15/180n)}
 .nodeset v(xdut.xlcm.x)=0.3 v(xdut.xlcm.sa)=0.3 v(xdut.gate)={vcore - vsg_guess}
 + v(xdut.xlcm.vi)={0.31 + 0.08*log10(fclk/1e4)} v(xdut.xlcm.vcm)=0.15 v(xdut.xlcm.vn)=0.15 v(xdut.xlcm.sb)=0.15
 
@@ -71,10 +73,12 @@ BTIEB xdut.xlcm.sb xdut.xlcm.vcs I=(v(xdut.xlcm.sb)-v(xdut.xlcm.vcs))*1m*(time <
 VCAL cal 0 PWL(0 0 2u 1 4u 0)
 XCAL cal 0 cap_cmim w=40.8u l=40.8u
 
-* ngspice caps its step at the .tran step, so this sets the points a cycle. period/200 was
-* tried and refused by the measurement at ss_cold and 5 MHz, and the overshoot scatters by
-* several points with the step (design notes, Sense path).
-.tran {period/400} {tstop}
+* ngspice caps its step at the .tran step, so this sets the points a cycle. Up to 1 MHz the
+* cycle means at period/400 wander by up to 7 % of the step after it has settled, and at
+* period/100 they stay within 1 % at 10 and 100 kHz. At 5 MHz period/200 was refused by the
+* measurement at ss_cold (design notes, Sense path).
+.param steps={fclk < 2e6 ? 100 : 400}
+.tran {period/steps} {tstop}
 
 .control
 set wr_singlescale

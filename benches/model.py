@@ -139,11 +139,8 @@ def main():
     (folder / "model_parameters.txt").write_text("".join(f"{name} {value:.6g}\n" for name, value in parameters.items()))
 
 
-def blocks(folder, header, cells, prefix):
-    """Every block deck and its fit, printed as figures; the model's plusargs."""
-    parameters = {}
-
-    # POWER STAGES
+def power_stages(folder, header, cells):
+    """The power deck and its fit, printed as figures; the fit and the output capacitance."""
     table = run_deck("power", folder, header, cells)
     power = fit.power(table, VIN, VOUT, 3.5e-6, 11.5e-6)
     c_decap = fit.capacitance(table, "i(vdec)", 2.5e-6, 5.5e-6, 0.04 / 4e-6)
@@ -153,6 +150,15 @@ def blocks(folder, header, cells, prefix):
         show(name, power[name])
     show("qbottom_pc", power["cbottom_pf"] * VIN)
     show("cout_pf", c_out * 1e12)
+    return power, c_out
+
+
+def blocks(folder, header, cells, prefix):
+    """Every block deck and its fit, printed as figures; the model's plusargs."""
+    parameters = {}
+
+    # POWER STAGES
+    power, c_out = power_stages(folder, header, cells)
     parameters.update(rsw_ohm=power["rsw_ohm"], cfly_pf=power["cfly_pf"], cbottom_pf=power["cbottom_pf"],
                       cgate_pf=power["cgate_pf"], cout_pf=c_out * 1e12, shift_ns=power["shift_ns"],
                       drive_ns=power["drive_ns"])

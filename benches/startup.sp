@@ -11,7 +11,9 @@ Rload vload 0 100k
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event) v(xdut.clk) v(ibias) v(xdut.pb_lv) v(xdut.in_range)
-tran 5n 260u 0 100n uic
+* 200 us holds a settling of up to 160 us before the 40 us final window, and the measurement
+* refuses a later one.
+tran 5n 200u 0 100n uic
 wrdata wave.txt v(vout) v(vin) i(vin_meter) i(vload_meter) v(xdut.pfm_event) v(xdut.clk) v(ibias) v(xdut.pb_lv) v(xdut.in_range)
 rusage
 .endc

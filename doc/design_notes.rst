@@ -124,6 +124,28 @@ Sense path
   the bench is back at ``period/400``, the step that every signed-off lcm figure so far comes
   from, and the time-step study stays open in signoff/pending. ``period/100`` misread the 5 MHz
   overshoot and was not kept.
+- **The LCM cycle means wandered after the step at ``period/400``.** A later look at the CI run of
+  commit 6c3ab36 showed that, up to 1 MHz, the cycle means go on wandering after the loop has
+  settled, by up to 7 % of the step at tt and 100 kHz, and the 4.33 % overshoot read there was the
+  highest point of that wander at cycle 938, not the loop's peak. ngspice caps its step at the
+  .tran step, so at ``period/400`` it takes hundreds of steps through the flat part of each phase.
+  That each of them adds an error to the integrator's charge is likely but was not shown. At ``period/100`` (``signoff sim`` of the lcm
+  bench, extracted core, commit 2661962 with the bench's changes) the same runs rise, peak once
+  and stay within 1 % of the step from cycle 300 on at 10 and 100 kHz, so the bench now steps at
+  ``period/100`` up to 1 MHz, with 57 % fewer points at tt. The readings moved: at tt the overshoot is
+  3.8 % at 10 kHz (8.1 % before) and 10.1 % at 100 kHz (4.3 %), and at ss_cold and 100 kHz 19.57 %
+  (15.59 %), 0.43 points inside its limit. The peak still moves with the step at 100 kHz (ss_cold,
+  same start: 19.66 % at /100, 12.17 % at /50), and at 1 MHz the cycle means wander by up to 3 %
+  of the step at /100 and at /400, so the study stays open (signoff/pending).
+- **The LCM bench started 8 to 10 % away from its final current at ss_cold and ff_hot.** The start
+  took C_L at its typical 2.5 pF, while the corners' MIM capacitance per area moves it by 10 %,
+  and at 5 MHz, where the loop settles slowly, that took about 1,000 cycles to settle before the
+  step. The start now takes the corner's capacitance per area, which puts it within 2.5 % (ss_cold
+  and ff_hot at 100 kHz and 5 MHz), and the bench settles 200 cycles before the step (500 at
+  5 MHz) in place of 300 (1,000). With the start moved, Newton missed the operating point at
+  ss_cold and 10 kHz and ngspice's transient fallback started I_ADP at 300 nA, which the bench's
+  drift check refused. The V_SG guess now takes the same capacitance, and Newton converged at all
+  twelve points.
 - **The monitor's I_ADP overshot 114 to 2,452 % after a V_REF2 step, and rippled 74 % at
   10 kHz.** The continuous-time loop around the source crossed near f at low rates, because the
   OTA's fixed floor set its bandwidth, and every loop that settles in a few cycles passes the
@@ -507,8 +529,14 @@ Whole converter
   52.9 s; the 30 samples' sigma 2.193909 against 2.193923 mV). Looser simulator tolerances in the
   whole-converter decks, the largest cost, stopped runs with a time step too small, and monitor
   runs up to 1 MHz with 500 cycles after the step in place of 1,200 read the overshoot up to 2.4
-  points lower; neither was kept (Appendix: simulation cost trials). The rest still needs about
-  three times the CPU that two cores give in 120 minutes (signoff/pending, ci_time).
+  points lower; neither was kept (Appendix: simulation cost trials). Three changes followed. The
+  stage-switch row and its planted fault read a bench of their own, the model bench's power deck
+  alone (half a minute for three corners in place of about 18 CPU minutes a corner). The monitor
+  runs step at ``period/100`` up to 1 MHz and start from the corner's C_L, so that they settle
+  before the step in 200 cycles (500 at 5 MHz), with about 60 % fewer points up to 1 MHz (Sense
+  path). The start-up runs to 200 us in place of 260 us, 29 % fewer points, and its measurement
+  now refuses a run in which V_OUT leaves its band within the final 40 us window. The figures of
+  these runs are in the README (Simulation cost).
 - **Load-step rows, attempt by attempt.** All figures are schematic runs of the loadstep bench.
 
   - First attempt, 1 uA boost and a single 0.28 us hold-off: at tt the lowest window mean was
@@ -1167,9 +1195,10 @@ Each fault is a patch in tests/faults that the faults check applies to a copy of
 
 - **stage_switch_width** (converter configuration) writes S2 of each power stage as w=6u ng=4, as
   if w were one finger's width, which leaves a quarter of its 24 um. It is caught by the
-  stage_switch_resistance row on the model bench's fitted switch resistance, which read
-  1,053 Ohm at tt against 950.7 Ohm clean and the plan's 1 kOhm (``signoff sim`` of the model
-  bench on a patched copy of commit 0247688). One quartered switch in one of the five strings
+  stage_switch_resistance row on the fitted switch resistance, which read 1,053 Ohm at tt
+  against 950.7 Ohm clean and the plan's 1 kOhm (``signoff sim`` of the model bench on a patched
+  copy of commit 0247688, and of the stage_switch bench, the model bench's power deck alone, on a
+  patched copy of commit 2661962 with that bench added). One quartered switch in one of the five strings
   of each edge moves the fitted figure by only 11 %, because the fit takes the settling of all
   of them, so the row stands close to its figure (signoff/pending, findings).
 
@@ -1681,3 +1710,16 @@ ff_hot, 100 kHz        6.91                    4.51
 The 1,200-cycle figures are those of the CI run of commit c60a965. The run at ff_hot and 1 MHz
 was stopped before it ended and is not in the table.
 
+
+A third value was tried in the four whole-converter decks (``set xtrtol=5``, ``signoff sim`` of
+the efficiency, load-step, start-up, no-load and model benches on commit 2661962). Copies of the
+start-up at tt to 80 us took 50,509 iterations as signed, 42,661 with xtrtol 2, 38,327 with 3,
+35,814 with 4 and 33,813 with 5, and passed the first toggle at 66.2 us, where xtrtol 7 stops. The
+load-step copy above took 45,367, 40,681 and 32,141 iterations with xtrtol 2, 3 and 7. In the
+whole runs the efficiency at ss_cold and 10 uA stopped at 34.56 us with xtrtol 5, with V_OUT at
+1.019 V between toggles, and the runs still going were stopped then. Every stop had the same step
+of 1.25e-19 s and no trouble node. ngspice's d_cosim, read in ngspice's source, cannot take back a
+time step: it steps the Verilated arbiter when a step converges, and it warns "XSPICE time is
+behind vtime" when ngspice hands it a time at or before the arbiter's own, which the signed runs
+log too. Which of its breakpoints makes the tiny step was not traced, and the decks keep trtol
+at the value that ngspice sets.

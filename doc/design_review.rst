@@ -194,12 +194,12 @@ corners (schematic). Its faults lie between the blocks, at the mode changes.
      - A switched-capacitor integrator moves C_I (X - V_REF2) onto C_F once a cycle, so the gain
        a cycle (10 fF over 4.17 pF) does not depend on f. A proportional slew path copies the
        excess of a 1:6 comparator into X and iadp while X is more than about 65 mV low. The lcm
-       bench runs 300 cycles before the step and 1,200 after it (1,000 and 2,600 at 5 MHz), and
+       bench runs 200 cycles before the step and 1,200 after it (500 and 2,600 at 5 MHz), and
        fails a run shorter than five settling times or one that still drifts before the step.
      - lcm at every rate and corner (lcm_stability, iadp_error, iadp_ripple), the lcm_slew block
        bench (I_ADP reached 67 % of its final value 40 us after a 33 kHz to 2.8 MHz clock step).
-       The overshoot figure moves by up to 13 points with the time step at 100 kHz (design notes),
-       and its highest reading at any step tried is 15.7 %.
+       The overshoot figure moves with the time step at 100 kHz (design notes), and its highest
+       reading at any step tried is 19.7 %.
    * - R3-6
      - medium
      - CI took 58.7 minutes. The load step ran 942 toggles where about 110 regulate.

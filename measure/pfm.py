@@ -112,7 +112,8 @@ def toggles_per_event(table, start, stop):
 def settling(table, ramp_start, tail, band=0.05, low=0.96, high=1.04):
     """Time from the ramp's start until V_OUT stays within band of its final value.
 
-    The final value is the mean over the whole PFM periods of the last `tail` seconds.
+    The final value is the mean over the whole PFM periods of the last `tail` seconds, and V_OUT
+    must stay in its band over those seconds, or the run is too short to give a settling time.
     A final value outside low to high is a failed start-up, not a settling time. The highest
     V_OUT of the whole run is given with it.
     """
@@ -126,8 +127,8 @@ def settling(table, ramp_start, tail, band=0.05, low=0.96, high=1.04):
     if len(outside) == 0:
         return {"settle_us": 0.0, "vout_final_v": final, **peak}
     last_out = outside[-1]
-    if last_out + 1 >= len(time):
-        raise MeasureError("V_OUT is outside its band at the end of the run")
+    if last_out + 1 >= len(time) or time[last_out + 1] > time[-1] - tail:
+        raise MeasureError("V_OUT leaves its band within the run's final window, so the run is too short to show it settled")
     return {"settle_us": (time[last_out + 1] - ramp_start) * 1e6, "vout_final_v": final, **peak}
 
 

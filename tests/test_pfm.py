@@ -206,6 +206,14 @@ def test_startup_command_reads_the_bias_columns(tmp_path, capsys):
     assert "vout_peak_v = " in printed and "ibias_over_mv = " in printed
 
 
+def test_settling_refuses_an_excursion_in_the_final_window():
+    table = startup()
+    late = (table["time"] > 215e-6) & (table["time"] < 216e-6)
+    table["vout"] = np.where(late, 0.9, table["vout"])
+    with pytest.raises(pfm.MeasureError):
+        pfm.settling(table, ramp_start=0.0, tail=40e-6)
+
+
 def test_settling_fails_when_output_stays_low():
     with pytest.raises(pfm.MeasureError):
         pfm.settling(startup(final=0.8), ramp_start=0.0, tail=40e-6)
