@@ -129,14 +129,16 @@ Sense path
   settled, by up to 7 % of the step at tt and 100 kHz, and the 4.33 % overshoot read there was the
   highest point of that wander at cycle 938, not the loop's peak. ngspice caps its step at the
   .tran step, so at ``period/400`` it takes hundreds of steps through the flat part of each phase.
-  That each of them adds an error to the integrator's charge is likely but was not shown. At ``period/100`` (``signoff sim`` of the lcm
-  bench, extracted core, commit 2661962 with the bench's changes) the same runs rise, peak once
-  and stay within 1 % of the step from cycle 300 on at 10 and 100 kHz, so the bench now steps at
-  ``period/100`` up to 1 MHz, with 57 % fewer points at tt. The readings moved: at tt the overshoot is
-  3.8 % at 10 kHz (8.1 % before) and 10.1 % at 100 kHz (4.3 %), and at ss_cold and 100 kHz 19.57 %
-  (15.59 %), 0.43 points inside its limit. The peak still moves with the step at 100 kHz (ss_cold,
-  same start: 19.66 % at /100, 12.17 % at /50), and at 1 MHz the cycle means wander by up to 3 %
-  of the step at /100 and at /400, so the study stays open (signoff/pending).
+  That each of them adds an error to the integrator's charge is likely but was not shown. At
+  ``period/100`` (``signoff sim`` of the lcm bench, extracted core, commit 2661962 with the
+  bench's changes) the same runs rise, peak once and stay within 1 % of the step from cycle 300 on
+  at 10 and 100 kHz, so the bench now steps at ``period/100`` up to 1 MHz, with 57 % fewer points
+  at tt. The readings moved (CI run of commit c0ef07c against that of commit 6c3ab36): at tt the
+  overshoot is 3.8 % at 10 kHz (8.1 % before) and 10.1 % at 100 kHz (4.3 %), and at ss_cold and
+  100 kHz 19.74 % (15.59 %), 0.26 points inside its limit. The peak still moves with the step at
+  100 kHz (ss_cold, same start: 19.74 % at /100 in that CI run, 12.17 % at /50 in a ``signoff
+  sim`` run), and at 1 MHz the cycle means wander by up to 3 % of the step at /100 and at /400, so
+  the study stays open (signoff/pending).
 - **The LCM bench started 8 to 10 % away from its final current at ss_cold and ff_hot.** The start
   took C_L at its typical 2.5 pF, while the corners' MIM capacitance per area moves it by 10 %,
   and at 5 MHz, where the loop settles slowly, that took about 1,000 cycles to settle before the

@@ -52,10 +52,10 @@ Management Integrated Circuit" (Kobe University), Sections 2 and 3.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ac8eaf4 with an empty
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c0ef07c with an empty
 HOME (ngspice 45 with the kit's models, Icarus Verilog 13 for the model and the logic, the
-OpenROAD flow for the arbiter); it exited 0 after 5,003 s on 8 cores, with sense_core at SIGNOFF
-PASS and saiflux at SIGNOFF OPEN, every failure on the pending list. Only SIGNOFF PASS is signed
+OpenROAD flow for the arbiter); it exited 0 after 5,366 s of `make test` on 8 cores, with
+sense_core at SIGNOFF PASS and saiflux at SIGNOFF OPEN, every failure on the pending list. Only SIGNOFF PASS is signed
 off. The sense core (COMP2 and the monitor) is simulated from its extracted layout (capacitance
 only) in every bench, and every other block from its schematic. The model rows compare the
 real-number model, fitted in the same bench from block runs at the corner, with the transistors.
@@ -72,17 +72,17 @@ signoff/pending with their best figure. The datasheet is doc/datasheet.rst.
 | Ripple at 100 uA, VIN 2.9 / 3.3 V (loadstep) | at most 150 mV (margin row 100 mV) | 45.5 / 50.4 mV | 42.7 / 53.5 mV | 36.8 / 149.6 mV |
 | Lowest V_OUT after the step, project row (loadstep) | at least 0.88 V | 0.913 / 0.914 V | 0.910 / 0.902 V | 0.913 / 0.893 V |
 | Toggles a COMP2 event at 1 uA, project row (loadstep) | at most 1.2 | 1.0 / 1.0 | 1.0 / 1.0 | 2.0 / 1.0 |
-| Settling after the VIN ramp, 10 uA (startup) | at most 200 us (margin row 133 us) | 94.1 us | 98.7 us | 87.4 us |
+| Settling after the VIN ramp, 10 uA (startup) | at most 200 us (margin row 133 us) | 93.3 us | 98.2 us | 87.3 us |
 | Highest V_OUT of the start-up, project row (startup) | at most 1.10 V | 1.094 V | 1.081 V | 1.152 V |
 | No-load input current, VIN 3.0 V (noload) | at most 300 nA | 187.7 nA | | |
 | Ring slow to fast, project row (ring_switch) | at most 0.3 us | 0.209 us | 0.102 us | 0.252 us |
 | COMP2 offset sigma, 30 samples (comp2_offset) | at most 4 mV | 2.19 mV | | |
-| I_ADP error, 10 kHz to 5 MHz (lcm) | within 15 % (margin row 10 %) | -0.1 to +1.2 % | -0.5 to +0.9 % | +0.6 to +3.0 % |
-| Cycle-averaged I_ADP overshoot after a 10 mV V_REF2 step (lcm) | at most 20 % | 0.03 to 8.1 % | 0.0005 to 15.6 % | 0.07 to 6.9 % |
-| I_ADP ripple within a cycle, project row (lcm) | at most 30 % | 0.3 to 12.1 % | 0.2 to 10.7 % | 0.4 to 13.9 % |
+| I_ADP error, 10 kHz to 5 MHz (lcm) | within 15 % (margin row 10 %) | -0.1 to +1.3 % | -0.6 to +0.9 % | +0.4 to +1.9 % |
+| Cycle-averaged I_ADP overshoot after a 10 mV V_REF2 step (lcm) | at most 20 % | 0.03 to 10.1 % | 0.0005 to 19.7 % | 0.07 to 7.1 % |
+| I_ADP ripple within a cycle, project row (lcm) | at most 30 % | 0.3 to 12.0 % | 0.2 to 10.7 % | 0.4 to 13.9 % |
 | Model less transistor efficiency at 10 uA, VIN 3.0 V (model) | within 3 points | +2.48 | +0.35 | +0.56 |
 | Model efficiency at 1 uA, VIN 3.0 V (model) | at least 50 % (stretch) | 47.3 % | 50.2 % | 42.4 % |
-| Fitted stage switch resistance, project row (model) | at most 1 kOhm | 950.7 Ohm | 971.5 Ohm | 988.5 Ohm |
+| Fitted stage switch resistance, project row (stage_switch) | at most 1 kOhm | 950.7 Ohm | 971.5 Ohm | 988.5 Ohm |
 | Failed checks of the logic bench (logic) | 0 | 0 | | |
 | Failed checks of its heavy-step cases, project row (logic) | 0 | 0 | | |
 | Unknown outputs after reset (logic) | 0 | 0 | | |
@@ -99,8 +99,9 @@ the step (149.6 mV, which also meets the 150 mV specification row by 0.4 mV only
 start-up peak, where three ring edges reach the stages before COMP1's in-range edge, around the
 arbiter and so around the guard. The two stretch rows (65 % at 100 uA and tt, the model's 50 % at
 1 uA) miss as printed. The monitor's overshoot figure moves by several points with the bench's
-time step (doc/design_notes.rst, Sense path), and the figures above are those of its `period/400`
-step.
+time step (doc/design_notes.rst, Sense path), and the figures above are those of its `period/100`
+step up to 1 MHz and `period/400` at 5 MHz. At ss_cold and 100 kHz it reads 19.7 %, 0.26 points
+inside its limit (signoff/pending, lcm_stability_margin).
 
 Efficiency is V_OUT times the load current over VIN times its current. The references and I_B
 come from outside the IP and are not in it. The logic's own supply current is not in any
@@ -191,59 +192,48 @@ bench lists every block it simulates in `cell` (sense_core as its extracted netl
 each deck of benches/model from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with VIN set to 3.0 V,
 fits the model's parameters from those transients, runs the model at 10 and 1 uA, and runs the
 transistor efficiency bench at 10 uA itself, in the background. No figure is carried from
-another run, and a failed simulation or fit ends the bench with a non-zero exit. One run takes
-about 2 CPU minutes of block decks, 4 to 5 of transistor efficiency and about a second of model,
-and 4 to 5.5 minutes of wall time. The model, its equations, its fits and its agreement at each
+another run, and a failed simulation or fit ends the bench with a non-zero exit. In the CI run of
+commit c0ef07c one run took 4.7 to 4.8 CPU minutes of block decks, 10.2 to 11.8 of transistor
+efficiency and about 3 s of model, and 10.4 to 12 minutes of wall time. The model, its equations, its fits and its agreement at each
 corner are described in doc/design_notes.rst (Real-number model).
+
+The stage switch bench (`stage_switch`, benches/stage_switch.py) runs the model bench's power
+deck alone at each corner and prints the same fit. The switch-resistance row reads it, so that
+row and its planted fault take about half a minute of simulation and do not rerun the model
+bench.
 
 ### Simulation cost
 
-The CPU time of one run, from the CI run of commit ac8eaf4 (ngspice's own figure for the
-whole-converter benches, the bench's own figures for the model and the flow, and the wall time
-of one run, with eight runs sharing eight cores, for the lcm, comp2_offset and ring_switch benches,
-which print no CPU figure):
+The CPU time of one run, from the CI run of commit c0ef07c on the slower machine of eight cores
+(ngspice's own figure for the whole-converter benches, the bench's own figures for the model,
+and the wall time of one run, with eight runs sharing eight cores, for the others, which print
+no CPU figure):
 
 | Bench | Runs | CPU minutes a run |
 |---|---|---|
-| efficiency | 6 | 5.2 to 9.2 |
-| loadstep | 6 | 9.7 to 20.3 |
-| startup | 3 | 8.5 at ff_hot, 11.1 at ss_cold, 11.1 at tt |
-| noload | 1 | 5.3 |
-| model | 3 | 8.2 to 9.0 (2.7 to 2.8 of block decks, 5.4 to 6.2 of transistor efficiency, about 1.5 s of model) |
-| logic | 1 | under 1 (Icarus, 18 cases) |
-| logic_flow | 1 | 1.6 (107 s of wall time) |
-| ring_switch | 3 | under 1 |
-| comp2_offset | 30 | under 1 (1.6 at most with the 20 ns step in the partial CI run of commit f6b5504; 0.5 at most with the 200 ns step in the CI run of commit 6c3ab36) |
-| lcm | 12 | 12 to 13 (1,500 clock cycles a run), 26 to 28 at 5 MHz (3,600 cycles) |
+| efficiency | 6 | 8.3 to 10.1 at 10 uA, 13.1 to 15.3 at 100 uA |
+| loadstep | 6 | 17.9 to 35.6 |
+| startup | 3 | 10.5 at ff_hot, 12.5 at ss_cold, 11.9 at tt |
+| noload | 1 | 8.1 |
+| model | 3 | 14.9 to 16.5 (4.7 to 4.8 of block decks, 10.2 to 11.8 of transistor efficiency, about 3 s of model) |
+| stage_switch | 3 | about 0.5 |
+| logic | 1 | under 2 (Icarus) |
+| logic_flow | 1 | 3.1 (wall time) |
+| ring_switch | 3 | about 1 |
+| comp2_offset | 30 | under 0.2 (200 ns step) |
+| lcm | 12 | 7.8 to 10.6 up to 1 MHz (1,400 clock cycles at `period/100`), 39 to 42 at 5 MHz (3,100 cycles at `period/400`) |
 
-The start-ups ran 48 to 78 toggles, against 407 to 459 before the guard, and fell from 26 to 30
-CPU minutes each to 8.5 to 11. The planted faults rerun their rows: the model bench three times,
-the ring_switch bench three times and the logic bench once, 618 s of wall time in all. The sense
-core's configuration took 197 s of spec. The runs add up to about 460 CPU minutes, measured in CI
-with eight runs sharing eight cores, where each takes longer than alone (the load step read 6.4 to 13.9
-CPU minutes in the CI run of commit 47c02c2, before the guard, and 9.7 to 20.3 here). The whole `.ci/run` took 5,003 s (83 minutes) of wall time
-on 8 cores: the converter's spec check took 4,169 s, and its last runs were the monitor's at
-5 MHz, started late and taking 26 to 28 minutes each. That is over the 30 minutes that CI aims at,
-and on two cores it would need over 200 minutes, over the 120-minute limit (signoff/pending,
-ci_time). A monitor bench at `period/200` took about 35 % less CPU, but was not kept
-(doc/design_notes.rst, Sense path).
-
-On a second machine of eight cores, where every bench took 1.4 to 2 times as long, `.ci/run` on a
-clean clone of commit c60a965 took 7,364 s of `make test` (123 minutes, over the 120-minute limit)
-and ended SIGNOFF OPEN with only pending rows failing. There the load steps took 19.1 to 36.9 CPU
-minutes, and the load-step and monitor benches have 90-minute time-outs for that reason
-(doc/design_notes.rst, Whole converter).
-
-CI's machine has two cores, and there the run of commit f6b5504 did not finish within 120 minutes.
-The sign-off holds about 700 to 800 CPU minutes on the slower machine, and after the offset deck's
-longer step still about three times what two cores give in 120 minutes. The trials of looser
-simulator settings and shorter monitor runs, none kept, are in doc/design_notes.rst (Appendix:
-simulation cost trials), and the item stays open in signoff/pending (ci_time). On the slower
-machine of eight cores, `.ci/run` on a clean clone of commit 6c3ab36 took 8,103 s of `make test`
-and ended SIGNOFF OPEN with only pending rows failing: the converter's spec check took 6,921 s
-(363 minutes of the monitor runs, 173 of load steps, 84 of efficiency, 57 of start-ups, 36 of the
-model bench and 13 of offset samples, summed run by run with eight runs sharing eight cores) and
-the planted faults 1,080 s.
+The converter's spec check took 5,206 s of wall time and its planted faults 93 s, and the runs
+add up to about 545 CPU minutes (lcm 205, loadstep 157, efficiency 72, model about 47, start-up
+35, noload 8, the rest about 20). The partial CI run of commit f6b5504 held about 860 on the same
+machine, and on CI's two cores it did not finish within 120 minutes: its spec check ended and its
+planted faults had not. Since then the offset deck steps at 200 ns (about 70 CPU minutes), the
+stage-switch row and its planted fault read the power deck alone (about 50), the monitor runs
+step at `period/100` up to 1 MHz and start from the corner's C_L (about 165), and the start-up
+runs to 200 us (about 20). How long the run takes on two cores was not measured here. `.ci/run`
+is still over the 30 minutes that CI aims at (signoff/pending, ci_time). Looser simulator
+tolerances in the whole-converter decks stopped runs with a time step too small and were not
+kept (doc/design_notes.rst, Appendix: simulation cost trials).
 
 ## Notes for integration
 
